@@ -1,6 +1,7 @@
-* fmx12t fill cells: leakage between the rails, wells biased as in a row
+* fmx12t tap and fill cells: leakage between the rails, wells biased as in a row
 Vpwr vpwr 0 {vdd}
 Vgnd vgnd 0 0
+Xtap vgnd vgnd vpwr vpwr fmx12t__tap_1
 X1 vgnd vgnd vpwr vpwr fmx12t__fill_1
 X2 vgnd vgnd vpwr vpwr fmx12t__fill_2
 X4 vgnd vgnd vpwr vpwr fmx12t__fill_4

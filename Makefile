@@ -1,0 +1,67 @@
+# fmx12t: cells, views, block and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG = signoff/fmx12t.toml
+TIMED = scripts/timed
+export PYTHONPATH := $(CURDIR)
+
+# group 1: the central cells built so far and the cells that the block needs
+CORE = muxtg2 tap fill
+ROW_CELLS = fmx12t__muxtg2_1 fmx12t__tap_1 fmx12t__fill_1 fmx12t__fill_2 fmx12t__fill_4 fmx12t__fill_8
+
+.PHONY: all core block sequential more cell site extract views test check signoff pending clean
+
+all: core
+	@echo "built:"
+	@ls build/gds build/lef | sed 's/^/  /'
+	@$(MAKE) -s pending
+
+core: site
+	@for one in $(CORE); do $(MAKE) -s cell CELL=$$one || exit 1; done
+	@$(MAKE) -s extract
+
+# one cell's layout and LEF, as a planted fault's build needs
+cell:
+	$(PYTHON) cells/$(CELL)/layout.py
+
+site:
+	$(PYTHON) -m fulcrum.site
+
+extract:
+	$(SIGNOFF) extract $(CONFIG) $(ROW_CELLS) > build/extract.log 2>&1 || { tail -20 build/extract.log; exit 1; }
+
+block:
+	@echo "group 2 (block): not built yet, see signoff/pending"
+
+sequential:
+	@echo "group 3 (sequential): not built yet, see signoff/pending"
+
+more:
+	@echo "group 4 (more): not built yet, see signoff/pending"
+
+# copy the built views over the committed ones, for a commit
+views: core
+	cp build/lef/*.lef lef/
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "pending (signoff/pending):"
+	@sed 's/^/  /' signoff/pending
+
+check:
+	$(TIMED) tests $(MAKE) -s test
+	$(TIMED) core $(MAKE) -s core
+	$(TIMED) block $(MAKE) -s block
+	$(TIMED) sequential $(MAKE) -s sequential
+	$(TIMED) more $(MAKE) -s more
+	$(TIMED) signoff $(MAKE) -s signoff
+	@$(MAKE) -s pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,207 @@
+Design review
+=============
+
+The fmx12t architecture has had two design reviews, and this table holds
+their findings. Each row gives the case that fails, its severity, the fix we
+adopted and the test or run that covers it. Rows 1 to 10 come from the first
+review, and their fixes are part of the architecture. Rows R1 to R4 come from
+a second review whose cases were worked from the architecture alone, with
+nothing simulated. Each of them holds for the architecture as it stands, and
+none of their fixes is built yet. A finding stays open, with its own row in
+``signoff/pending``, until the test or run that covers it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 20 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - In the first stage of the 8x8 tree (rows 0 to 3) the compressor chain
+       stops at column 7 and its last COUT has nowhere to go. Column 8 then
+       enters stage 2 with five bits, one more than W(1) = 4, and stage 2 has
+       no rule for it.
+     - high
+     - The chain carries on where the column height drops. A column of three
+       bits gets a compressor with X4 tied low, and a column of two bits gets
+       a full adder on its two bits and the incoming COUT. The counts then
+       match Tables 2 and 4 of the thesis (17, 7 and 7 for 8x8, 49, 12 and 15
+       for 12x12), and the generator asserts the column heights after every
+       stage.
+     - ``tests/test_tree.py`` on the 8x8 and 12x12 counts and on the 8x8
+       column heights in ``tests/cases/``, and the exhaustive 8x8 simulation.
+     - open (pending row ``fulcrum:review:1``)
+   * - 2
+     - The CI steps added up to the whole 60 minutes and left nothing for
+       installs, views, the kit comparison or the third block.
+       Characterisation came to about 2,450 transient points per corner, and
+       cmp42 alone (about 800 points at 2.5 s each) would run 33 minutes in
+       one process against a budget of 15.
+     - high
+     - We budget in CPU minutes, 90 of the 120 that two cores give in an hour.
+       One transient serves every output and both edges, work is split by
+       cell, corner and input with the longest pieces first, models are
+       loaded less often, and the fast corner waits until measured times
+       leave room for it. The budget table is set from a timed batch of
+       compressor size at ss and a timed whole sign-off run.
+     - ``.ci/run`` and ``make check`` print the time of each step. The whole
+       ``signoff run`` is timed on the budget page in ``doc/``. The 25-point
+       batch is timed once the characteriser exists.
+     - open (pending row ``fulcrum:review:2``)
+   * - 3
+     - Each planted fault remade the layouts and the extraction in its copy of
+       the project, and a ``logic`` fault simulated every cell again at both
+       corners. Three faults took about 16 minutes on top of the arcs
+       simulation.
+     - high
+     - The ``build`` of each ``[[fault]]`` remakes only the patched cell (for
+       example ``make cell CELL=muxtg2``). A fault that crashes a tool is not
+       a catch, so the cut COUT must still extract and show up as an open.
+     - The faults check of ``signoff run`` for the two faults planted so far,
+       timed in the CI log. The ``logic`` fault comes with the characteriser
+       and is pending under its own fault row.
+     - covered
+   * - 4
+     - The layout scripts wrote the committed ``lef/CELL.lef``. In CI the
+       rebuilt check then compared that file with itself, and a stale
+       committed LEF went through.
+     - high
+     - Every writer writes under ``build/`` and nowhere else, and
+       ``[[rebuilt]]`` pairs ``lef/`` with ``build/lef/``. CI never writes a
+       tracked file, and ``make views`` copies the built views over the
+       committed ones for a commit.
+     - Planted fault ``tests/faults/stale_lef.patch``, which moves a pin in a
+       committed LEF and must fail ``rebuilt``.
+     - covered
+   * - 5
+     - With ``X = S ? A1 : A0`` as the MUX* function, S_N has no timing arc. A
+       late S_N (60 ps at ss) goes untimed, and a netlist that ties S_N to S
+       passes every product and LVS.
+     - high
+     - Both rails appear in the function,
+       ``X = (S & !S_N & A1) | (!S & S_N & A0)``, and the sign-off
+       configuration sets ``legal = "S ^ S_N"``. The Verilog model gives x
+       when S equals S_N, and a generator test asserts that each muxs2 takes
+       S and S_N from the X and X_N of one xnx2.
+     - Comes with ``fmx12t__muxs2_1``. Arcs from both rails in
+       ``signoff run``, the generator test on the select pair of each muxs2,
+       and the exhaustive simulation, which shows x on a miswired select.
+     - open (pending row ``fulcrum:review:5``)
+   * - 6
+     - For the X1 to COUT arc of cmp42 the slowest side state changes across
+       the table, one state at small slews and another at large ones. A state
+       picked at two grid points leaves part of the table fast by far more
+       than 5% or 2 ps.
+     - high
+     - Each table entry is the slowest sensitising state at that point. With
+       up to four states every one is simulated at every point. With more, the
+       four corners and the centre are run first, and each state that was
+       slowest at one of them is then run over the whole grid.
+     - Characteriser unit test with two crossing tables given in both orders,
+       and the arcs check of ``signoff run``.
+     - open (pending row ``fulcrum:review:6``)
+   * - 7
+     - A ripple of ``fa_1`` set against our multiplexer carry compares two
+       adders rather than two sets of cells (about 5.34 against 7.53 ns at tt
+       from the kit's tables, a ratio of 0.71 with no gain from the cells).
+       Our Liberty, from C-only extraction, can also read about 10% faster
+       than the kit's.
+     - high
+     - The hd block is built in two variants, the conventional design of the
+       4:2 compressor paper and our own design in kit cells, and we compare
+       against the faster one. The binding ratio comes from ngspice runs of
+       the five worst paths of each block with the same models and
+       extraction. The OpenSTA ratio is printed beside it, and a gap of more
+       than 10% counts as a miss.
+     - ``block_timing`` bench at tt and ss, and the printout of
+       ``make block``.
+     - open (pending row ``fulcrum:review:7``)
+   * - 8
+     - The block step ran before the and2, tap and fill views existed, and a
+       broken ha characterisation stopped CI before the central cells and the
+       block were judged.
+     - medium
+     - Four groups, each with one target for all of its views. The central
+       cells and the support cells the block needs come first, then the
+       block, the flip-flop and further cells.
+     - ``make check`` runs the tests, then ``make core``, ``make block``,
+       ``make sequential`` and ``make more`` in that order, and stops at the
+       first failure. Only group 1 has content so far, and groups 2 to 4 have
+       pending rows of their own.
+     - covered
+   * - 9
+     - With its implants held back from the cell edges, two abutted one-site
+       taps need 0.76 um or more for the nsdm and psdm widths and spacing,
+       where only 0.46 um is available, so drc and abutment fail.
+     - medium
+     - The nsdm and psdm of the tap run from side to side and butt the bands
+       of the neighbours. We put the swap between them at the n-well edge
+       (y = 2.04 um) rather than at the implant edge of the logic cells
+       (y = 2.575 um) to avoid two bands of one implant meeting only at a
+       corner, which KLayout reports as nsdm.1 and nsdm.2.
+     - The drc and abutment checks of ``signoff run``, with the tap in every
+       pair and flip.
+     - covered
+   * - 10
+     - LU.2 and LU.3 measure from the tap contact to any diffusion (less than
+       15 um). A 20 um compressor beside one tap breaks them, and taps every
+       14 um leave no room to place it at all.
+     - medium
+     - Taps in every row at a pitch derived from LU.2 and LU.3, cells no wider
+       than 24 um, and a DRC case that places the compressor between taps at
+       that pitch.
+     - The width limit is held by ``tests/test_template.py``, because the
+       template refuses a wider cell. The flow's tap pitch and the DRC case
+       of the compressor come with the compressor.
+     - open (pending row ``fulcrum:review:10``)
+   * - R1
+     - The kit reference stays at drive 1, while the fmx12t block may use
+       drive-2 cells and pick cells by path timing, so a win can come from
+       sizing alone. For example 4.8 ns against 5.0 ns gives a ratio of 0.96,
+       where drive-2 kit cells in the same places might reach 4.5 ns and a
+       ratio of 1.07.
+     - high
+     - The hd map picks its drives with the same path-timing procedure, from
+       the kit cells of every drive that the fmx12t map may use, before
+       either block is routed.
+     - Not built yet.
+     - open (pending row ``fulcrum:review:R1``)
+   * - R2
+     - The binding path ratio is simulated with the side inputs of each cell
+       at one sensitising state, which need not be the slowest. A cmp42 input
+       to SUM has eight such states per sense and a kit xor2 has one, so the
+       error favours fmx12t. For example OpenSTA may give 5.20 against
+       5.00 ns (1.04), while faster side states in ngspice give 4.75 ns and a
+       ratio of 0.95 that passes.
+     - high
+     - In the path runs of every block, the side inputs of each cell are set
+       to its slowest sensitising state at that slew and load, as found by
+       simulation, and the ratio is taken from those runs.
+     - Not built yet.
+     - open (pending row ``fulcrum:review:R2``)
+   * - R3
+     - The select arcs of muxs2 would be measured by moving one rail out of an
+       illegal state (S equal to S_N), in which the select devices of both
+       branches conduct. The delay then reads short or the edge is missing,
+       and a path deck that moves S alone has the same error.
+     - high
+     - S and S_N move as complements, with the skew that xnx2 gives them, in
+       characterisation, in the kit bench and in the path runs. The slowest
+       delay, taken from the later rail, is written to both arcs.
+     - Not built yet.
+     - open (pending row ``fulcrum:review:R3``)
+   * - R4
+     - Liberty keeps only the slowest side state, so hold checks become
+       optimistic once dff_1 exists. For example an arc of 200 ps in its
+       slowest state and 120 ps in its fastest, with 150 ps required, shows
+       50 ps of slack where there is really a 30 ps violation.
+     - medium
+     - The fastest state is kept as well, in a minimum-delay Liberty per
+       corner or as separate ``when`` arcs, and a hold check of the
+       registered block uses it, the fast corner included.
+     - Not built yet.
+     - open (pending row ``fulcrum:review:R4``)

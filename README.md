@@ -1,0 +1,34 @@
+# fmx12t
+
+fmx12t is a 12-track standard-cell library for the SKY130 process. Its cells are built to make the critical path of a multiplier compression tree fast, and the library is measured on a routed 8x8 Wallace multiplier of 4:2 compressors against the same block built with `sky130_fd_sc_hd`. The rows are 4.08 um high (twelve met1 tracks of 0.34 um) on the site `unit12t` of 0.46 um.
+
+Every layout is drawn by a `klayout.db` script in the cell's folder under `cells/`, from the one rule table `rules/sky130.toml`. No PCell and no kit cell is used.
+
+## Use
+
+```
+make          # build the views that exist, then list them and what is still pending
+make check    # unit tests, the four build groups in order, and the whole sign-off run
+```
+
+Both run from a fresh checkout on a machine with the tools listed below. `.ci/run` installs the Python packages of `requirements.txt` and the few Debian packages that the build uses, checks the tools, and calls `make check`.
+
+Built files go to `build/` only. `make views` copies the built LEF over the committed `lef/`, and that copy is committed with the change that caused it. The sign-off run compares the two and fails on a stale committed view.
+
+## Cells
+
+| Cell | Function | Size (um) |
+| --- | --- | --- |
+| `fmx12t__muxtg2_1` | X = S ? A1 : A0, transmission gates with a restoring output | 4.14 x 4.08 |
+| `fmx12t__tap_1` | ties the n-well to VPWR and the substrate to VGND | 0.46 x 4.08 |
+| `fmx12t__fill_1`, `_2`, `_4`, `_8` | rails and wells only | 0.46 to 3.68 x 4.08 |
+
+The other cells of the library, the Liberty views and the multiplier are not built yet. Each has a row in `signoff/pending`, which `make` and `make check` print.
+
+## Sign-off
+
+The project is signed off by `signoff`, a command installed on the machine, with `signoff run signoff/fmx12t.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason. `signoff/fmx12t.limits.toml` is the specification and an exact copy of a locked file, so it is never edited here.
+
+## Tools
+
+`make check` needs these on PATH: `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `openroad`, `sta` and `iverilog`, with `PDK_ROOT` holding `sky130A`. Python 3.11 with the packages of `requirements.txt` runs the layout code and the tests.
