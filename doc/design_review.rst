@@ -29,8 +29,9 @@ none of their fixes is built yet. A finding stays open, with its own row in
      - The chain carries on where the column height drops. A column of three
        bits gets a compressor with X4 tied low, and a column of two bits gets
        a full adder on its two bits and the incoming COUT. The counts then
-       match Tables 2 and 4 of the thesis (17, 7 and 7 for 8x8, 49, 12 and 15
-       for 12x12), and the generator asserts the column heights after every
+       match Tables 2 and 4 of Investigation of a Method to Identify Energy
+       Efficient Organization of Compression Unit in Parallel Tree Multipliers
+       (17, 7 and 7 for 8x8, 49, 12 and 15 for 12x12), and the generator asserts the column heights after every
        stage.
      - ``tests/test_tree.py`` on the 8x8 and 12x12 counts and on the 8x8
        column heights in ``tests/cases/``, and the exhaustive 8x8 simulation.
@@ -49,7 +50,7 @@ none of their fixes is built yet. A finding stays open, with its own row in
        leave room for it. The budget table is set from a timed batch of
        compressor size at ss and a timed whole sign-off run.
      - ``.ci/run`` and ``make check`` print the time of each step. The whole
-       ``signoff run`` is timed on the budget page in ``doc/``. The 25-point
+       ``signoff run`` is timed in ``doc/budget.md``. The 25-point
        batch is timed once the characteriser exists.
      - open (pending row ``fulcrum:review:2``)
    * - 3
@@ -111,8 +112,9 @@ none of their fixes is built yet. A finding stays open, with its own row in
        Our Liberty, from C-only extraction, can also read about 10% faster
        than the kit's.
      - high
-     - The hd block is built in two variants, the conventional design of the
-       4:2 compressor paper and our own design in kit cells, and we compare
+     - The hd block is built in two variants, the conventional design of
+       Energy Efficient Implementation of Modified 4:2 Compressor in High Speed
+       Multipliers and our own design in kit cells, and we compare
        against the faster one. The binding ratio comes from ngspice runs of
        the five worst paths of each block with the same models and
        extraction. The OpenSTA ratio is printed beside it, and a gap of more
