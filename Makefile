@@ -20,6 +20,7 @@ all: core
 core: site
 	@for one in $(CORE); do $(MAKE) -s cell CELL=$$one || exit 1; done
 	@$(MAKE) -s extract
+	@$(PYTHON) -m fulcrum.ties build/gds/fmx12t__tap_1.gds fmx12t__tap_1
 
 # one cell's layout and LEF, as a planted fault's build needs
 cell:

@@ -25,8 +25,8 @@ class Rules:
             data = tomllib.loads(self.path.read_text())
         except FileNotFoundError:
             raise RuleError(f"{self.path}: no such rule table") from None
-        except tomllib.TOMLDecodeError as error:
-            raise RuleError(f"{self.path}: {error}") from None
+        except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+            raise RuleError(f"{self.path}: not a TOML table ({error})") from None
         self.grid = _number("grid", data.get("grid"))
         if self.grid <= 0:
             raise RuleError("grid must be above zero")
@@ -34,7 +34,7 @@ class Rules:
         self._rules = self._section(data, "rule")
         self._template = self._section(data, "template")
         for key, value in self._layers.items():
-            if not (isinstance(value, list) and len(value) == 2 and all(isinstance(n, int) and 0 <= n < 256 for n in value)):
+            if not (isinstance(value, list) and len(value) == 2 and all(isinstance(n, int) and not isinstance(n, bool) and 0 <= n < 256 for n in value)):
                 raise RuleError(f"layer {key} = {value!r} is not [layer, datatype]")
         for key, value in self._rules.items():
             self._rules[key] = _number(f"rule {key}", value)
@@ -57,15 +57,24 @@ class Rules:
         except KeyError:
             raise RuleError(f"no rule {rule!r} in {self.path.name}") from None
 
-    def template(self, key):
+    def template(self, key, kind=float):
+        """A template value: a length (float), a count (int), a name (str) or a list of lengths (list)."""
         try:
             value = self._template[key]
         except KeyError:
             raise RuleError(f"no template value {key!r} in {self.path.name}") from None
-        if isinstance(value, str):
+        if kind is str:
+            if not isinstance(value, str) or not value:
+                raise RuleError(f"template {key} = {value!r} is not a name")
             return value
-        if isinstance(value, list):
+        if kind is list:
+            if not isinstance(value, list) or not value:
+                raise RuleError(f"template {key} = {value!r} is not a list of lengths")
             return [_number(f"template {key}", one) for one in value]
+        if kind is int:
+            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+                raise RuleError(f"template {key} = {value!r} is not a whole count")
+            return value
         return _number(f"template {key}", value)
 
     def snap(self, value):

@@ -11,10 +11,10 @@ class Template:
     def __init__(self, rules=None):
         self.rules = rules = rules or Rules()
         value = rules.template
-        self.site = value("site")
+        self.site = value("site", str)
         self.site_width = value("site_width")
         self.pitch = value("track_pitch")
-        self.tracks = int(value("tracks"))
+        self.tracks = value("tracks", int)
         self.track_offset = value("track_offset")
         self.height = rules.snap(self.tracks * self.pitch)
         self.rail_met1 = value("rail_met1")
@@ -28,7 +28,7 @@ class Template:
         self.nwell_bottom = value("nwell_bottom")
         self.nwell_overhang = value("nwell_overhang")
         self.implant_overhang = value("implant_overhang")
-        self.contact_rows = sorted(value("contact_rows"))
+        self.contact_rows = sorted(value("contact_rows", list))
 
         half = rules["licon.1"] / 2
         self.psdm_bottom = rules.snap_up(self.contact_rows[-1] + half + rules["licon.9"])
@@ -48,13 +48,13 @@ class Template:
         need(self.nwell_bottom >= self.n_top_max + rules["difftap.9"] - 1e-9, "NMOS diffusion lies within difftap.9 of the n-well")
         need(self.nwell_bottom <= self.p_bottom_min - rules["difftap.8"] + 1e-9, "PMOS diffusion is not enclosed by difftap.8 of n-well")
         need(self.lvtn_top < self.nwell_bottom, "the lvtn band reaches the n-well")
-        need(self.lvtn_top + rules["lvtn.1a"] <= self.p_bottom_min, "the lvtn band comes near the PMOS gates")
+        need(self.lvtn_top + rules["lvtn.1a"] <= self.p_bottom_min + 1e-9, "the lvtn band comes near the PMOS gates")
         need(self.contact_rows[0] - half - self.n_top_max >= rules["licon.14"] - 1e-9, "a poly contact lies within licon.14 of NMOS diffusion")
         need(self.npc_bottom - (self.n_top_max - rules["licon.5c"]) >= rules["licon.4"] - 1e-9, "npc lies within licon.4 of an NMOS contact")
         need(self.p_bottom_min + rules["licon.5c"] - self.npc_top >= rules["licon.4"] - 1e-9, "npc lies within licon.4 of a PMOS contact")
-        need(self.n_top_max - self.y_ndiff >= rules["difftap.2"], "no room for the narrowest NMOS")
-        need(self.y_pdiff - self.p_bottom_min >= rules["difftap.2"], "no room for the narrowest PMOS")
-        need(self.height - self.nwell_bottom + self.nwell_overhang >= rules["nwell.1"], "the n-well is narrower than nwell.1")
+        need(self.n_top_max - self.y_ndiff >= rules["difftap.2"] - 1e-9, "no room for the narrowest NMOS")
+        need(self.y_pdiff - self.p_bottom_min >= rules["difftap.2"] - 1e-9, "no room for the narrowest PMOS")
+        need(self.height - self.nwell_bottom + self.nwell_overhang >= rules["nwell.1"] - 1e-9, "the n-well is narrower than nwell.1")
         for value in (self.height, self.y_ndiff, self.y_pdiff, self.nwell_bottom, *self.contact_rows):
             need(abs(self.rules.snap(value) - value) < 1e-9, f"{value} is off the {self.rules.grid} um grid")
         if problems:

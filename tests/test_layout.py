@@ -1,0 +1,77 @@
+"""Drawing checks on small made-up cells."""
+
+import pytest
+
+from fulcrum.layout import Cell, LayoutError
+
+
+def strip(widths, pitch, sites=6):
+    """An NMOS strip with gates at the given pitch, a contact between each pair."""
+    cell = Cell("fmx12t__strip_1", sites)
+    contacts = [cell.t.x_track(1) + n * pitch for n in range(len(widths) + 1)]
+    gates = [contact + pitch / 2 for contact in contacts[:-1]]
+    cell.diffusion("n", contacts, gates, widths)
+    return cell
+
+
+def routed(owner="A", low=-0.3):
+    """A two-site cell with a vertical li1 strip of the owner's net through a pin site."""
+    cell = Cell("fmx12t__pin_1", 2)
+    x, y = cell.t.x_track(1), cell.t.y_track(5)
+    cell.vli(x, y + low, y + 0.3, owner)
+    return cell, x, y
+
+
+# Diffusion
+
+@pytest.mark.parametrize("widths", [[0.84, 0.42], [0.42, 0.84]])
+def test_unequal_widths_at_tight_pitch(widths):
+    with pytest.raises(LayoutError, match="poly.7"):
+        strip(widths, 0.46)
+
+
+def test_equal_widths_at_tight_pitch():
+    cell = strip([0.84, 0.84], 0.46)
+    assert sum(layer == "diff" for layer, _, _ in cell.shapes) == 2
+
+
+def test_unequal_widths_at_wider_pitch():
+    strip([0.84, 0.42], 0.69)
+
+
+def test_width_below_difftap_2():
+    cell = Cell("fmx12t__span_1", 1)
+    assert cell.span("n", 0.42) == (0.235, 0.655)
+    with pytest.raises(LayoutError, match="difftap.2"):
+        cell.span("n", 0.415)
+
+
+@pytest.mark.parametrize("kind, fits, leaves", [("n", 0.84, 0.845), ("p", 1.145, 1.15)])
+def test_width_leaving_its_region(kind, fits, leaves):
+    cell = Cell("fmx12t__span_1", 1)
+    cell.span(kind, fits)
+    with pytest.raises(LayoutError, match="region"):
+        cell.span(kind, leaves)
+
+
+# Pins
+
+def test_pin_on_grid(tmp_path):
+    cell, x, y = routed()
+    cell.pin("A", x, y, "INPUT")
+    assert cell.gds(tmp_path / "pin.gds").stat().st_size > 0
+    assert "  PIN A\n" in cell.lef(["A", "VPWR", "VGND", "VNB", "VPB"], tmp_path / "pin.lef").read_text()
+
+
+@pytest.mark.parametrize("dx, dy", [(0.005, 0.0), (0.0, 0.005)])
+def test_pin_off_grid(dx, dy):
+    cell, x, y = routed()
+    with pytest.raises(LayoutError, match="routing grid"):
+        cell.pin("A", x + dx, y + dy, "INPUT")
+
+
+@pytest.mark.parametrize("owner, low", [("B", -0.3), ("A", 0.0)], ids=["other net", "half covered"])
+def test_pin_without_its_own_li1(owner, low):
+    cell, x, y = routed(owner, low)
+    with pytest.raises(LayoutError, match="no li1 of its own"):
+        cell.pin("A", x, y, "INPUT")
