@@ -60,7 +60,7 @@ def test_pin_on_grid(tmp_path):
     cell, x, y = routed()
     cell.pin("A", x, y, "INPUT")
     assert cell.gds(tmp_path / "pin.gds").stat().st_size > 0
-    assert "  PIN A\n" in cell.lef(["A", "VPWR", "VGND", "VNB", "VPB"], tmp_path / "pin.lef").read_text()
+    assert "  PIN A\n" in cell.lef(["A", "VPWR", "VGND", "VNB", "VPB"], "test", tmp_path / "pin.lef").read_text()
 
 
 @pytest.mark.parametrize("dx, dy", [(0.005, 0.0), (0.0, 0.005)])

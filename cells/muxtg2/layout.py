@@ -22,7 +22,9 @@ def draw():
     row1, row2, row3 = t.contact_rows
     mid = cell.t.y_track(5)
 
-    # contact and gate columns, left to right
+    # Contact and gate columns, left to right. A contact whose li1 crosses the middle of the cell sits 0.345 um
+    # from a gate with a poly contact, to keep li.3 between them. Elsewhere the pitch is 0.23 um, and the
+    # pins S, A0 and A1 fall on vertical tracks.
     c_sb, g_s, c_rail0, g_a0, c_a0b, g_t0, c_m, g_t1, c_a1b, g_a1, c_rail1, g_m, c_x = (
         0.345, 0.69, 0.92, 1.15, 1.495, 1.725, 1.955, 2.185, 2.645, 2.99, 3.235, 3.465, 3.81)
 
