@@ -211,7 +211,7 @@ class Cell:
         layout.write(str(path))
         return path
 
-    def lef(self, ports, generator, path=None):
+    def lef(self, ports, generator, path=None, cls="CORE"):
         """ports: the schematic's port order; signal pins come from pin(), the rails and wells from the template."""
         pins = {}
         for port in ports:
@@ -224,7 +224,7 @@ class Cell:
         shapes = [(layer, box, net) for layer, box, net in self.shapes if layer in ("li1", "met1")]
         shapes.append(("nwell", self._layer_box("nwell"), "VPB"))
         shapes.append(("pwell", (0.0, 0.0, self.width, self.t.nwell_bottom), "VNB"))
-        text = lef.macro_text(self.name, self.width, self.height, self.t.site, pins, shapes, generator=generator)
+        text = lef.macro_text(self.name, self.width, self.height, self.t.site, pins, shapes, cls=cls, generator=generator)
         path = Path(path or BUILD / "lef" / f"{self.name}.lef")
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)

@@ -4,7 +4,7 @@ BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
 MACRO fmx12t__fill_1
-  CLASS CORE ;
+  CLASS CORE SPACER ;
   FOREIGN fmx12t__fill_1 ;
   ORIGIN 0.000 0.000 ;
   SIZE 0.460 BY 4.080 ;

@@ -4,7 +4,7 @@ BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
 MACRO fmx12t__fill_2
-  CLASS CORE ;
+  CLASS CORE SPACER ;
   FOREIGN fmx12t__fill_2 ;
   ORIGIN 0.000 0.000 ;
   SIZE 0.920 BY 4.080 ;

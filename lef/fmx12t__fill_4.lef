@@ -4,7 +4,7 @@ BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
 MACRO fmx12t__fill_4
-  CLASS CORE ;
+  CLASS CORE SPACER ;
   FOREIGN fmx12t__fill_4 ;
   ORIGIN 0.000 0.000 ;
   SIZE 1.840 BY 4.080 ;

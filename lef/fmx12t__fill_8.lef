@@ -4,7 +4,7 @@ BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
 MACRO fmx12t__fill_8
-  CLASS CORE ;
+  CLASS CORE SPACER ;
   FOREIGN fmx12t__fill_8 ;
   ORIGIN 0.000 0.000 ;
   SIZE 3.680 BY 4.080 ;

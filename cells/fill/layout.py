@@ -17,7 +17,8 @@ def main():
     for sites in SIZES:
         cell = draw(sites)
         cell.gds()
-        cell.lef(cdl.ports(HERE / "fmx12t__fill.cdl", cell.name), generator="make core (cells/fill/layout.py)")
+        cell.lef(cdl.ports(HERE / "fmx12t__fill.cdl", cell.name), generator="make core (cells/fill/layout.py)",
+                 cls="CORE SPACER")
 
 
 if __name__ == "__main__":

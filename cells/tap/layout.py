@@ -43,7 +43,7 @@ def draw():
 def main():
     cell = draw()
     cell.gds()
-    cell.lef(cdl.ports(HERE / f"{NAME}.cdl", NAME), generator="make core (cells/tap/layout.py)")
+    cell.lef(cdl.ports(HERE / f"{NAME}.cdl", NAME), generator="make core (cells/tap/layout.py)", cls="CORE WELLTAP")
 
 
 if __name__ == "__main__":
