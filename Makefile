@@ -8,7 +8,6 @@ export PYTHONPATH := $(CURDIR)
 
 # group 1: the central cells built so far and the cells that the block needs
 CORE = muxtg2 tap fill
-ROW_CELLS = fmx12t__muxtg2_1 fmx12t__tap_1 fmx12t__fill_1 fmx12t__fill_2 fmx12t__fill_4 fmx12t__fill_8
 
 .PHONY: all core block sequential more cell site extract views test check signoff pending clean
 
@@ -30,7 +29,7 @@ site:
 	$(PYTHON) -m fulcrum.site
 
 extract:
-	$(SIGNOFF) extract $(CONFIG) $(ROW_CELLS) > build/extract.log 2>&1 || { tail -20 build/extract.log; exit 1; }
+	$(SIGNOFF) extract $(CONFIG) > build/extract.log 2>&1 || { tail -20 build/extract.log; exit 1; }
 
 block:
 	@echo "group 2 (block): not built yet, see signoff/pending"

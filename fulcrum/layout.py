@@ -221,7 +221,7 @@ class Cell:
                 pins[port] = self.pins[port]
             else:
                 raise LayoutError(f"{self.name}: the port {port} has no pin")
-        shapes = [(layer, box, net) for layer, box, net in self.shapes if layer in ("li1", "met1")]
+        shapes = [(layer, box, net) for layer, box, net in self.shapes if layer in lef.ROUTING]
         shapes.append(("nwell", self._layer_box("nwell"), "VPB"))
         shapes.append(("pwell", (0.0, 0.0, self.width, self.t.nwell_bottom), "VNB"))
         text = lef.macro_text(self.name, self.width, self.height, self.t.site, pins, shapes, cls=cls, generator=generator)

@@ -3,6 +3,10 @@
 from .rules import RuleError, Rules
 
 
+# floating-point allowance, so that a value exactly at a rule's limit passes
+SLACK = 1e-9
+
+
 class TemplateError(Exception):
     pass
 
@@ -44,19 +48,19 @@ class Template:
             if not ok:
                 problems.append(text)
 
-        need(self.p_bottom_min >= self.psdm_bottom + rules["psd.5a"] - 1e-9, "PMOS diffusion lies within psd.5a of the psdm edge")
-        need(self.nwell_bottom >= self.n_top_max + rules["difftap.9"] - 1e-9, "NMOS diffusion lies within difftap.9 of the n-well")
-        need(self.nwell_bottom <= self.p_bottom_min - rules["difftap.8"] + 1e-9, "PMOS diffusion is not enclosed by difftap.8 of n-well")
+        need(self.p_bottom_min >= self.psdm_bottom + rules["psd.5a"] - SLACK, "PMOS diffusion lies within psd.5a of the psdm edge")
+        need(self.nwell_bottom >= self.n_top_max + rules["difftap.9"] - SLACK, "NMOS diffusion lies within difftap.9 of the n-well")
+        need(self.nwell_bottom <= self.p_bottom_min - rules["difftap.8"] + SLACK, "PMOS diffusion is not enclosed by difftap.8 of n-well")
         need(self.lvtn_top < self.nwell_bottom, "the lvtn band reaches the n-well")
-        need(self.lvtn_top + rules["lvtn.1a"] <= self.p_bottom_min + 1e-9, "the lvtn band comes near the PMOS gates")
-        need(self.contact_rows[0] - half - self.n_top_max >= rules["licon.14"] - 1e-9, "a poly contact lies within licon.14 of NMOS diffusion")
-        need(self.npc_bottom - (self.n_top_max - rules["licon.5c"]) >= rules["licon.4"] - 1e-9, "npc lies within licon.4 of an NMOS contact")
-        need(self.p_bottom_min + rules["licon.5c"] - self.npc_top >= rules["licon.4"] - 1e-9, "npc lies within licon.4 of a PMOS contact")
-        need(self.n_top_max - self.y_ndiff >= rules["difftap.2"] - 1e-9, "no room for the narrowest NMOS")
-        need(self.y_pdiff - self.p_bottom_min >= rules["difftap.2"] - 1e-9, "no room for the narrowest PMOS")
-        need(self.height - self.nwell_bottom + self.nwell_overhang >= rules["nwell.1"] - 1e-9, "the n-well is narrower than nwell.1")
+        need(self.lvtn_top + rules["lvtn.1a"] <= self.p_bottom_min + SLACK, "the lvtn band comes near the PMOS gates")
+        need(self.contact_rows[0] - half - self.n_top_max >= rules["licon.14"] - SLACK, "a poly contact lies within licon.14 of NMOS diffusion")
+        need(self.npc_bottom - (self.n_top_max - rules["licon.5c"]) >= rules["licon.4"] - SLACK, "npc lies within licon.4 of an NMOS contact")
+        need(self.p_bottom_min + rules["licon.5c"] - self.npc_top >= rules["licon.4"] - SLACK, "npc lies within licon.4 of a PMOS contact")
+        need(self.n_top_max - self.y_ndiff >= rules["difftap.2"] - SLACK, "no room for the narrowest NMOS")
+        need(self.y_pdiff - self.p_bottom_min >= rules["difftap.2"] - SLACK, "no room for the narrowest PMOS")
+        need(self.height - self.nwell_bottom + self.nwell_overhang >= rules["nwell.1"] - SLACK, "the n-well is narrower than nwell.1")
         for value in (self.height, self.y_ndiff, self.y_pdiff, self.nwell_bottom, *self.contact_rows):
-            need(abs(self.rules.snap(value) - value) < 1e-9, f"{value} is off the {self.rules.grid} um grid")
+            need(abs(self.rules.snap(value) - value) < SLACK, f"{value} is off the {self.rules.grid} um grid")
         if problems:
             raise TemplateError("; ".join(problems))
 
@@ -66,7 +70,7 @@ class Template:
         if isinstance(sites, bool) or not isinstance(sites, int) or sites < 1:
             raise TemplateError(f"{sites!r} is not a whole number of sites")
         width = self.rules.snap(sites * self.site_width)
-        if width > self.max_width + 1e-9:
+        if width > self.max_width + SLACK:
             raise TemplateError(f"{sites} sites make {width:g} um, wider than {self.max_width:g} um")
         return width
 
