@@ -9,17 +9,19 @@ export PYTHONPATH := $(CURDIR)
 # group 1: the central cells built so far and the cells that the block needs
 CORE = muxtg2 tap fill
 
-.PHONY: all core block sequential more cell site extract views test check signoff pending clean
+.PHONY: all core block sequential more cell site extract lib verilog budget views test check signoff pending clean
 
 all: core
 	@echo "built:"
-	@ls build/gds build/lef | sed 's/^/  /'
+	@ls build/gds build/lef build/lib build/verilog | sed 's/^/  /'
 	@$(MAKE) -s pending
 
 core: site
 	@for one in $(CORE); do $(MAKE) -s cell CELL=$$one || exit 1; done
 	@$(MAKE) -s extract
 	@$(PYTHON) -m fulcrum.ties build/gds/fmx12t__tap_1.gds fmx12t__tap_1
+	@$(MAKE) -s lib
+	@$(MAKE) -s verilog
 
 # one cell's layout and LEF, as a planted fault's build needs
 cell:
@@ -30,6 +32,19 @@ site:
 
 extract:
 	$(SIGNOFF) extract $(CONFIG) > build/extract.log 2>&1 || { tail -20 build/extract.log; exit 1; }
+
+# Liberty at every corner of the specification, from the extracted netlists
+lib:
+	$(PYTHON) -m fulcrum.characterise
+
+# cell models with specify blocks from the typical Liberty
+verilog:
+	$(PYTHON) -m fulcrum.specify build/lib/fmx12t__tt_025C_1v80.lib
+
+# 25-point batches at ss for the CI budget: the MUX2 and two kit fa_1 cells
+budget:
+	$(SIGNOFF) extract $(CONFIG) sky130_fd_sc_hd__fa_1 > build/extract_kit.log 2>&1 || { tail -20 build/extract_kit.log; exit 1; }
+	$(PYTHON) -m fulcrum.budget
 
 block:
 	@echo "group 2 (block): not built yet, see signoff/pending"
@@ -43,6 +58,9 @@ more:
 # copy the built views over the committed ones, for a commit
 views: core
 	cp build/lef/*.lef lef/
+	mkdir -p lib verilog
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 test:
 	$(PYTHON) -m pytest -q tests

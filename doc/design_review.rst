@@ -50,9 +50,10 @@ none of their fixes is built yet. A finding stays open, with its own row in
        leave room for it. The budget table is set from a timed batch of
        compressor size at ss and a timed whole sign-off run.
      - ``.ci/run`` and ``make check`` print the time of each step. The whole
-       ``signoff run`` is timed in ``doc/budget.md``. The 25-point
-       batch is timed once the characteriser exists.
-     - open (pending row ``fulcrum:review:2``)
+       ``signoff run`` and the 25-point batches at ss of the MUX2 and of two
+       kit fa_1 cells (``make budget``) are timed in ``doc/budget.md``.
+     - covered. The projection from the batches misses the characterisation
+       budget (pending row ``fulcrum:budget:characterisation``).
    * - 3
      - Each planted fault remade the layouts and the extraction in its copy of
        the project, and a ``logic`` fault simulated every cell again at both
@@ -62,9 +63,9 @@ none of their fixes is built yet. A finding stays open, with its own row in
      - The ``build`` of each ``[[fault]]`` remakes only the patched cell (for
        example ``make cell CELL=muxtg2``). A fault that crashes a tool is not
        a catch, so the cut COUT must still extract and show up as an open.
-     - The faults check of ``signoff run`` for the two faults planted so far,
-       timed in the CI log. The ``logic`` fault comes with the characteriser
-       and is pending under its own fault row.
+     - The faults check of ``signoff run`` for the three faults planted so
+       far, among them the ``logic`` fault ``mux2_swap_data.patch``, timed in
+       the CI log.
      - covered
    * - 4
      - The layout scripts wrote the committed ``lef/CELL.lef``. In CI the
@@ -72,7 +73,8 @@ none of their fixes is built yet. A finding stays open, with its own row in
        committed LEF went through.
      - high
      - Every writer writes under ``build/`` and nowhere else, and
-       ``[[rebuilt]]`` pairs ``lef/`` with ``build/lef/``. CI never writes a
+       ``[[rebuilt]]`` pairs ``lef/``, ``lib/`` and ``verilog/`` with their
+       twins under ``build/``. CI never writes a
        tracked file, and ``make views`` copies the built views over the
        committed ones for a commit.
      - Planted fault ``tests/faults/stale_lef.patch``, which moves a pin in a
@@ -102,9 +104,11 @@ none of their fixes is built yet. A finding stays open, with its own row in
        up to four states every one is simulated at every point. With more, the
        four corners and the centre are run first, and each state that was
        slowest at one of them is then run over the whole grid.
-     - Characteriser unit test with two crossing tables given in both orders,
-       and the arcs check of ``signoff run``.
-     - open (pending row ``fulcrum:review:6``)
+     - ``tests/test_characterise.py`` with two crossing tables given in both
+       orders and with the choice of sampled states, and the arcs check of
+       ``signoff run`` on the MUX2. No cell with more than four side states
+       on one arc is characterised yet.
+     - covered
    * - 7
      - A ripple of ``fa_1`` set against our multiplexer carry compares two
        adders rather than two sets of cells (about 5.34 against 7.53 ns at tt

@@ -1,0 +1,144 @@
+"""Liberty-style Boolean functions and the timing arcs that they imply."""
+
+import itertools
+import re
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z_0-9]*)|([01])|(.))")
+
+
+class FunctionError(Exception):
+    pass
+
+
+class Function:
+    """A parsed function such as "(A0&!S) | (A1&S)", with ! & | ^ and parentheses."""
+
+    def __init__(self, text):
+        self.text = text
+        self._tokens = []
+        for name, constant, other in TOKEN.findall(text.strip()):
+            if name:
+                self._tokens.append(("name", name))
+            elif constant:
+                self._tokens.append(("const", constant == "1"))
+            elif other in "!&|^()":
+                self._tokens.append((other, None))
+            else:
+                raise FunctionError(f"{text!r}: unexpected {other!r}")
+        if not self._tokens:
+            raise FunctionError("empty function")
+        self._position = 0
+        self._tree = self._either()
+        if self._position != len(self._tokens):
+            raise FunctionError(f"{text!r}: trailing {self._tokens[self._position][0]!r}")
+        self.inputs = sorted(self._names(self._tree))
+
+    # grammar, lowest precedence first: | then ^ then & then !
+    def _peek(self):
+        return self._tokens[self._position][0] if self._position < len(self._tokens) else None
+
+    def _take(self):
+        token = self._tokens[self._position]
+        self._position += 1
+        return token
+
+    def _binary(self, operator, lower):
+        node = lower()
+        while self._peek() == operator:
+            self._take()
+            node = (operator, node, lower())
+        return node
+
+    def _either(self):
+        return self._binary("|", self._xor)
+
+    def _xor(self):
+        return self._binary("^", self._both)
+
+    def _both(self):
+        return self._binary("&", self._unary)
+
+    def _unary(self):
+        kind = self._peek()
+        if kind == "!":
+            self._take()
+            return ("!", self._unary())
+        if kind == "(":
+            self._take()
+            node = self._either()
+            if self._peek() != ")":
+                raise FunctionError(f"{self.text!r}: unbalanced parenthesis")
+            self._take()
+            return node
+        if kind in ("name", "const"):
+            return self._take()
+        raise FunctionError(f"{self.text!r}: an operand is missing")
+
+    def _names(self, node):
+        if node[0] == "name":
+            return {node[1]}
+        if node[0] == "const":
+            return set()
+        return set().union(*(self._names(child) for child in node[1:]))
+
+    def _value(self, node, state):
+        kind = node[0]
+        if kind == "name":
+            return state[node[1]]
+        if kind == "const":
+            return node[1]
+        if kind == "!":
+            return not self._value(node[1], state)
+        left, right = self._value(node[1], state), self._value(node[2], state)
+        return {"&": left and right, "|": left or right, "^": left != right}[kind]
+
+    def __call__(self, state):
+        missing = [name for name in self.inputs if name not in state]
+        if missing:
+            raise FunctionError(f"{self.text!r}: no value for {', '.join(missing)}")
+        odd = [name for name in self.inputs if state[name] not in (0, 1)]
+        if odd:
+            raise FunctionError(f"{self.text!r}: {', '.join(odd)} must be 0 or 1")
+        return bool(self._value(self._tree, {name: bool(value) for name, value in state.items()}))
+
+
+def states(names):
+    """Every assignment of the names, in counting order with the first name as the most significant bit."""
+    for bits in itertools.product((False, True), repeat=len(names)):
+        yield dict(zip(names, bits))
+
+
+def condition(state):
+    """A Liberty condition for one assignment, such as "A0&!A1"."""
+    return "&".join(name if value else f"!{name}" for name, value in state.items()) or "1"
+
+
+def arcs(inputs, outputs):
+    """The arcs of a cell.
+
+    Each arc is a dict with the related pin, the output, the sense and the side states that sensitise it. An
+    input that moves an output both ways gives two arcs, each with a `when` condition over its side states.
+    """
+    repeated = sorted({pin for pin in inputs if inputs.count(pin) > 1})
+    if repeated:
+        raise FunctionError(f"input {', '.join(repeated)} is listed more than once")
+    functions = {name: Function(text) for name, text in outputs.items()}
+    for name, function in functions.items():
+        unknown = [pin for pin in function.inputs if pin not in inputs]
+        if unknown:
+            raise FunctionError(f"output {name} uses {', '.join(unknown)}, which is not an input")
+    found = []
+    for output, function in functions.items():
+        for pin in inputs:
+            side = [other for other in inputs if other != pin]
+            by_sense = {"positive_unate": [], "negative_unate": []}
+            for state in states(side):
+                low, high = function({**state, pin: False}), function({**state, pin: True})
+                if low != high:
+                    by_sense["positive_unate" if high else "negative_unate"].append(state)
+            split = all(by_sense.values())
+            for sense, chosen in by_sense.items():
+                if chosen:
+                    when = " | ".join(condition(state) for state in chosen) if split else None
+                    found.append({"pin": pin, "output": output, "sense": sense, "states": chosen, "when": when})
+    return found

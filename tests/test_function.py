@@ -1,0 +1,80 @@
+"""Boolean functions and the timing arcs they imply."""
+
+import pytest
+
+from fulcrum.function import Function, FunctionError, arcs, condition, states
+
+MUX2 = {"X": "(A0&!S) | (A1&S)"}
+
+
+def arc_list(found, pin):
+    return [(arc["sense"], arc["when"]) for arc in found if arc["pin"] == pin]
+
+
+def test_mux2_select_splits():
+    found = arcs(["A0", "A1", "S"], MUX2)
+    assert arc_list(found, "S") == [("positive_unate", "!A0&A1"), ("negative_unate", "A0&!A1")]
+
+
+def test_mux2_data_is_unate():
+    found = [arc for arc in arcs(["A0", "A1", "S"], MUX2) if arc["pin"] == "A0"]
+    assert [(arc["sense"], arc["when"]) for arc in found] == [("positive_unate", None)]
+    assert found[0]["states"] == [{"A1": False, "S": False}, {"A1": True, "S": False}]
+
+
+def test_xor3_splits_with_two_states():
+    found = arcs(["A", "B", "C"], {"X": "A^B^C"})
+    assert len(found) == 6
+    assert all(len(arc["states"]) == 2 and arc["when"] for arc in found)
+    assert arc_list(found, "A") == [("positive_unate", "!B&!C | B&C"), ("negative_unate", "!B&C | B&!C")]
+
+
+def test_inverter():
+    found = arcs(["A"], {"Y": "!A"})
+    assert [(arc["sense"], arc["when"], arc["states"]) for arc in found] == [("negative_unate", None, [{}])]
+
+
+@pytest.mark.parametrize("text, state, value", [
+    ("!A&B", {"A": 0, "B": 0}, False),
+    ("A|B&C", {"A": 1, "B": 0, "C": 0}, True),
+    ("A&B|C", {"A": 0, "B": 0, "C": 1}, True),
+    ("A^B|C", {"A": 1, "B": 1, "C": 1}, True),
+    ("A|B^C", {"A": 1, "B": 1, "C": 1}, True),
+    ("A^B&C", {"A": 1, "B": 1, "C": 0}, True),
+    ("A&B^C", {"A": 0, "B": 1, "C": 1}, True),
+    ("!(A|B)", {"A": 0, "B": 1}, False),
+])
+def test_precedence(text, state, value):
+    assert Function(text)(state) is value
+
+
+def test_states_and_condition():
+    assert list(states(["A", "B"]))[1] == {"A": False, "B": True}
+    assert condition({"A": True, "B": False}) == "A&!B"
+    assert condition({}) == "1"
+
+
+@pytest.mark.parametrize("text", ["", "  ", "(A&B", "A&B)", "A$B", "A&", "A|", "!", "()", "A B"])
+def test_garbled_function(text):
+    with pytest.raises(FunctionError):
+        Function(text)
+
+
+def test_output_uses_unknown_pin():
+    with pytest.raises(FunctionError, match="B"):
+        arcs(["A"], {"Y": "A&B"})
+
+
+def test_repeated_input():
+    with pytest.raises(FunctionError, match="A"):
+        arcs(["A", "A"], {"Y": "A"})
+
+
+def test_missing_value():
+    with pytest.raises(FunctionError, match="B"):
+        Function("A&B")({"A": True})
+
+
+def test_value_not_a_level():
+    with pytest.raises(FunctionError):
+        Function("A&B")({"A": True, "B": "0"})

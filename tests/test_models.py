@@ -1,0 +1,99 @@
+"""Corners of the specification and the cut device models."""
+
+import re
+
+import pytest
+
+from fulcrum.models import ModelError, corners, devices, light_include
+
+TT = '[[corner]]\nname = "tt_025C_1v80"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\n'
+SS = '[[corner]]\nname = "ss_100C_1v60"\nprocess = "ss"\nvdd = 1.6\ntemp = 100\n'
+
+# device lines as Magic's extraction writes them
+EXTRACTED = """* NGSPICE file created from fmx12t__mux2_1.ext - technology: sky130A
+
+.subckt fmx12t__mux2_1 A0 A1 S X VGND VNB VPB VPWR
+X0 X m VPWR VPB sky130_fd_pr__pfet_01v8 ad=0.3 pd=2.88 as=0.16 ps=1.34 w=1.14 l=0.15
+X1 m S a0 VNB sky130_fd_pr__nfet_01v8_lvt ad=0.09 pd=0.92 as=0.11 ps=1.36 w=0.65 l=0.15
+X2 VGND m X VNB sky130_fd_pr__nfet_01v8_lvt ad=0.17 pd=1.82 as=0.09 ps=0.92 w=0.65 l=0.15
+C0 VPWR X 0.12f
+.ends
+"""
+PAIR = ["sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8"]
+
+
+def limits(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    return path
+
+
+def test_project_corners():
+    found = corners()
+    assert list(found) == ["tt_025C_1v80", "ss_100C_1v60"]
+    assert found["tt_025C_1v80"] == {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25.0}
+    assert found["ss_100C_1v60"] == {"name": "ss_100C_1v60", "process": "ss", "vdd": 1.6, "temp": 100.0}
+
+
+@pytest.mark.parametrize("text", [
+    'kind = "cells"\n',
+    TT.replace("vdd = 1.8\n", ""),
+    TT.replace("temp = 25\n", ""),
+    TT.replace('name = "tt_025C_1v80"\n', ""),
+    TT.replace('"tt"', '"typical"'),
+    TT.replace("vdd = 1.8", "vdd = 0.0"),
+    TT.replace("vdd = 1.8", "vdd = true"),
+    TT.replace("vdd = 1.8", 'vdd = "1.8"'),
+    TT.replace("temp = 25", "temp = nan"),
+    TT + TT.replace('"tt"', '"ss"'),
+    TT.replace("[[corner]]", "[corner]"),
+    "corner = 3\n",
+    "[[corner\n",
+])
+def test_bad_limits(tmp_path, text):
+    with pytest.raises(ModelError):
+        corners(limits(tmp_path, text))
+
+
+def test_limits_file_missing_or_unreadable(tmp_path):
+    with pytest.raises(ModelError, match="no such"):
+        corners(tmp_path / "absent.toml")
+    with pytest.raises(ModelError):
+        corners(tmp_path)
+    (tmp_path / "binary.toml").write_bytes(b"\xff\xfe\x00")
+    with pytest.raises(ModelError, match="TOML"):
+        corners(tmp_path / "binary.toml")
+
+
+def test_corners_keep_order(tmp_path):
+    assert list(corners(limits(tmp_path, SS + TT))) == ["ss_100C_1v60", "tt_025C_1v80"]
+
+
+def test_devices():
+    assert devices(EXTRACTED) == PAIR
+    assert devices(EXTRACTED.upper()) == PAIR
+    assert devices("X3 a b c\n+ d sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n") == ["sky130_fd_pr__pfet_01v8_hvt"]
+    assert devices("* X4 a b c d sky130_fd_pr__nfet_01v8 w=1\n") == []
+
+
+def test_light_include(tmp_path):
+    text = light_include("tt", PAIR, tmp_path).read_text()
+    assert sorted(re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)) == PAIR
+    assert len(re.findall(r"^\.ends\b", text, re.M | re.I)) == 2
+    assert "parameters_fet_tt.spice" in text
+
+
+def test_light_include_unknown_device(tmp_path):
+    with pytest.raises(ModelError, match="sky130_fd_pr__nfet_01v8_xyz"):
+        light_include("tt", PAIR + ["sky130_fd_pr__nfet_01v8_xyz"], tmp_path)
+
+
+def test_light_include_unknown_process(tmp_path):
+    with pytest.raises(ModelError, match="typical"):
+        light_include("typical", PAIR, tmp_path)
+
+
+def test_light_include_needs_other_subcircuits(tmp_path):
+    # this device instantiates a base subcircuit and a parasitic diode from another model file
+    with pytest.raises(ModelError, match="diode"):
+        light_include("tt", ["sky130_fd_pr__nfet_g5v0d16v0"], tmp_path)

@@ -13,7 +13,17 @@ make check    # unit tests, the four build groups in order, and the whole sign-o
 
 Both run from a fresh checkout on a machine with the tools listed below. `.ci/run` installs the Python packages of `requirements.txt` and the few Debian packages that the build uses, checks the tools, and calls `make check`.
 
-Built files go to `build/` only. `make views` copies the built LEF over the committed `lef/`, and that copy is committed with the change that caused it. The sign-off run compares the two and fails on a stale committed view.
+Built files go to `build/` only. `make views` copies the built LEF, Liberty and Verilog over the committed `lef/`, `lib/` and `verilog/`, and that copy is committed with the change that caused it. The sign-off run compares each pair and fails on a stale committed view.
+
+## Views
+
+| View | Folder | Made by |
+| --- | --- | --- |
+| LEF, with the site `unit12t` | `lef/` | the layout script of each cell |
+| Liberty, tt_025C_1v80 and ss_100C_1v60 | `lib/` | `make lib`, the characteriser, on the netlists of `signoff extract` (see `doc/characterisation.md`) |
+| Verilog with specify delays from the tt Liberty | `verilog/` | `make verilog` |
+
+The GDS is built under `build/gds/` and never committed.
 
 ## Cells
 
@@ -23,7 +33,7 @@ Built files go to `build/` only. `make views` copies the built LEF over the comm
 | `fmx12t__tap_1` | ties the n-well to VPWR and the substrate to VGND | 0.46 x 4.08 |
 | `fmx12t__fill_1`, `_2`, `_4`, `_8` | rails and wells only | 0.46 to 3.68 x 4.08 |
 
-The other cells of the library, the Liberty views and the multiplier are not built yet. Each has a row in `signoff/pending`, which `make` and `make check` print.
+The other cells of the library and the multiplier are not built yet. Each has a row in `signoff/pending`, which `make` and `make check` print.
 
 ## Sign-off
 

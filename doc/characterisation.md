@@ -1,15 +1,59 @@
 # Characterisation
 
-The characteriser is not written yet. Its rules are set down here so that the first version keeps them; each rule that has no test yet has a row in `signoff/pending`.
+We characterise every cell on the netlist that `signoff extract` writes for it (`build/extracted/CELL.spice`), because that is the netlist that the sign-off run simulates again. `make lib` runs `python3 -m fulcrum.characterise`, which writes one Liberty file per corner of the specification under `build/lib/`, and `make verilog` adds the specify blocks to the cell models under `build/verilog/`. `make views` copies both over the committed `lib/` and `verilog/`.
 
-It reads the netlist that `signoff extract` writes for each cell, the device models of `libs.tech/combined/sky130.lib.spice`, and the cell's description of pins, function and arcs. It writes one Liberty file per corner (`tt_025C_1v80` and `ss_100C_1v60`) under `build/lib/`, with the kit's conventions: ns and pF, delay at 50%, slew from 20% to 80%, and a straight input ramp.
+A cell is described in `cells/FUNCTION/cell.toml` by its inputs, the function of each output in Liberty syntax, and its drive. The arcs follow from the functions. For example the MUX2 gets one positive-unate arc from each data input, and two arcs from S, one for each sense, with `when` conditions `!A0&A1` and `A0&!A1`.
+
+## Conventions
+
+The Liberty files keep the kit's conventions, so that the comparison with `sky130_fd_sc_hd` is made on equal terms.
+
+| Item | Value |
+| --- | --- |
+| units | ns, pF, V, mA, nW for leakage, pJ for internal energy |
+| delay | 50% of the input to 50% of the output |
+| slew | 20% to 80%, derate 1.0 |
+| input waveform | straight ramp (its full swing takes slew / 0.6) |
+| input slews (ns) | 0.01, 0.04, 0.15, 0.5, 1.5 |
+| loads (pF) at drive 1 | 0.0005, 0.002, 0.008, 0.03, 0.1, multiplied by the drive |
+| corners | tt_025C_1v80 and ss_100C_1v60, read from the specification |
+
+## Transients
+
+One transient moves one input up and then down, with the other inputs held at one side state, at one slew and load. Every output edge that follows is measured, so one run serves all outputs and both edges. The work is split by cell, corner and input. Each piece is one ngspice process in its own folder under `build/char/`, with one thread, and the pieces run in parallel with the longest first. A progress line is printed as each piece ends.
+
+Each edge gets a window of the input ramp plus the cell's settling allowance (1 ns unless `settle_ns` says more) plus six times a rough output slew (20 ps plus 5 ns/pF of load). Every output must lie within 2% of its rail at the start and the end of each window, or the run stops. The largest time step is a fifth of the same rough output slew, and the run sets `chgtol=1e-16` and `trtol=0.3`. We need both because the default settings sampled a fast output edge behind a slow input ramp only every 10 to 20 ps, and the 20% to 80% slew then read up to 20% high. With these settings the slews of the MUX2 lie within 0.6% of a run with a 0.2 ps step.
+
+The kit's combined model library takes about 10 s to load in each ngspice process. We therefore cut the subcircuits of the devices that the netlists use out of the same kit files (`models_fet.spice` and its parameter files) into a temporary folder outside the project, for each run. It loads in about 0.3 s and gives the same waveforms to the last digit.
 
 ## Side states
 
-Each table entry is the delay of the slowest side state that sensitises the arc at that slew and load, because the slowest state can change across a table (design review finding 6). With up to four states every state is simulated at every point. With more, all states are simulated at the four corners and the centre of the grid, and every state that is slowest at any of those five points is then simulated over the whole grid.
+Each table entry is the delay of the slowest side state that sensitises the arc at that slew and load, because the slowest state can change across a table (design review finding 6). The slew and the internal energy at that entry come from the same run. With up to four states, every state is simulated at every point. With more, all states are simulated at the four corners and the centre of the grid first, and each state that was slowest at any of those five points is then simulated over the whole grid.
 
-The fastest state is kept as well, in a minimum-delay Liberty for each corner. Hold checks of registered blocks read that view, because a table of slowest states makes hold slack optimistic (second review, case R4). For example an arc of 200 ps in its slowest state and 120 ps in its fastest, where hold needs 150 ps, shows 50 ps of slack against the slow table and a 30 ps violation in the fast state. The hold check of the registered multiplier uses the minimum-delay view at every corner, the fast corner included.
+## Other figures
 
-## Inputs that switch together
+| Figure | How it is measured |
+| --- | --- |
+| pin capacitance | charge drawn from the input's source over the edge's window, over the swing, at the middle slew and the smallest load, averaged over the side states; `capacitance` is the mean of rise and fall |
+| internal energy | supply charge over the window times VDD, less the mean leakage current times the window, less C V^2 of each output load that the supply charges; shared equally among the outputs that switch |
+| leakage | VDD times the DC supply current (VPWR and VPB) for every input state, with `cell_leakage_power` the mean |
 
-Inputs that the sign-off configuration pairs with `legal` never move alone. The select pair of `fmx12t__muxs2_1` (`legal = "S ^ S_N"`) is driven as complements, with the skew between them that `fmx12t__xnx2_1` gives at the same corner, and the delay is measured from the later of the two rails. That delay is written to the arcs of both S and S_N (second review, case R3). Moving one rail alone would start or end in the illegal state S = S_N, where both branches of the MUX* conduct, so the measured delay would read short or the edge would be missing. The kit comparison bench and the path simulations of the block drive the pair the same way.
+A test checks the energy against C V^2 of 50 fF inside an inverter cell (`tests/test_characterise.py`), which gives 174 fJ against 162 fJ by hand. The sign-off run re-simulates delays, slews, capacitance, leakage and energy. In the run of the first landing of the characteriser its `arcs` check found every MUX2 delay and slew within 0.4% of its own ngspice runs at both corners.
+
+## Errors
+
+A missing or garbled netlist, an ngspice error, a transient that stops short of its end, an output that does not settle, and an edge that does not happen each stop the run with a message that names the cell, corner, arc and grid point, for example `fmx12t__muxtg2_1 ss_100C_1v60 A1->X at slew 0.5 ns, load 0.1 pF, side state !A0&S: the transient stopped at 1.2e-08 s of 1.743e-08 s (no convergence)`. There is no time limit.
+
+## Verilog timing
+
+The specify block of each model has one path for each Liberty arc, with the `when` condition as a state-dependent path. Its delays are the cell_rise and cell_fall entries at the middle of the tt tables (slew 0.15 ns, load 0.008 pF at drive 1), rounded to 1 ps inside the table's range. Note that Icarus applies specify delays only with `-gspecify`.
+
+## Not built yet
+
+The following parts of the plan are not in the characteriser yet, and each has a row in `signoff/pending`.
+
+- The minimum-delay Liberty with the fastest side state at every point, which the hold check of the registered block reads (second review, case R4).
+- Inputs that switch together. The select pair of `fmx12t__muxs2_1` (`legal = "S ^ S_N"`) must be driven as complements with the skew that `fmx12t__xnx2_1` gives at the same corner, with the delay measured from the later rail and written to the arcs of both S and S_N (second review, case R3). Moving one rail alone would start or end in the illegal state S = S_N, where both branches conduct.
+- Three-state outputs, whose pin capacitance is measured with the driver off.
+
+Input pins carry no internal energy of their own yet, so a data input that toggles while its output holds (A1 of the MUX2 while S is low) adds no power in a power analysis.
