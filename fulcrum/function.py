@@ -33,7 +33,7 @@ class Function:
             raise FunctionError(f"{text!r}: trailing {self._tokens[self._position][0]!r}")
         self.inputs = sorted(self._names(self._tree))
 
-    # grammar, lowest precedence first: | then ^ then & then !
+    # Liberty's precedence, lowest first: | then & then ^ then !, so A^B&C is (A^B)&C as Yosys reads it
     def _peek(self):
         return self._tokens[self._position][0] if self._position < len(self._tokens) else None
 
@@ -50,13 +50,13 @@ class Function:
         return node
 
     def _either(self):
-        return self._binary("|", self._xor)
-
-    def _xor(self):
-        return self._binary("^", self._both)
+        return self._binary("|", self._both)
 
     def _both(self):
-        return self._binary("&", self._unary)
+        return self._binary("&", self._xor)
+
+    def _xor(self):
+        return self._binary("^", self._unary)
 
     def _unary(self):
         kind = self._peek()

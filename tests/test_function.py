@@ -40,8 +40,10 @@ def test_inverter():
     ("A&B|C", {"A": 0, "B": 0, "C": 1}, True),
     ("A^B|C", {"A": 1, "B": 1, "C": 1}, True),
     ("A|B^C", {"A": 1, "B": 1, "C": 1}, True),
-    ("A^B&C", {"A": 1, "B": 1, "C": 0}, True),
-    ("A&B^C", {"A": 0, "B": 1, "C": 1}, True),
+    ("A^B&C", {"A": 1, "B": 1, "C": 0}, False),
+    ("A^B&C", {"A": 1, "B": 0, "C": 1}, True),
+    ("A&B^C", {"A": 0, "B": 1, "C": 1}, False),
+    ("A&B^C", {"A": 1, "B": 1, "C": 0}, True),
     ("!(A|B)", {"A": 0, "B": 1}, False),
 ])
 def test_precedence(text, state, value):

@@ -4,20 +4,45 @@ CI must finish within 60 minutes on a machine that may have only two cores, so e
 
 | Step | Budget (CPU min) | Measured |
 | --- | --- | --- |
-| installs and tool checks | 3 | 3 s wall |
-| layouts, LEF, extraction of own and kit cells | 4 | 6.8 s wall (own cells only) |
-| characterisation, all cells, two corners | 35 | not built |
-| Verilog, datasheets | 2 | not built |
+| installs and tool checks | 3 | 3.3 s wall |
+| layouts, LEF, extraction of own and kit cells | 4 | about 8 s wall (own cells only) |
+| characterisation, all cells, two corners | 35 | 20 s wall, 0.6 CPU min (MUX2 only); about 46 CPU min projected for the library |
+| Verilog, datasheets | 2 | under 1 s (Verilog only) |
 | three routed blocks | 15 | not built |
 | block checks and path simulations | 5 | not built |
-| unit tests | 3 | 1.6 s wall |
-| sign-off run, with the kit benches and the faults | 23 | 27.5 s wall, 0.8 CPU min |
-| total | 90 | 39 s wall, 1.0 CPU min |
+| unit tests | 3 | 7.7 s wall |
+| sign-off run, with the kit benches and the faults | 23 | 36 s wall, 1.0 CPU min |
+| total | 90 | 74 s wall, 2.0 CPU min |
 
 ## The measuring run
 
-The figures come from `.ci/run` on a fresh clone of main with the first six cells (`fmx12t__muxtg2_1`, `fmx12t__tap_1` and the four fill cells), held to two cores with `taskset -c 0,1` on an eight-core machine, with an empty HOME. The whole run took 39 s of wall time and 55.7 s of user time. A separate `signoff run signoff/fmx12t.toml` under the same two cores took 28.2 s of wall time, 45.9 s of user time and 4.0 s of system time.
+The figures come from `.ci/run` on a fresh clone of main after the characteriser landed, with the MUX2, the tap and the four fill cells, held to two cores with `taskset -c 0,1` on an eight-core machine, with an empty HOME. The whole run took 74 s of wall time, 110 s of user time and 9 s of system time. In the same clone, under the same two cores, `make lib` took 20 s of wall time and 37 s of CPU time, and a separate `signoff run signoff/fmx12t.toml` took 36 s of wall time and 60 s of CPU time.
 
-In that sign-off run every check but routed, liberty and arcs ran: drc and abutment with KLayout and Magic's full rules (15 s and 21 s, overlapping), lvs, pex and lef (about 7 s each), original (5 s), the tap and rail benches at both corners (21 s, with logic), and the two planted faults (5 s). The routed block, the Liberty checks and the kit benches did not run, so the sign-off figure will grow with them.
+That sign-off run judged every check but routed. The Liberty checks (liberty and arcs at both corners) took about 20 s and the three planted faults 13 s, alongside drc and abutment (14 s and 18 s, overlapping). The routed block and the kit benches did not run, so the sign-off figure will grow with them.
 
-The 25-point characterisation batch of a compressor-sized netlist at ss has not been timed, because the characteriser does not exist yet. That measurement and the characterisation step are pending rows, and the table's characterisation budget stays an estimate until then.
+## Characterisation batches
+
+`make budget` extracts the kit's `sky130_fd_sc_hd__fa_1` and times one ngspice process that runs 25 grid points of one side state at ss_100C_1v60, as the characteriser runs them. Two kit fa_1 cells in series stand in for the compressor, at its size of 56 devices. In the measuring clone on two cores it gave these figures.
+
+| Netlist | Devices | CPU for 25 points | Per point |
+| --- | --- | --- | --- |
+| `fmx12t__muxtg2_1` | 12 | 2.1 s | 0.08 s |
+| two `sky130_fd_sc_hd__fa_1` in series | 56 | 22.1 s | 0.88 s |
+
+The MUX2 averaged 0.12 s a point over its whole characterisation (300 transients at two corners, 37 s of CPU). The compressor-sized batch runs with a settling allowance of 3 ns rather than 1 ns, because the sum takes about 1 ns to follow its first input at ss.
+
+Two levers are already in. Each ngspice process loads only the two device models that the library uses, which takes about 0.3 s instead of 10 s for the kit's whole combined library. A finer charge tolerance (`chgtol=1e-16`, `trtol=0.3`) lets the largest step be a fifth of the expected output slew rather than a fifteenth, which made a point about 2.5 times faster at the same accuracy.
+
+## Projection for the library
+
+The projection counts the transients of each planned cell from its function, with the side-state rule of the characteriser (all states everywhere up to four states, otherwise five sample points and then the slowest states over the grid), and prices each point by device count between the two measured netlists (0.12 s at 12 devices, 0.88 s at 56). The second stage of the compressor is taken as about 400 transients, because its count depends on which states turn out slowest.
+
+| Cells | Transients per corner | Per point | CPU per corner |
+| --- | --- | --- | --- |
+| `muxtg2_1`, `muxi2t_1`, `xnx2_1`, `muxs2_1` | 550 | 0.12 s | 66 s |
+| `cmp42_1` (880 first stage, about 400 second) | 1,300 | 0.78 s | 1,014 s |
+| `fa_1`, `fa_2` | 600 | 0.40 s | 240 s |
+| `ha_1`, `inv`, `buf`, `and2` and `ebufn` at both drives | 500 | 0.12 s | 60 s |
+| total | 2,950 | | 1,380 s |
+
+At two corners this comes to about 46 CPU minutes against the budget of 35, and the compressor alone is three quarters of it. This is a miss, and it is listed in `signoff/pending`. The compressor's arcs to SUM and CARRY have eight side states each, and the side inputs that its COUT does not depend on (X4 and CIN) multiply the states of the COUT arcs by four. The levers left, in order, are a settling allowance fitted to each cell, fewer second-stage states where two states give the same table within a picosecond, and a longer budget for characterisation taken from the routed blocks' share if they come in under 15.

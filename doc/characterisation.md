@@ -38,7 +38,7 @@ Each table entry is the delay of the slowest side state that sensitises the arc 
 | internal energy | supply charge over the window times VDD, less the mean leakage current times the window, less C V^2 of each output load that the supply charges; shared equally among the outputs that switch |
 | leakage | VDD times the DC supply current (VPWR and VPB) for every input state, with `cell_leakage_power` the mean |
 
-A test checks the energy against C V^2 of 50 fF inside an inverter cell (`tests/test_characterise.py`), which gives 174 fJ against 162 fJ by hand. The sign-off run re-simulates delays, slews, capacitance, leakage and energy. In the run of the first landing of the characteriser its `arcs` check found every MUX2 delay and slew within 0.4% of its own ngspice runs at both corners.
+A test checks the energy against C V^2 of 50 fF inside an inverter cell (`tests/test_characterise.py`), which gives 174 fJ against 162 fJ from C V^2 alone (the devices add their own drain and gate charge). The sign-off run re-simulates delays, slews, capacitance, leakage and energy. In the run of the first landing of the characteriser its `arcs` check found every MUX2 delay and slew within 0.4% of its own ngspice runs at both corners.
 
 ## Errors
 
