@@ -211,8 +211,7 @@ class Piece:
 
     def _deck(self, runs, model_file):
         cell, vdd = self.cell, self.corner["vdd"]
-        ports_ = ports(self.netlist.read_text(), cell["name"])
-        nodes = " ".join(port.lower() for port in ports_)
+        nodes = " ".join(port.lower() for port in ports(self.netlist.read_text(), cell["name"]))
         outputs = list(cell["outputs"])
         lines = [f"* {self.where()}", f".include {model_file}", f".temp {self.corner['temp']:g}",
                  f".param vdd={vdd:g}", f".include {self.netlist.resolve()}"]
@@ -425,7 +424,7 @@ def write_liberty(path, corner, cells, generator):
              "  pulling_resistance_unit : \"1kohm\";", "  capacitive_load_unit (1, \"pf\");",
              "  nom_process : 1;", f"  nom_voltage : {vdd:g};", f"  nom_temperature : {corner['temp']:g};",
              f"  operating_conditions (\"{corner['name']}\") {{",
-             f"    process : 1;", f"    voltage : {vdd:g};", f"    temperature : {corner['temp']:g};", "  }",
+             "    process : 1;", f"    voltage : {vdd:g};", f"    temperature : {corner['temp']:g};", "  }",
              f"  default_operating_conditions : \"{corner['name']}\";"]
     for kind in ("input_threshold_pct", "output_threshold_pct"):
         lines += [f"  {kind}_rise : {MIDDLE * 100:g};", f"  {kind}_fall : {MIDDLE * 100:g};"]

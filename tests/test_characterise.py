@@ -1,4 +1,4 @@
-"""Characteriser: side-state choice, measurement limits, failures and one energy check by hand."""
+"""Characteriser: side-state choice, measurement limits, failures and one energy check against C V^2."""
 
 from pathlib import Path
 
@@ -120,6 +120,24 @@ def test_settled_output_just_inside_the_limit(tmp_path):
 def test_unsettled_output_just_past_the_limit(tmp_path):
     with pytest.raises(char.CharError, match="not within 2% of"):
         measure(tmp_path, 1.8 * (1 - char.SETTLE) - 0.001)
+
+
+@pytest.mark.parametrize("short, fails", [(0.5e-6, False), (2e-6, True)])
+def test_transient_that_stops_short(tmp_path, short, fails):
+    # the last sample is moved from the stop time to just inside or just past the allowed shortfall
+    cell = describe("test_inv", ["A"], {"Y": "!A"})
+    piece = char.Piece(cell, TT, "A", "unused.spice", tmp_path)
+    path = tmp_path / "run0.txt"
+    write_wave(path, cell, (0, 0), 1.8)
+    lines = path.read_text().splitlines()
+    stop = float(lines[-1].split()[0])
+    lines[-1] = f"{stop * (1 - short):.12e} " + lines[-1].split(" ", 1)[1]
+    path.write_text("\n".join(lines) + "\n")
+    if fails:
+        with pytest.raises(char.CharError, match="no convergence"):
+            piece._measure(path, {}, (0, 0), 1.8)
+    else:
+        assert piece._measure(path, {}, (0, 0), 1.8)["fall"]["Y"][0] > 0
 
 
 def test_missing_and_garbled_data(tmp_path):

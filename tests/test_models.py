@@ -1,10 +1,12 @@
 """Corners of the specification and the cut device models."""
 
 import re
+import subprocess
+from pathlib import Path
 
 import pytest
 
-from fulcrum.models import ModelError, corners, devices, light_include
+from fulcrum.models import ModelError, corners, devices, kit_models, light_include
 
 TT = '[[corner]]\nname = "tt_025C_1v80"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\n'
 SS = '[[corner]]\nname = "ss_100C_1v60"\nprocess = "ss"\nvdd = 1.6\ntemp = 100\n'
@@ -97,3 +99,23 @@ def test_light_include_needs_other_subcircuits(tmp_path):
     # this device instantiates a base subcircuit and a parasitic diode from another model file
     with pytest.raises(ModelError, match="diode"):
         light_include("tt", ["sky130_fd_pr__nfet_g5v0d16v0"], tmp_path)
+
+
+def test_light_include_simulates_as_the_kit_library(tmp_path):
+    # a second simulation of one inverter edge with the kit's whole combined library, at the slow corner
+    cases = Path(__file__).parent / "cases" / "char"
+    waves = {}
+    for name, models in (("light", f".include {light_include('ss', PAIR, tmp_path)}"),
+                         ("kit", f".lib {kit_models() / 'sky130.lib.spice'} ss")):
+        folder = tmp_path / name
+        folder.mkdir()
+        (folder / "run.sp").write_text("\n".join([
+            f"* inverter edge with the {name} models", models, ".temp 100", f".include {cases / 'inv_cap.spice'}",
+            "Vpwr vpwr 0 1.6", "Vgnd vgnd 0 0", "Va a 0 pwl(0 0 0.1n 0 0.2n 1.6)",
+            "X1 a y vgnd vgnd vpwr vpwr test_inv_cap", ".control", "tran 5p 1n 0 5p", "wrdata out.txt v(y) i(vpwr)",
+            ".endc", ".end", ""]))
+        subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, check=True)
+        waves[name] = [[float(word) for word in line.split()] for line in (folder / "out.txt").read_text().splitlines()]
+    assert len(waves["light"]) == len(waves["kit"]) > 100
+    assert waves["light"][-1][1] < 0.05
+    assert max(abs(a - b) for one, other in zip(waves["light"], waves["kit"]) for a, b in zip(one, other)) < 1e-9

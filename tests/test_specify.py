@@ -1,6 +1,5 @@
 """Specify blocks written from Liberty delay tables."""
 
-import shutil
 import subprocess
 
 import pytest
@@ -86,7 +85,6 @@ def test_model_is_kept(tmp_path):
     assert text == head + MODEL.replace("endmodule", block + "endmodule")
 
 
-@pytest.mark.skipif(not shutil.which("iverilog"), reason="no iverilog")
 def test_output_compiles(tmp_path):
     rise, fall = grid(0.1, SLEWS, LOADS), grid(1.1, SLEWS, LOADS)
     arcs = [timing("A", rise, fall), timing("B", rise, fall), timing("S", rise, fall, when="!A&B"),

@@ -9,6 +9,8 @@ Every layout is drawn by a `klayout.db` script in the cell's folder under `cells
 ```
 make          # build the views that exist, then list them and what is still pending
 make check    # unit tests, the four build groups in order, and the whole sign-off run
+make views    # copy the built LEF, Liberty and Verilog over the committed ones
+make budget   # time the 25-point characterisation batches at ss
 ```
 
 Both run from a fresh checkout on a machine with the tools listed below. `.ci/run` installs the Python packages of `requirements.txt` and the few Debian packages that the build uses, checks the tools, and calls `make check`.
