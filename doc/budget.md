@@ -4,19 +4,19 @@ CI must finish within 60 minutes on a machine that may have only two cores, so e
 
 | Step | Budget (CPU min) | Measured |
 | --- | --- | --- |
-| installs and tool checks | 3 | 3.3 s wall |
-| layouts, LEF, extraction of own and kit cells | 4 | about 8 s wall (own cells only) |
+| installs and tool checks | 3 | 2.8 s wall |
+| layouts, LEF, extraction of own and kit cells | 4 | about 5 s wall (own cells only, the core step less `make lib`) |
 | characterisation, all cells, two corners | 35 | 20 s wall, 0.6 CPU min (MUX2 only); about 46 CPU min projected for the library |
 | Verilog, datasheets | 2 | under 1 s (Verilog only) |
 | three routed blocks | 15 | not built |
 | block checks and path simulations | 5 | not built |
-| unit tests | 3 | 7.7 s wall |
+| unit tests | 3 | 14.7 s wall |
 | sign-off run, with the kit benches and the faults | 23 | 36 s wall, 1.0 CPU min |
-| total | 90 | 74 s wall, 2.0 CPU min |
+| total | 90 | 73 s wall, 1.9 CPU min |
 
 ## The measuring run
 
-The figures come from `.ci/run` on a fresh clone of main after the characteriser landed, with the MUX2, the tap and the four fill cells, held to two cores with `taskset -c 0,1` on an eight-core machine, with an empty HOME. The whole run took 74 s of wall time, 110 s of user time and 9 s of system time. In the same clone, under the same two cores, `make lib` took 20 s of wall time and 37 s of CPU time, and a separate `signoff run signoff/fmx12t.toml` took 36 s of wall time and 60 s of CPU time.
+The figures come from `.ci/run` on a fresh clone of main with the characteriser, the MUX2, the tap and the four fill cells, held to two cores with `taskset -c 0,1` on an eight-core machine, with an empty HOME. The whole run took 73 s of wall time and 106 s of user time, and its sign-off step 32 s of wall time. The unit tests include one second simulation with the kit's whole model library, which takes about 10 s to load. In a fresh clone of the commit before those tests, under the same two cores, `make lib` took 20 s of wall time and 37 s of CPU time, and a separate `signoff run signoff/fmx12t.toml` took 36 s of wall time and 60 s of CPU time.
 
 That sign-off run judged every check but routed. The Liberty checks (liberty and arcs at both corners) took about 20 s and the three planted faults 13 s, alongside drc and abutment (14 s and 18 s, overlapping). The routed block and the kit benches did not run, so the sign-off figure will grow with them.
 
