@@ -46,9 +46,12 @@ class Group:
 
 def _numbers(text):
     try:
-        return [float(word) for word in text.replace(",", " ").split()]
+        found = [float(word) for word in text.replace(",", " ").split()]
     except ValueError:
         raise LibertyError(f"not a list of numbers: {text!r}") from None
+    if not all(math.isfinite(value) for value in found):
+        raise LibertyError(f"not a list of finite numbers: {text!r}")
+    return found
 
 
 TOKEN = re.compile(r'\s+|/\*.*?\*/|\\[ \t\r]*\n|"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+', re.S)

@@ -111,3 +111,9 @@ def test_kit_library():
     arc = [arc for arc in cell.one("pin", "X").find("timing") if arc.simple["related_pin"] == "A0"][0]
     index_1, index_2, rows = arc.table("cell_rise")
     assert len(rows) == len(index_1) and all(len(line) == len(index_2) for line in rows)
+
+
+@pytest.mark.parametrize("word", ["nan", "inf", "-inf"])
+def test_table_value_not_finite(word):
+    with pytest.raises(LibertyError, match="finite"):
+        timing(SMALL.replace("0.065", word)).table("cell_rise")
