@@ -128,6 +128,39 @@ def pwl(edges, vdd):
     return " ".join(f"{value:.10g}" for value in points)
 
 
+def bench(cell, corner, netlist, model_file, title):
+    """The first lines of a deck: models, corner, the cell's netlist, its supplies and the instance."""
+    nodes = " ".join(port.lower() for port in ports(Path(netlist).read_text(), cell["name"]))
+    lines = [f"* {title}", f".include {model_file}", f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}",
+             f".include {Path(netlist).resolve()}"]
+    lines += [f"Vsupply_{name.lower()} {name.lower()} 0 {{{level}}}" for name, level in SUPPLIES.items()]
+    return lines + [f"Xdut {nodes} {cell['name']}"]
+
+
+def simulate(folder, deck, where):
+    """Runs a deck in a fresh folder with one ngspice thread, and returns its log; an ngspice error stops the run.
+
+    where(number) names the transient or state that the log's last "fulcrum run" line points at.
+    """
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (folder / "run.sp").write_text(deck)
+    log = folder / "run.log"
+    with log.open("w") as out:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                env={**os.environ, "OMP_NUM_THREADS": "1"}).returncode
+    text = log.read_text(errors="replace")
+    if status != 0 or re.search(r"^\s*(?:Error|ERROR)\b", text, re.M):
+        numbers = re.findall(r"^fulcrum run (\d+)$", text, re.M)
+        lines = [line for line in text.splitlines() if re.search(r"error|abort|too small", line, re.I)]
+        raise CharError(f"{where(int(numbers[-1]) if numbers else None)}: ngspice failed "
+                        f"({'; '.join(lines[:3]) or f'exit {status}'}); see {log}")
+    return text
+
+
 class Piece:
     """One input of one cell at one corner: its transients, in one ngspice process for each stage."""
 
@@ -185,23 +218,9 @@ class Piece:
 
     def _stage(self, stage, runs, model_file):
         folder = self.folder / stage
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        simulate(folder, self._deck(runs, model_file),
+                 lambda number: self.where(*runs[number]) if number is not None else self.where())
         vdd = self.corner["vdd"]
-        deck = self._deck(runs, model_file)
-        (folder / "run.sp").write_text(deck)
-        log = folder / "run.log"
-        with log.open("w") as out:
-            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                    env={**os.environ, "OMP_NUM_THREADS": "1"}).returncode
-        text = log.read_text(errors="replace")
-        if status != 0 or re.search(r"^\s*(?:Error|ERROR)\b", text, re.M):
-            failed = _failed_run(text)
-            where = self.where(*runs[failed]) if failed is not None else self.where()
-            lines = [line for line in text.splitlines() if re.search(r"error|abort|too small", line, re.I)]
-            raise CharError(f"{where}: ngspice failed ({'; '.join(lines[:3]) or f'exit {status}'}); see {log}")
         for number, (state, point) in enumerate(runs):
             try:
                 self.results[(_key(state), point)] = self._measure(folder / f"run{number}.txt", state, point, vdd)
@@ -211,18 +230,14 @@ class Piece:
 
     def _deck(self, runs, model_file):
         cell, vdd = self.cell, self.corner["vdd"]
-        nodes = " ".join(port.lower() for port in ports(self.netlist.read_text(), cell["name"]))
         outputs = list(cell["outputs"])
-        lines = [f"* {self.where()}", f".include {model_file}", f".temp {self.corner['temp']:g}",
-                 f".param vdd={vdd:g}", f".include {self.netlist.resolve()}"]
-        lines += [f"Vsupply_{name.lower()} {name.lower()} 0 {{{level}}}" for name, level in SUPPLIES.items()]
+        lines = bench(cell, self.corner, self.netlist, model_file, self.where())
         first = timing(SLEWS[0], LOADS[0], 1)
         lines.append(f"Vmove {self.pin.lower()} 0 pwl({pwl(first, vdd)})")
         lines += [f"Vside_{name.lower()} {name.lower()} 0 0" for name in self.side]
         lines += [f"Cload_{name.lower()} {name.lower()} 0 1f" for name in outputs]
         # ngspice's default charge tolerance of 10 fC ignores the error on femtofarad nodes
-        lines += [f"Xdut {nodes} {cell['name']}", ".option chgtol=1e-16 trtol=0.3",
-                  ".control", "set wr_singlescale", "set wr_vecnames"]
+        lines += [".option chgtol=1e-16 trtol=0.3", ".control", "set wr_singlescale", "set wr_vecnames"]
         vectors = " ".join([f"v({self.pin.lower()})"] + [f"v({name.lower()})" for name in outputs]
                            + ["i(vsupply_vpwr)", "i(vsupply_vpb)", "i(vmove)"])
         for number, (state, (i, j)) in enumerate(runs):
@@ -308,11 +323,6 @@ def _unique(states):
     return found
 
 
-def _failed_run(log):
-    numbers = re.findall(r"^fulcrum run (\d+)$", log, re.M)
-    return int(numbers[-1]) if numbers else None
-
-
 def pick(runs, slowest=True):
     """The state whose measured delay is the greatest (or least); runs are ((delay, slew, energy), state)."""
     if not runs:
@@ -347,35 +357,26 @@ def read_data(path):
 
 def leakage(cell, corner, netlist, folder, model_file):
     """Leakage power in nW for every input state, from one ngspice process."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     inputs = cell["inputs"]
-    nodes = " ".join(port.lower() for port in ports(Path(netlist).read_text(), cell["name"]))
-    lines = [f"* {cell['name']} {corner['name']} leakage", f".include {model_file}", f".temp {corner['temp']:g}",
-             f".param vdd={corner['vdd']:g}", f".include {Path(netlist).resolve()}"]
-    lines += [f"Vsupply_{name.lower()} {name.lower()} 0 {{{level}}}" for name, level in SUPPLIES.items()]
+    where = f"{cell['name']} {corner['name']} leakage"
+    lines = bench(cell, corner, netlist, model_file, where)
     lines += [f"Vin_{name.lower()} {name.lower()} 0 0" for name in inputs]
-    lines += [f"Xdut {nodes} {cell['name']}", ".control"]
+    lines.append(".control")
     every = list(logic.states(inputs))
     for number, state in enumerate(every):
+        lines.append(f"echo \"fulcrum run {number}\"")
         lines += [f"alter vin_{name.lower()} dc={corner['vdd'] if state[name] else 0:g}" for name in inputs]
         lines += ["op", "let supply = -(i(vsupply_vpwr) + i(vsupply_vpb))", f"echo \"fulcrum leak {number} $&supply\""]
     lines += [".endc", ".end", ""]
-    (folder / "run.sp").write_text("\n".join(lines))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"})
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    values = dict(re.findall(r"^fulcrum leak (\d+) (\S+)$", result.stdout, re.M))
+    text = simulate(folder, "\n".join(lines),
+                    lambda number: f"{where} of {logic.condition(every[number])}" if number is not None else where)
+    values = dict(re.findall(r"^fulcrum leak (\d+) (\S+)$", text, re.M))
     found = {}
     for number, state in enumerate(every):
         try:
             found[logic.condition(state)] = float(values[str(number)]) * corner["vdd"] * 1e9
         except (KeyError, ValueError):
-            raise CharError(f"{cell['name']} {corner['name']} leakage: no current for {logic.condition(state)}; "
-                            f"see {folder / 'run.log'}") from None
+            raise CharError(f"{where}: no current for {logic.condition(state)}; see {Path(folder) / 'run.log'}") from None
     return found
 
 

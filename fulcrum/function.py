@@ -92,6 +92,10 @@ class Function:
         left, right = self._value(node[1], state), self._value(node[2], state)
         return {"&": left and right, "|": left or right, "^": left != right}[kind]
 
+    def verilog(self):
+        """The function as a Verilog expression. Every XOR is put in parentheses, because Verilog binds & tighter."""
+        return _verilog(self._tree, 0)
+
     def __call__(self, state):
         missing = [name for name in self.inputs if name not in state]
         if missing:
@@ -100,6 +104,22 @@ class Function:
         if odd:
             raise FunctionError(f"{self.text!r}: {', '.join(odd)} must be 0 or 1")
         return bool(self._value(self._tree, {name: bool(value) for name, value in state.items()}))
+
+
+VERILOG = {"|": (" | ", 1), "&": ("&", 2), "^": (" ^ ", 3)}
+
+
+def _verilog(node, outer):
+    kind = node[0]
+    if kind == "name":
+        return node[1]
+    if kind == "const":
+        return "1'b1" if node[1] else "1'b0"
+    if kind == "!":
+        return "!" + _verilog(node[1], 4)
+    symbol, level = VERILOG[kind]
+    text = _verilog(node[1], level) + symbol + _verilog(node[2], level)
+    return f"({text})" if level < outer or level == 3 else text
 
 
 def states(names):

@@ -1,13 +1,13 @@
 """Cell models with specify blocks, from the delays of one Liberty corner."""
 
 import argparse
-import ast
 import math
 import re
 import sys
 from decimal import ROUND_CEILING, ROUND_FLOOR, ROUND_HALF_UP, Decimal
 from pathlib import Path
 
+from . import function as logic
 from . import liberty
 from .rules import ROOT
 
@@ -15,10 +15,6 @@ from .rules import ROOT
 POINT = 0.5
 PICOSECOND = Decimal("0.001")
 AXES = ["input_net_transition", "total_output_net_capacitance"]
-
-# Python's *, + and << stand in for Liberty's ^, & and | because they bind in the same order.
-STAND_IN = str.maketrans({"!": "~", "^": "*", "&": "+", "|": "<<"})
-OPERATORS = {ast.LShift: (" | ", 1), ast.Add: ("&", 2), ast.Mult: (" ^ ", 3)}
 
 
 class SpecifyError(Exception):
@@ -45,25 +41,14 @@ def delay(library, timing, kind, where):
 
 
 def condition(text, inputs, where):
-    """A Verilog expression for a Liberty `when` condition, with every XOR in parentheses."""
+    """A Verilog expression for a Liberty `when` condition over the input pins."""
     try:
-        if not re.fullmatch(r"[\w\s!&|^()]+", text):
-            raise SyntaxError
-        return verilog(ast.parse(text.translate(STAND_IN), mode="eval").body, inputs)
-    except SyntaxError:
-        raise SpecifyError(f'{where}: when "{text}" is not a condition over the input pins') from None
-
-
-def verilog(node, inputs, outer=0):
-    if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
-        symbol, level = OPERATORS[type(node.op)]
-        text = verilog(node.left, inputs, level) + symbol + verilog(node.right, inputs, level)
-        return f"({text})" if level < outer or level == 3 else text
-    if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.Invert):
-        return "!" + verilog(node.operand, inputs, 4)
-    if isinstance(node, ast.Name) and node.id in inputs:
-        return node.id
-    raise SyntaxError
+        function = logic.Function(text)
+    except logic.FunctionError:
+        function = None
+    if function is None or not set(function.inputs) <= inputs:
+        raise SpecifyError(f'{where}: when "{text}" is not a condition over the input pins')
+    return function.verilog()
 
 
 def paths(library, cell, name):

@@ -197,6 +197,19 @@ def test_non_converging_run_names_the_point(tmp_path, model_file):
         run_piece(tmp_path, model_file, "stuck.spice", "test_stuck")
 
 
+def test_leakage_of_an_inverter(tmp_path, model_file):
+    cell = describe("test_inv_cap", ["A"], {"Y": "!A"})
+    found = char.leakage(cell, TT, CASES / "inv_cap.spice", tmp_path, model_file)
+    assert sorted(found) == ["!A", "A"] and all(value > 0 for value in found.values())
+
+
+def test_leakage_op_that_fails_names_the_state(tmp_path, model_file):
+    # the operating point of A high has no solution; its current must not be taken from the state before it
+    cell = describe("test_stuck", ["A"], {"Y": "!A"})
+    with pytest.raises(char.CharError, match="test_stuck tt_025C_1v80 leakage of A: ngspice failed"):
+        char.leakage(cell, TT, CASES / "stuck.spice", tmp_path, model_file)
+
+
 def test_arcs_of_the_mux2_description():
     cell = char.description("fmx12t__muxtg2_1")
     senses = sorted((arc["pin"], arc["sense"], arc["when"]) for arc in cell["arcs"])
