@@ -7,7 +7,7 @@ TIMED = scripts/timed
 export PYTHONPATH := $(CURDIR)
 
 # group 1: the central cells built so far and the cells that the block needs
-CORE = muxtg2 tap fill
+CORE = muxtg2 muxi2t xnx2 muxs2 tap fill
 
 .PHONY: all core block sequential more cell site extract lib verilog budget views test check signoff pending clean
 

@@ -90,9 +90,11 @@ none of their fixes is built yet. A finding stays open, with its own row in
        configuration sets ``legal = "S ^ S_N"``. The Verilog model gives x
        when S equals S_N, and a generator test asserts that each muxs2 takes
        S and S_N from the X and X_N of one xnx2.
-     - Comes with ``fmx12t__muxs2_1``. Arcs from both rails in
-       ``signoff run``, the generator test on the select pair of each muxs2,
-       and the exhaustive simulation, which shows x on a miswired select.
+     - Arcs from both rails of ``fmx12t__muxs2_1`` in the liberty and arcs
+       checks of ``signoff run``, and the Verilog model's x in its logic
+       check. The generator test on the select pair of each muxs2 and the
+       exhaustive simulation, which shows x on a miswired select, come with
+       the tree generator.
      - open (pending row ``fulcrum:review:5``)
    * - 6
      - For the X1 to COUT arc of cmp42 the slowest side state changes across
@@ -198,7 +200,12 @@ none of their fixes is built yet. A finding stays open, with its own row in
      - S and S_N move as complements, with the skew that xnx2 gives them, in
        characterisation, in the kit bench and in the path runs. The slowest
        delay, taken from the later rail, is written to both arcs.
-     - Not built yet.
+     - ``tests/test_characterise.py`` moves S alone on the MUX* schematic,
+       which stops on an unsettled output, and moves the pair, which gives
+       clean edges. The characteriser moves the pair on one edge, because
+       signoff's arcs check does the same and the xnx2's skew moves the
+       select arcs far past its tolerance (``doc/characterisation.md``,
+       Select pairs). The skew, the kit bench and the path runs are open.
      - open (pending row ``fulcrum:review:R3``)
    * - R4
      - Liberty keeps only the slowest side state, so hold checks become

@@ -72,12 +72,39 @@ def make_description(cell, data, path):
     settle = data.get("settle_ns", 1.0)
     if isinstance(settle, bool) or not isinstance(settle, (int, float)) or not settle > 0:
         raise CharError(f"{path}: {cell} has settle_ns = {settle!r}, not a time above zero")
+    legal, complement, skew = data.get("legal"), data.get("complement", {}), data.get("skew")
+    if legal is not None and not (isinstance(legal, str) and legal.strip()):
+        raise CharError(f"{path}: {cell} has legal = {legal!r}, not a condition")
+    if not (isinstance(complement, dict) and all(isinstance(pin, str) for pin in (*complement, *complement.values()))):
+        raise CharError(f"{path}: {cell} has complement = {complement!r}, not a table of follower = leader")
     try:
-        arcs = logic.arcs(inputs, outputs)
+        arcs = logic.arcs(inputs, outputs, complement, legal)
+        allowed = logic.Function(legal) if legal else None
     except logic.FunctionError as error:
         raise CharError(f"{path}: {cell}: {error}") from None
+    for follower, leader in complement.items():
+        if allowed is None or any(allowed(state) and state[follower] == state[leader] for state in logic.states(inputs)):
+            raise CharError(f"{path}: {cell}: legal must hold only while {follower} and {leader} differ")
+    if skew is not None:
+        keys = {"cell", "true", "complement"}
+        if len(complement) != 1 or not isinstance(skew, dict) or set(skew) != keys or not all(isinstance(value, str) for value in skew.values()):
+            raise CharError(f"{path}: {cell}: skew needs one complement pair and the keys {', '.join(sorted(keys))}")
     return {"name": cell, "inputs": inputs, "outputs": outputs, "drive": drive, "arcs": arcs, "settle_ns": float(settle),
+            "legal": legal, "complement": dict(complement), "skew": skew,
             "slews": SLEWS, "loads": tuple(load * drive for load in LOADS)}
+
+
+def movers(cell):
+    """The inputs that a piece moves: every input but the followers of complement pairs."""
+    return [pin for pin in cell["inputs"] if pin not in cell.get("complement", {})]
+
+
+def follower_of(cell, pin):
+    return next((follower for follower, leader in cell.get("complement", {}).items() if leader == pin), None)
+
+
+def leader_of(cell, pin):
+    return cell.get("complement", {}).get(pin, pin)
 
 
 def ports(netlist, cell):
@@ -104,27 +131,33 @@ def area(cell):
 
 # Stimulus
 
-def timing(slew, load, drive, settle=1.0):
+def timing(slew, load, drive, settle=1.0, lead=0.0):
     """Edge start times, stop time and largest step for one transient, all in seconds.
 
-    settle is the cell's own delay allowance in ns, beyond the input ramp and the load's share.
+    settle is the cell's own delay allowance in ns, beyond the input ramp and the load's share. lead is the
+    largest time in seconds by which a follower's edge can come before or after the moving pin's.
     """
     ramp = slew / (HIGH - LOW) * 1e-9
     # The largest step is a fifth of a rough output slew (20 ps and 5 ns/pF), so that the output's 20% and 80%
     # crossings are sampled finely. With a step set by the input ramp alone, fast output edges behind slow
     # inputs read up to 20% slow.
     output = 20e-12 + 5e-9 * load / drive
-    window = ramp + settle * 1e-9 + 6 * output
-    rise = 0.1e-9
+    window = ramp + settle * 1e-9 + 6 * output + 2 * lead
+    rise = 0.1e-9 + lead
     fall = rise + window
     found = {"ramp": ramp, "rise": rise, "fall": fall, "stop": fall + window,
              "step": max(0.5e-12, min(output / 5, 20e-12))}
     return {key: round(value, 15) for key, value in found.items()}
 
 
-def pwl(edges, vdd):
+def pwl(edges, vdd, skew=None):
+    """The moving pin's ramps, or with skew its follower's: the complement, each edge shifted by its skew."""
     r, f, ramp = edges["rise"], edges["fall"], edges["ramp"]
-    points = (0, 0, r, 0, r + ramp, vdd, f, vdd, f + ramp, 0)
+    if skew is None:
+        points = (0, 0, r, 0, r + ramp, vdd, f, vdd, f + ramp, 0)
+    else:
+        r, f = r + skew["rise"], f + skew["fall"]
+        points = (0, vdd, r, vdd, r + ramp, 0, f, 0, f + ramp, vdd)
     return " ".join(f"{value:.10g}" for value in points)
 
 
@@ -164,12 +197,18 @@ def simulate(folder, deck, where):
 class Piece:
     """One input of one cell at one corner: its transients, in one ngspice process for each stage."""
 
-    def __init__(self, cell, corner, pin, netlist, folder):
+    def __init__(self, cell, corner, pin, netlist, folder, skew=None):
         self.cell, self.corner, self.pin = cell, corner, pin
         self.netlist = Path(netlist)
         self.folder = Path(folder)
+        self.follower = follower_of(cell, pin)
+        if pin in cell.get("complement", {}):
+            raise CharError(f"{cell['name']}: {pin} follows {leader_of(cell, pin)} and is not moved on its own")
+        # skew in seconds of the follower's edge after the pin's, for the pin's rise and fall
+        self.skew = dict(skew or {"rise": 0.0, "fall": 0.0}) if self.follower else None
+        self.lead = max(abs(value) for value in self.skew.values()) if self.skew else 0.0
         self.arcs = [arc for arc in cell["arcs"] if arc["pin"] == pin]
-        self.side = [other for other in cell["inputs"] if other != pin]
+        self.side = [other for other in cell["inputs"] if other not in (pin, self.follower)]
         self.results = {}
         self.transients = 0
         wide = [arc for arc in self.arcs if len(arc["states"]) > ALL_POINTS_STATES]
@@ -184,6 +223,8 @@ class Piece:
         s, c = (self.cell["slews"][point[0]], self.cell["loads"][point[1]]) if point else (None, None)
         arc = f"{self.pin}->{output or ','.join(self.cell['outputs'])}"
         text = f"{self.cell['name']} {self.corner['name']} {arc}"
+        if self.follower:
+            text += f" with {self.follower} as its complement"
         if edge:
             text += f" ({self.pin} {edge})"
         if point:
@@ -234,27 +275,34 @@ class Piece:
         lines = bench(cell, self.corner, self.netlist, model_file, self.where())
         first = timing(SLEWS[0], LOADS[0], 1)
         lines.append(f"Vmove {self.pin.lower()} 0 pwl({pwl(first, vdd)})")
+        if self.follower:
+            lines.append(f"Vfollow {self.follower.lower()} 0 pwl({pwl(first, vdd, {'rise': 0, 'fall': 0})})")
         lines += [f"Vside_{name.lower()} {name.lower()} 0 0" for name in self.side]
         lines += [f"Cload_{name.lower()} {name.lower()} 0 1f" for name in outputs]
         # ngspice's default charge tolerance of 10 fC ignores the error on femtofarad nodes
         lines += [".option chgtol=1e-16 trtol=0.3", ".control", "set wr_singlescale", "set wr_vecnames"]
         vectors = " ".join([f"v({self.pin.lower()})"] + [f"v({name.lower()})" for name in outputs]
-                           + ["i(vsupply_vpwr)", "i(vsupply_vpb)", "i(vmove)"])
+                           + ["i(vsupply_vpwr)", "i(vsupply_vpb)", "i(vmove)"] + (["i(vfollow)"] if self.follower else []))
         for number, (state, (i, j)) in enumerate(runs):
-            edges = timing(cell["slews"][i], cell["loads"][j], cell["drive"], cell["settle_ns"])
+            edges = timing(cell["slews"][i], cell["loads"][j], cell["drive"], cell["settle_ns"], self.lead)
             lines.append(f"echo \"fulcrum run {number}\"")
             lines += [f"alter vside_{name.lower()} dc={vdd if state[name] else 0:g}" for name in self.side]
             lines += [f"alter cload_{name.lower()} capacitance={cell['loads'][j] * 1e-12:.6g}" for name in outputs]
             lines.append(f"alter @vmove[pwl] = [ {pwl(edges, vdd)} ]")
+            if self.follower:
+                lines.append(f"alter @vfollow[pwl] = [ {pwl(edges, vdd, self.skew)} ]")
             lines.append(f"tran {edges['step']:.10g} {edges['stop']:.10g} 0 {edges['step']:.10g}")
             lines.append(f"wrdata run{number}.txt {vectors}")
         lines += ["echo \"fulcrum done\"", ".endc", ".end", ""]
         return "\n".join(lines)
 
     def _measure(self, path, state, point, vdd):
-        """Delay, slew and internal energy of every output edge, and the pin's charge, for one transient."""
+        """Delay, slew and internal energy of every output edge, and the pins' charge, for one transient.
+
+        With a follower the delay runs from the later of the two rails, and each window opens at the earlier."""
         cell = self.cell
-        edges = timing(cell["slews"][point[0]], cell["loads"][point[1]], cell["drive"], cell["settle_ns"])
+        edges = timing(cell["slews"][point[0]], cell["loads"][point[1]], cell["drive"], cell["settle_ns"], self.lead)
+        skew = self.skew or {"rise": 0.0, "fall": 0.0}
         load = cell["loads"][point[1]] * 1e-12
         try:
             columns = read_data(path)
@@ -267,11 +315,16 @@ class Piece:
         stimulus = columns[f"v({self.pin.lower()})"]
         supply = [-(a + b) for a, b in zip(columns["i(vsupply_vpwr)"], columns["i(vsupply_vpb)"])]
         moved = [-value for value in columns["i(vmove)"]]
+        followed = [-value for value in columns["i(vfollow)"]] if self.follower else None
         result = {}
         end = min(edges["stop"], times[-1])
-        for edge, start, stop in (("rise", edges["rise"], edges["fall"]), ("fall", edges["fall"], end)):
+        opens = {edge: edges[edge] + min(0.0, skew[edge]) for edge in ("rise", "fall")}
+        for edge, start, stop in (("rise", opens["rise"], opens["fall"]), ("fall", opens["fall"], end)):
             before = {**state, self.pin: edge == "fall"}
             after = {**state, self.pin: edge == "rise"}
+            if self.follower:
+                before[self.follower], after[self.follower] = not before[self.pin], not after[self.pin]
+            later = max(0.0, skew[edge])
             measured, rising = {}, []
             for output, text in cell["outputs"].items():
                 wave = columns[f"v({output.lower()})"]
@@ -288,7 +341,7 @@ class Piece:
                 if found is None:
                     raise CharError(f"{self.where(state, point, edge, output)}: no {'rising' if end_level else 'falling'} "
                                     f"edge of {output} to measure")
-                measured[output] = found
+                measured[output] = (found[0] - later, found[1])
                 if end_level:
                     rising.append(output)
             leakage = (waves.value_at(times, supply, start) + waves.value_at(times, supply, stop)) / 2
@@ -298,7 +351,44 @@ class Piece:
             result[edge] = {output: (delay * 1e9, slew * 1e9, share) for output, (delay, slew) in measured.items()}
             charge = waves.integral(times, moved, start, stop)
             result[f"cap_{edge}"] = abs(charge) / vdd * 1e12
+            if followed:
+                # the follower falls while the pin rises
+                own = "fall" if edge == "rise" else "rise"
+                result[f"follow_cap_{own}"] = abs(waves.integral(times, followed, start, stop)) / vdd * 1e12
         return result
+
+
+def skews(source, corner, netlist, folder, model_file, true, complement):
+    """How far the complement output of a source cell lags its true output, in seconds, when the true output
+    rises and when it falls: the widest of its input moves and side states at the middle of its grid.
+
+    A pair of select rails driven by such a cell arrives with this skew, so a follower is moved that much
+    after its leader."""
+    for name in (true, complement):
+        if name not in source["outputs"]:
+            raise CharError(f"{source['name']} has no output {name} to drive a pair from")
+    middle = dict(source, slews=(source["slews"][len(source["slews"]) // 2],),
+                  loads=(source["loads"][len(source["loads"]) // 2],))
+    found = {"rise": [], "fall": []}
+    for pin in movers(middle):
+        piece = Piece(middle, corner, pin, netlist, Path(folder) / pin).run(model_file)
+        for (state, _), result in piece.results.items():
+            for edge in ("rise", "fall"):
+                delays = result[edge]
+                if true in delays and complement in delays:
+                    after = {**dict(state), pin: edge == "rise"}
+                    direction = "rise" if logic.Function(source["outputs"][true])(after) else "fall"
+                    found[direction].append((delays[complement][0] - delays[true][0]) * 1e-9)
+    if not (found["rise"] and found["fall"]):
+        raise CharError(f"{source['name']} {corner['name']}: no input move switches both {true} and {complement} each way")
+    return {direction: widest(values) for direction, values in found.items()}
+
+
+def widest(values):
+    """The value of greatest magnitude; the first of equals."""
+    if not values:
+        raise CharError("no skew to pick from")
+    return max(values, key=abs)
 
 
 def grid(cell):
@@ -362,7 +452,8 @@ def leakage(cell, corner, netlist, folder, model_file):
     lines = bench(cell, corner, netlist, model_file, where)
     lines += [f"Vin_{name.lower()} {name.lower()} 0 0" for name in inputs]
     lines.append(".control")
-    every = list(logic.states(inputs))
+    allowed = logic.Function(cell["legal"]) if cell.get("legal") else None
+    every = [state for state in logic.states(inputs) if allowed is None or allowed(state)]
     for number, state in enumerate(every):
         lines.append(f"echo \"fulcrum run {number}\"")
         lines += [f"alter vin_{name.lower()} dc={corner['vdd'] if state[name] else 0:g}" for name in inputs]
@@ -385,14 +476,19 @@ def leakage(cell, corner, netlist, folder, model_file):
 def tables(cell, pieces):
     """Timing and energy tables of every arc: the slowest side state at each grid point."""
     by_pin = {piece.pin: piece for piece in pieces}
+    flip = {"rise": "fall", "fall": "rise"}
     found = []
     for arc in cell["arcs"]:
-        piece = by_pin.get(arc["pin"])
+        # a follower's arcs come from its leader's runs, whose edges are the follower's own reversed
+        leader = leader_of(cell, arc["pin"])
+        piece = by_pin.get(leader)
         if piece is None:
             raise CharError(f"{cell['name']}: no results for input {arc['pin']}")
         entry = dict(arc)
         for output_edge in ("rise", "fall"):
-            cause = output_edge if arc["sense"] == "positive_unate" else ("fall" if output_edge == "rise" else "rise")
+            cause = output_edge if arc["sense"] == "positive_unate" else flip[output_edge]
+            if leader != arc["pin"]:
+                cause = flip[cause]
             rows = []
             for i in range(len(cell["slews"])):
                 row = []
@@ -410,7 +506,9 @@ def tables(cell, pieces):
     for piece in pieces:
         middle = (len(cell["slews"]) // 2, 0)
         runs = [value for (state, point), value in piece.results.items() if point == middle]
-        capacitance[piece.pin] = tuple(sum(run[f"cap_{edge}"] for run in runs) / len(runs) for edge in ("rise", "fall"))
+        for pin, key in ((piece.pin, "cap"), (piece.follower, "follow_cap")):
+            if pin:
+                capacitance[pin] = tuple(sum(run[f"{key}_{edge}"] for run in runs) / len(runs) for edge in ("rise", "fall"))
     return found, capacitance
 
 
@@ -492,14 +590,19 @@ def _cell_lines(cell):
 # Driver
 
 def characterise(names, corner_names, jobs, netlists=BUILD / "extracted", out=BUILD / "lib", work=BUILD / "char",
-                 generator="python3 -m fulcrum.characterise", log=print):
+                 generator="python3 -m fulcrum.characterise", log=print, point=None):
+    """Writes the Liberty of every corner and returns the paths. With point = (slew in ns, load in pF), each
+    cell is run at that one point instead, and the arcs of each cell and corner are returned."""
+    if point is not None and not (len(point) == 2 and all(isinstance(value, (int, float)) and value > 0 for value in point)):
+        raise CharError(f"a point needs a slew and a load above zero, not {point!r}")
     all_corners = models.corners()
     unknown = [name for name in corner_names if name not in all_corners]
     if unknown:
         raise CharError(f"no corner {', '.join(unknown)} in the specification")
     cells = [description(name) for name in names]
+    sources = {cell["skew"]["cell"]: description(cell["skew"]["cell"]) for cell in cells if cell["skew"]}
     texts = {}
-    for cell in cells:
+    for cell in [*cells, *sources.values()]:
         path = Path(netlists) / f"{cell['name']}.spice"
         try:
             texts[cell["name"]] = path.read_text()
@@ -509,7 +612,10 @@ def characterise(names, corner_names, jobs, netlists=BUILD / "extracted", out=BU
         want = set(cell["inputs"]) | set(cell["outputs"]) | set(SUPPLIES)
         if have != want:
             raise CharError(f"{cell['name']}: the netlist's ports {sorted(have)} are not the description's {sorted(want)}")
+    for cell in cells:
         cell["area"] = area(cell["name"])
+        if point:
+            cell["slews"], cell["loads"] = (float(point[0]),), (float(point[1]),)
     kinds = sorted({device for text in texts.values() for device in models.devices(text)})
     if not kinds:
         raise CharError("the netlists instantiate no kit device")
@@ -521,8 +627,17 @@ def characterise(names, corner_names, jobs, netlists=BUILD / "extracted", out=BU
             for cell in cells:
                 netlist = Path(netlists) / f"{cell['name']}.spice"
                 base = Path(work) / cell["name"] / name
-                pieces += [Piece(cell, corner, pin, netlist, base / pin) for pin in cell["inputs"]]
-                leaks.append((cell, corner, netlist, base / "leakage"))
+                skew = None
+                if cell["skew"]:
+                    given = cell["skew"]
+                    skew = skews(sources[given["cell"]], corner, Path(netlists) / f"{given['cell']}.spice", base / "skew",
+                                 model_files[name], given["true"], given["complement"])
+                    follower, leader = next(iter(cell["complement"].items()))
+                    log(f"char: {cell['name']} {name}: {follower} lags {leader} by {skew['rise'] * 1e12:.1f} ps as {leader} "
+                        f"rises and {skew['fall'] * 1e12:.1f} ps as it falls (from {given['cell']})")
+                pieces += [Piece(cell, corner, pin, netlist, base / pin, skew) for pin in movers(cell)]
+                if not point:
+                    leaks.append((cell, corner, netlist, base / "leakage"))
         pieces.sort(key=lambda piece: -piece.cost)
         started = time.monotonic()
         with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -540,6 +655,9 @@ def characterise(names, corner_names, jobs, netlists=BUILD / "extracted", out=BU
                 log(f"char: {piece.where()}: {piece.transients} transients ({done} of {len(pieces)}, "
                     f"{time.monotonic() - started:.1f} s)")
             leak_values = {(cell["name"], corner["name"]): future.result() for future, (cell, corner) in leak_futures.items()}
+    if point:
+        return {(cell["name"], name): tables(cell, [piece for piece in pieces if piece.cell is cell and piece.corner["name"] == name])[0]
+                for name in corner_names for cell in cells}
     written = []
     for name in corner_names:
         corner = all_corners[name]
@@ -555,15 +673,45 @@ def characterise(names, corner_names, jobs, netlists=BUILD / "extracted", out=BU
     return written
 
 
+def slowest(arcs):
+    """The slowest output edge of a cell's arcs at a one-point grid: delay and slew in ns, and what moved."""
+    found = []
+    for arc in arcs:
+        for output_edge in ("rise", "fall"):
+            delay, slew, _ = arc[output_edge][0][0]
+            moved = output_edge if arc["sense"] == "positive_unate" else ("fall" if output_edge == "rise" else "rise")
+            found.append((delay, slew, f"{arc['pin']} {moved} to {arc['output']} {output_edge}"
+                          + (f" when {arc['when']}" if arc["when"] else "")))
+    if not found:
+        raise CharError("no arc to pick from")
+    return max(found, key=lambda entry: entry[0])
+
+
+def point_report(found, point, areas):
+    lines = [f"worst arc of each cell at {point[0]:g} ns input slew (20% to 80%) and {point[1]:g} pF load",
+             f"{'cell':<20} {'corner':<14} {'area um2':>9} {'delay ns':>9} {'slew ns':>8}  arc"]
+    for (name, corner), arcs in found.items():
+        delay, slew, arc = slowest(arcs)
+        lines.append(f"{name:<20} {corner:<14} {areas[name]:>9.3f} {delay:>9.4f} {slew:>8.4f}  {arc}")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fulcrum.characterise")
     parser.add_argument("cells", nargs="*", help="cells to characterise (default: every cell with a cell.toml)")
     parser.add_argument("--corner", action="append", help="corner name (default: every corner of the specification)")
+    parser.add_argument("--point", nargs=2, type=float, metavar=("SLEW_NS", "LOAD_PF"),
+                        help="run each cell at this one point and print its slowest arc, writing no Liberty")
     parser.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
     try:
         names = args.cells or described()
         corner_names = args.corner or list(models.corners())
+        if args.point:
+            found = characterise(names, corner_names, max(1, args.jobs), work=BUILD / "point", point=tuple(args.point),
+                                 log=lambda text: None)
+            print("\n".join(point_report(found, args.point, {name: area(name) for name in names})))
+            return 0
         for path in characterise(names, corner_names, max(1, args.jobs)):
             print(f"char: wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
     except (CharError, models.ModelError, liberty.LibertyError) as error:

@@ -133,11 +133,13 @@ def condition(state):
     return "&".join(name if value else f"!{name}" for name, value in state.items()) or "1"
 
 
-def arcs(inputs, outputs):
+def arcs(inputs, outputs, complement=None, legal=None):
     """The arcs of a cell.
 
     Each arc is a dict with the related pin, the output, the sense and the side states that sensitise it. An
     input that moves an output both ways gives two arcs, each with a `when` condition over its side states.
+    complement maps a follower pin to its leader: the two always move together as complements, so neither is
+    a side input of the other's arcs. legal is a condition that every state before and after a move must meet.
     """
     repeated = sorted({pin for pin in inputs if inputs.count(pin) > 1})
     if repeated:
@@ -147,18 +149,39 @@ def arcs(inputs, outputs):
         unknown = [pin for pin in function.inputs if pin not in inputs]
         if unknown:
             raise FunctionError(f"output {name} uses {', '.join(unknown)}, which is not an input")
+    partner = pairs(inputs, complement)
+    allowed = Function(legal) if legal else None
+    if allowed:
+        unknown = [pin for pin in allowed.inputs if pin not in inputs]
+        if unknown:
+            raise FunctionError(f"legal uses {', '.join(unknown)}, which is not an input")
     found = []
     for output, function in functions.items():
         for pin in inputs:
-            side = [other for other in inputs if other != pin]
+            other = partner.get(pin)
+            side = [name for name in inputs if name not in (pin, other)]
             by_sense = {"positive_unate": [], "negative_unate": []}
             for state in states(side):
-                low, high = function({**state, pin: False}), function({**state, pin: True})
-                if low != high:
-                    by_sense["positive_unate" if high else "negative_unate"].append(state)
+                low, high = ({**state, pin: level, **({other: not level} if other else {})} for level in (False, True))
+                if allowed and not (allowed(low) and allowed(high)):
+                    continue
+                if function(low) != function(high):
+                    by_sense["positive_unate" if function(high) else "negative_unate"].append(state)
             split = all(by_sense.values())
             for sense, chosen in by_sense.items():
                 if chosen:
                     when = " | ".join(condition(state) for state in chosen) if split else None
                     found.append({"pin": pin, "output": output, "sense": sense, "states": chosen, "when": when})
     return found
+
+
+def pairs(inputs, complement):
+    """Both directions of a follower-to-leader map, checked against the inputs."""
+    partner = {}
+    for follower, leader in (complement or {}).items():
+        if follower not in inputs or leader not in inputs:
+            raise FunctionError(f"the pair {follower} and {leader} must both be inputs")
+        if follower == leader or follower in partner or leader in partner:
+            raise FunctionError(f"{follower} and {leader} cannot be a pair: each pin belongs to one pair at most")
+        partner[follower], partner[leader] = leader, follower
+    return partner

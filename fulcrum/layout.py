@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import lef
+from . import cdl, lef
 from .rules import ROOT
 from .template import Template
 
@@ -229,6 +229,11 @@ class Cell:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
         return path
+
+    def write(self, schematic, script, cls="CORE"):
+        """The GDS and the LEF under build/, with the LEF's pins in the port order of the schematic."""
+        self.gds()
+        return self.lef(cdl.ports(schematic, self.name), generator=f"make core ({script})", cls=cls)
 
     def _layer_box(self, layer):
         return next(box for one, box, _ in self.shapes if one == layer)

@@ -1,5 +1,7 @@
 """Characteriser: side-state choice, measurement limits, failures and one energy check against C V^2."""
 
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -232,3 +234,192 @@ def test_description_errors(tmp_path):
     (folder / "cell.toml").write_text("[demo_1\n")
     with pytest.raises(char.CharError, match="not a TOML"):
         char.description("demo_1", tmp_path / "cells")
+
+
+# Complementary pairs
+
+MUXS = {"X": "(S&!S_N&A1) | (!S&S_N&A0)", "X_N": "!((S&!S_N&A1) | (!S&S_N&A0))"}
+
+
+def describe_pair(name="test_muxs2", pair=True, slews=(0.05,), loads=(0.005,)):
+    data = {"drive": 1, "inputs": ["A0", "A1", "S", "S_N"], "outputs": MUXS}
+    if pair:
+        data.update(legal="S ^ S_N", complement={"S_N": "S"})
+    return {**char.make_description(name, data, "test"), "slews": slews, "loads": loads}
+
+
+def test_paired_select_move_against_a_single_rail_move(tmp_path, model_file):
+    # Moving S alone starts or ends with S = S_N, where the AOI22 outputs are no longer complements; the paired
+    # move gives both outputs a clean edge from each select edge.
+    paired = char.Piece(describe_pair(), TT, "S", CASES / "muxs2.spice", tmp_path / "paired").run(model_file)
+    result = paired.results[(char._key(state(A0=0, A1=1)), (0, 0))]
+    for edge in ("rise", "fall"):
+        assert sorted(result[edge]) == ["X", "X_N"]
+        assert all(0.02 < delay < 0.3 for delay, _, _ in result[edge].values())
+    assert result["follow_cap_rise"] > 0 and result["follow_cap_fall"] > 0
+    with pytest.raises(char.CharError, match="test_muxs2 tt_025C_1v80 S->.*not within 2%"):
+        char.Piece(describe_pair(pair=False), TT, "S", CASES / "muxs2.spice", tmp_path / "single").run(model_file)
+
+
+def test_delay_runs_from_the_later_rail(tmp_path, model_file):
+    # With !A0&A1 the logic gives X_N = !S, so a late S_N shortens the delay by about its lag and an early S_N
+    # leaves it about the same. S_N still sets the strength of the pull-up, so the bounds are a share of the lag,
+    # tight enough to catch the rails swapped (an error of the whole lag) or a lag counted twice.
+    lag = 20e-12 * 1e9
+    delays = {}
+    for name, skew in (("none", 0.0), ("late", lag), ("early", -lag)):
+        piece = char.Piece(describe_pair(), TT, "S", CASES / "muxs2.spice", tmp_path / name,
+                           {"rise": skew * 1e-9, "fall": skew * 1e-9})
+        delays[name] = piece.run(model_file).results[(char._key(state(A0=0, A1=1)), (0, 0))]
+    for edge in ("rise", "fall"):
+        none, late, early = (delays[name][edge]["X_N"][0] for name in ("none", "late", "early"))
+        assert abs((none - late) - lag) < 0.3 * lag
+        assert abs(early - none) < 0.5 * lag
+
+
+def test_follower_tables_and_capacitance_come_from_the_leader():
+    cell = describe_pair()
+    pieces = []
+    for pin in char.movers(cell):
+        piece = char.Piece(cell, TT, pin, "unused.spice", "unused")
+        for arc in piece.arcs:
+            for one in arc["states"]:
+                run = {"rise": {out: (0.1, 0.05, 0.0) for out in MUXS}, "fall": {out: (0.2, 0.05, 0.0) for out in MUXS},
+                       "cap_rise": 0.001, "cap_fall": 0.002, "follow_cap_rise": 0.003, "follow_cap_fall": 0.004}
+                piece.results[(char._key(one), (0, 0))] = run
+        pieces.append(piece)
+    arcs, capacitance = char.tables(cell, pieces)
+    assert capacitance["S_N"] == (0.003, 0.004) and capacitance["S"] == (0.001, 0.002)
+    by_arc = {(arc["pin"], arc["output"], arc["sense"]): arc for arc in arcs}
+    # X rises when S rises (!A0&A1), which is when S_N falls: the S_N arc's rise is the S run's rise
+    assert by_arc[("S", "X", "positive_unate")]["rise"][0][0][0] == 0.1
+    assert by_arc[("S_N", "X", "negative_unate")]["rise"][0][0][0] == 0.1
+    assert by_arc[("S_N", "X", "positive_unate")]["rise"][0][0][0] == 0.2
+
+
+def test_follower_is_not_moved_alone():
+    with pytest.raises(char.CharError, match="S_N follows S"):
+        char.Piece(describe_pair(), TT, "S_N", "unused.spice", "unused")
+
+
+def test_follower_waveform_is_the_shifted_complement():
+    edges = {"rise": 1.0, "fall": 5.0, "ramp": 0.5}
+    assert char.pwl(edges, 1.8) == "0 0 1 0 1.5 1.8 5 1.8 5.5 0"
+    assert char.pwl(edges, 1.8, {"rise": 0.25, "fall": -0.25}) == "0 1.8 1.25 1.8 1.75 0 4.75 0 5.25 1.8"
+
+
+def test_widest_skew_both_orders():
+    assert char.widest([1e-12, -3e-12]) == -3e-12
+    assert char.widest([-3e-12, 1e-12]) == -3e-12
+    assert char.widest([3e-12, -1e-12]) == 3e-12
+    assert char.widest([-1e-12, 3e-12]) == 3e-12
+    with pytest.raises(char.CharError):
+        char.widest([])
+
+
+def test_skew_of_the_xnx2_schematic(tmp_path, model_file):
+    source = {**char.make_description("test_xnx2", {"drive": 1, "inputs": ["A", "B"],
+                                                   "outputs": {"X": "A^B", "X_N": "!(A^B)"}}, "test")}
+    found = char.skews(source, TT, CASES / "xnx2.spice", tmp_path, model_file, "X", "X_N")
+    assert sorted(found) == ["fall", "rise"]
+    assert all(0 < abs(value) < 100e-12 for value in found.values())
+    with pytest.raises(char.CharError, match="no output Y"):
+        char.skews(source, TT, CASES / "xnx2.spice", tmp_path, model_file, "Y", "X_N")
+
+
+def test_leakage_only_in_legal_states(tmp_path, model_file):
+    found = char.leakage(describe_pair(), TT, CASES / "muxs2.spice", tmp_path, model_file)
+    assert len(found) == 8 and all("S&!S_N" in when or "!S&S_N" in when for when in found)
+
+
+@pytest.mark.parametrize("extra, message", [
+    ({"complement": {"S_N": "S"}}, "legal must hold only while"),
+    ({"legal": "S | S_N", "complement": {"S_N": "S"}}, "legal must hold only while"),
+    ({"legal": "S ^ S_N", "complement": {"S_N": "T"}}, "must both be inputs"),
+    ({"legal": "S ^ S_N", "complement": {"S": "S"}}, "cannot be a pair"),
+    ({"legal": "S ^ S_N", "complement": ["S_N", "S"]}, "not a table"),
+    ({"legal": "", "complement": {"S_N": "S"}}, "not a condition"),
+    ({"legal": "S ^ Q"}, "legal uses Q"),
+    ({"skew": {"cell": "x", "true": "X", "complement": "X_N"}}, "skew needs one complement pair"),
+    ({"legal": "S ^ S_N", "complement": {"S_N": "S"}, "skew": {"cell": "x", "true": "X"}}, "skew needs"),
+])
+def test_pair_description_errors(extra, message):
+    data = {"drive": 1, "inputs": ["A0", "A1", "S", "S_N"], "outputs": MUXS, **extra}
+    with pytest.raises(char.CharError, match=message):
+        char.make_description("demo", data, "test")
+
+
+def test_muxs2_description():
+    cell = char.description("fmx12t__muxs2_1")
+    assert char.movers(cell) == ["A0", "A1", "S"]
+    assert cell["skew"] is None
+    senses = sorted((arc["pin"], arc["sense"], arc["when"]) for arc in cell["arcs"] if arc["output"] == "X")
+    assert senses == [("A0", "positive_unate", None), ("A1", "positive_unate", None),
+                      ("S", "negative_unate", "A0&!A1"), ("S", "positive_unate", "!A0&A1"),
+                      ("S_N", "negative_unate", "!A0&A1"), ("S_N", "positive_unate", "A0&!A1")]
+
+
+# One-point runs
+
+def one_point_arc(pin, output, sense, rise, fall, when=None):
+    return {"pin": pin, "output": output, "sense": sense, "when": when,
+            "rise": [[(rise, 0.05, 0.0)]], "fall": [[(fall, 0.04, 0.0)]]}
+
+
+def test_slowest_arc_both_orders():
+    fast = one_point_arc("A", "Y", "negative_unate", 0.10, 0.12)
+    slow = one_point_arc("B", "Y", "positive_unate", 0.09, 0.20, when="!A")
+    for arcs in ([fast, slow], [slow, fast]):
+        assert char.slowest(arcs) == (0.20, 0.04, "B fall to Y fall when !A")
+    assert char.slowest([fast])[2] == "A rise to Y fall"
+    with pytest.raises(char.CharError):
+        char.slowest([])
+
+
+@pytest.mark.parametrize("point", [(0.0, 0.005), (0.05, 0.0), (-0.05, 0.005), (0.05,), ("0.05", 0.005)])
+def test_point_must_be_a_slew_and_a_load_above_zero(point, tmp_path):
+    with pytest.raises(char.CharError, match="a point needs"):
+        char.characterise(["fmx12t__muxtg2_1"], ["tt_025C_1v80"], 1, netlists=tmp_path, work=tmp_path, point=point)
+
+
+def test_point_just_above_zero_is_taken(tmp_path):
+    # it passes the check and then stops at the missing netlist
+    with pytest.raises(char.CharError, match="no extracted netlist"):
+        char.characterise(["fmx12t__muxtg2_1"], ["tt_025C_1v80"], 1, netlists=tmp_path, work=tmp_path, point=(1e-6, 1e-6))
+
+
+def test_skew_against_ngspice_measure(tmp_path, model_file):
+    # a second measurement of one delay and one skew: ngspice's own .meas on a deck written here, A rising with B low
+    slew, load = 0.15, 0.008
+    source = describe("test_xnx2", ["A", "B"], {"X": "A^B", "X_N": "!(A^B)"}, slews=(slew,), loads=(load,))
+    piece = char.Piece(source, TT, "A", CASES / "xnx2.spice", tmp_path / "piece").run(model_file)
+    run = piece.results[(char._key(state(B=0)), (0, 0))]["rise"]
+    ours = run["X_N"][0] - run["X"][0]
+
+    ramp = slew / 0.6
+    deck = ["* skew of test_xnx2, second measurement", f".include {model_file}", ".temp 25", f".include {CASES / 'xnx2.spice'}",
+            "Vdd vdd 0 1.8", f"Va a 0 pwl(0 0 1n 0 {1 + ramp:.6g}n 1.8)", "Vb b 0 0",
+            "Xdut a b 0 0 vdd vdd x x_n test_xnx2", f"Cx x 0 {load}p", f"Cy x_n 0 {load}p",
+            ".tran 0.5p 4n", ".meas tran tx trig v(a) val=0.9 rise=1 targ v(x) val=0.9 rise=1",
+            ".meas tran ty trig v(a) val=0.9 rise=1 targ v(x_n) val=0.9 fall=1", ".end", ""]
+    (tmp_path / "meas.sp").write_text("\n".join(deck))
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    text = subprocess.run(["ngspice", "-b", "meas.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    found = dict(re.findall(r"^(tx|ty)\s*=\s*(\S+)", text, re.M))
+    theirs = (float(found["ty"]) - float(found["tx"])) * 1e9
+    assert ours == pytest.approx(theirs, abs=0.001)
+    assert run["X"][0] == pytest.approx(float(found["tx"]) * 1e9, abs=0.001)
+
+
+def test_xnx2_skew_moves_the_select_arcs_beyond_the_arcs_tolerance(tmp_path, model_file):
+    # Why the MUX* is characterised with its rails on one edge: with the skew that the xnx2 gives them, the
+    # delay from the later rail moves by far more than the 5% that signoff's arcs check allows against its own
+    # runs, which move a legal pair together (schematics of both cells, at the middle of the grid at tt).
+    source = describe("test_xnx2", ["A", "B"], {"X": "A^B", "X_N": "!(A^B)"}, slews=(0.15,), loads=(0.008,))
+    skew = char.skews(source, TT, CASES / "xnx2.spice", tmp_path / "skew", model_file, "X", "X_N")
+    cell = describe_pair(slews=(0.15,), loads=(0.008,))
+    runs = {}
+    for name, given in (("together", None), ("skewed", skew)):
+        piece = char.Piece(cell, TT, "S", CASES / "muxs2.spice", tmp_path / name, given).run(model_file)
+        runs[name] = piece.results[(char._key(state(A0=0, A1=1)), (0, 0))]["rise"]["X"][0]
+    assert abs(runs["skewed"] - runs["together"]) > 0.05 * runs["together"]

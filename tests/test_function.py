@@ -80,3 +80,40 @@ def test_missing_value():
 def test_value_not_a_level():
     with pytest.raises(FunctionError):
         Function("A&B")({"A": True, "B": "0"})
+
+
+MUXS = {"X": "(S&!S_N&A1) | (!S&S_N&A0)"}
+
+
+def test_pair_moves_as_complements():
+    found = arcs(["A0", "A1", "S", "S_N"], MUXS, {"S_N": "S"}, "S ^ S_N")
+    assert arc_list(found, "S") == [("positive_unate", "!A0&A1"), ("negative_unate", "A0&!A1")]
+    assert arc_list(found, "S_N") == [("positive_unate", "A0&!A1"), ("negative_unate", "!A0&A1")]
+    assert all("S_N" not in state for arc in found if arc["pin"] == "S" for state in arc["states"])
+
+
+def test_single_rail_arcs_differ_from_paired_ones():
+    # moved alone, S leaves the legal states, which the legal condition then removes
+    found = arcs(["A0", "A1", "S", "S_N"], MUXS, None, "S ^ S_N")
+    assert arc_list(found, "S") == []
+    assert arc_list(arcs(["A0", "A1", "S", "S_N"], MUXS), "S") != []
+
+
+def test_legal_drops_states_on_either_side_of_a_move():
+    found = arcs(["A", "B"], {"Y": "A|B"}, None, "!(A&B)")
+    assert [arc["states"] for arc in found if arc["pin"] == "A"] == [[{"B": False}]]
+
+
+@pytest.mark.parametrize("complement, message", [
+    ({"S_N": "T"}, "must both be inputs"),
+    ({"S": "S"}, "cannot be a pair"),
+    ({"S_N": "S", "A0": "S"}, "cannot be a pair"),
+])
+def test_bad_pairs(complement, message):
+    with pytest.raises(FunctionError, match=message):
+        arcs(["A0", "A1", "S", "S_N"], MUXS, complement)
+
+
+def test_legal_with_unknown_pin():
+    with pytest.raises(FunctionError, match="legal uses Q"):
+        arcs(["A0", "A1", "S", "S_N"], MUXS, None, "S ^ Q")

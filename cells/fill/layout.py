@@ -2,7 +2,6 @@
 
 from pathlib import Path
 
-from fulcrum import cdl
 from fulcrum.layout import Cell
 
 HERE = Path(__file__).resolve().parent
@@ -15,10 +14,7 @@ def draw(sites):
 
 def main():
     for sites in SIZES:
-        cell = draw(sites)
-        cell.gds()
-        cell.lef(cdl.ports(HERE / "fmx12t__fill.cdl", cell.name), generator="make core (cells/fill/layout.py)",
-                 cls="CORE SPACER")
+        draw(sites).write(HERE / "fmx12t__fill.cdl", "cells/fill/layout.py", cls="CORE SPACER")
 
 
 if __name__ == "__main__":

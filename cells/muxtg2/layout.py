@@ -2,7 +2,6 @@
 
 from pathlib import Path
 
-from fulcrum import cdl
 from fulcrum.layout import Cell
 
 NAME = "fmx12t__muxtg2_1"
@@ -100,9 +99,7 @@ def draw():
 
 
 def main():
-    cell = draw()
-    cell.gds()
-    cell.lef(cdl.ports(HERE / f"{NAME}.cdl", NAME), generator="make core (cells/muxtg2/layout.py)")
+    draw().write(HERE / f"{NAME}.cdl", "cells/muxtg2/layout.py")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 
 from pathlib import Path
 
-from fulcrum import cdl
 from fulcrum.layout import Cell
 
 NAME = "fmx12t__tap_1"
@@ -41,9 +40,7 @@ def draw():
 
 
 def main():
-    cell = draw()
-    cell.gds()
-    cell.lef(cdl.ports(HERE / f"{NAME}.cdl", NAME), generator="make core (cells/tap/layout.py)", cls="CORE WELLTAP")
+    draw().write(HERE / f"{NAME}.cdl", "cells/tap/layout.py", cls="CORE WELLTAP")
 
 
 if __name__ == "__main__":

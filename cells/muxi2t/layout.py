@@ -1,0 +1,155 @@
+"""Layout of fmx12t__muxi2t_1."""
+
+import math
+from pathlib import Path
+
+from fulcrum.layout import Cell, LayoutError
+
+NAME = "fmx12t__muxi2t_1"
+HERE = Path(__file__).resolve().parent
+
+# widths, um
+W_SEL = (0.64, 0.84)
+W_BRANCH = (0.84, 1.14)
+
+
+def stack(cell, kind, left, right, gates, width, beside):
+    """One diffusion strip under a series stack, contacted at its two ends only.
+
+    Where it meets a narrower strip at the left contact, it is held poly.4 away from that strip's gate (beside)."""
+    reach, half = cell.edge(), cell.t.gate_length / 2
+    x1 = max(left - reach, beside + half + cell.r["poly.4"])
+    x2 = right + reach
+    if x2 > cell.width - cell.r["difftap.3"] / 2 + 1e-9:
+        raise LayoutError(f"{cell.name}: diffusion to {x2} comes within difftap.3/2 of the cell's side")
+    if min(gates[0] - half - x1, x2 - gates[-1] - half) < cell.r["poly.7"] - 1e-9:
+        raise LayoutError(f"{cell.name}: an end gate of the stack has less than poly.7 of diffusion beside it")
+    low, high = cell.span(kind, width)
+    return cell.box("diff", x1, low, x2, high)
+
+
+def contact_between(cell, kind, x, width, net, floor=None, ceiling=None):
+    """A diffusion contact like Cell.contact, with its li1 kept between floor and ceiling so that a route can pass."""
+    r = cell.r
+    size, space, end, cover = r["licon.1"], r["licon.2"], r["licon.5c"], r["li.5"]
+    low, high = cell.span(kind, width)
+    if floor is not None:
+        low = max(low, floor + cover - end)
+    if ceiling is not None:
+        high = min(high, ceiling - cover + end)
+    count = math.floor((high - low - 2 * end + space) / (size + space) + 1e-9)
+    if count < 1:
+        raise LayoutError(f"{cell.name}: no room for a contact at x = {x} between {floor} and {ceiling}")
+    column = count * size + (count - 1) * space
+    start = r.snap(low + (high - low - column) / 2)
+    for n in range(count):
+        y = start + n * (size + space)
+        cell.box("licon", x - size / 2, y, x + size / 2, y + size, net)
+    return cell.vli(x, start - cover, start + column + cover, net)
+
+
+def draw():
+    cell = Cell(NAME, sites=7, npc=True)
+    r, t, h = cell.r, cell.t, cell.height
+    row1, row2, row3 = t.contact_rows
+    half = t.gate_length / 2
+    half_li = r["li.1"] / 2
+    pad_x = r["licon.1"] / 2 + r["licon.8"]
+    pad_y = r["licon.1"] / 2 + r["licon.8a"]
+    pad_li = r["licon.1"] / 2 + r["li.5"]
+
+    # Contact and gate columns, left to right: select inverter, A0 branch (enable, data), Y, A1 branch (data,
+    # enable). The series nodes n0/p0 and n1/p1 have no contact, and their columns carry the S and sb routes
+    # past Y. Y sits at least 0.34 um from the data gates, to keep li.3 between its li1 and their pads.
+    c_sb, g_s, c_rail0, g_e0, g_a0, c_y, g_a1, g_e1, c_rail1 = (
+        0.345, 0.69, 0.92, 1.19, 1.61, 1.95, 2.295, 2.655, 2.885)
+    node_0 = (g_e0 + g_a0) / 2
+    node_1 = (g_a1 + g_e1) / 2
+
+    # diffusion
+    for kind, k in (("n", 0), ("p", 1)):
+        cell.diffusion(kind, [c_sb, c_rail0], [g_s], [W_SEL[k]])
+        stack(cell, kind, c_rail0, c_rail1, [g_e0, g_a0, g_a1, g_e1], W_BRANCH[k], beside=g_s)
+
+    # S and sb cross Y in two li1 channels, one between the NMOS contacts and VGND, one between the PMOS
+    # contacts and VPWR. The Y contacts are cut short to clear them, which leaves the NMOS one a single licon.
+    channel = t.rail_li1 / 2 + r["li.3"] + half_li
+    y_low, y_high = channel, h - channel
+    clear = half_li + r["li.3"]
+
+    # source and drain contacts
+    n_sb = cell.contact("n", c_sb, W_SEL[0], "sb")
+    p_sb = cell.contact("p", c_sb, W_SEL[1], "sb")
+    cell.vli(c_sb, n_sb[1], p_sb[3], "sb")
+    for x, n_width, p_width in ((c_rail0, W_SEL[0], W_SEL[1]), (c_rail1, W_BRANCH[0], W_BRANCH[1])):
+        cell.contact("n", x, n_width, "VGND", reach=0.0)
+        cell.contact("p", x, p_width, "VPWR", reach=h)
+    n_y = contact_between(cell, "n", c_y, W_BRANCH[0], "Y", floor=y_low + clear)
+    p_y = contact_between(cell, "p", c_y, W_BRANCH[1], "Y", ceiling=y_high - clear)
+    cell.vli(c_y, n_y[1], p_y[3], "Y")
+
+    # gates
+    n_low, _ = cell.gate_span("n", W_SEL[0])
+    _, p_high = cell.gate_span("p", W_SEL[1])
+    cell.gate(g_s, n_low, p_high)
+    low, _ = cell.gate_span("n", W_BRANCH[0])
+    _, high = cell.gate_span("p", W_BRANCH[1])
+    for x in (g_a0, g_a1):
+        cell.gate(x, low, high)
+
+    # The A0 enable gate is split. Its NMOS half takes sb from a pad pushed left of the A0 pad and above the
+    # S pad, and its PMOS half takes S in poly from the select gate, over that pad.
+    shift_0 = g_a0 - 2 * pad_x - r["poly.2"] - g_e0
+    y_e0 = row1 + 2 * pad_y + r["poly.2"]
+    y_bridge = y_e0 + pad_y + r["poly.2"]
+    cell.gate(g_e0, low, y_e0)
+    cell.gate(g_e0, y_bridge, high)
+    cell.box("poly", g_s - half, y_bridge, g_e0 + half, y_bridge + t.gate_length)
+
+    # The A1 enable gate is split at the outer rows, with its pads pushed right to clear the A1 pad.
+    shift_1 = g_a1 + 2 * pad_x + r["poly.2"] - g_e1
+    cell.gate(g_e1, low, row1)
+    cell.gate(g_e1, row3, high)
+
+    # poly contacts
+    pin_s = t.y_track(4)
+    cell.poly_contact(g_s, row1, "S", li_reach=pin_s + half_li)
+    cell.poly_contact(g_e0, y_e0, "sb", shift=shift_0, li_reach=row3)
+    cell.poly_contact(g_a0, row2, "A0")
+    cell.poly_contact(g_a1, row2, "A1")
+    cell.poly_contact(g_e1, row1, "S", shift=shift_1)
+    cell.poly_contact(g_e1, row3, "sb", shift=shift_1)
+
+    # S: row 1, down the n0 column, under Y and up the n1 column. The last piece of each route is as tall as
+    # the E1 pad, because a thinner one leaves a li.3 notch between the pad and the column.
+    cell.hli(row1, g_s, node_0 + half_li, "S")
+    cell.vli(node_0, y_low - half_li, row1 + half_li, "S")
+    cell.hli(y_low, node_0 - half_li, node_1 + half_li, "S")
+    cell.vli(node_1, y_low - half_li, row1 + half_li, "S")
+    cell.li(node_1 - half_li, row1 - pad_li, g_e1 + shift_1, row1 + half_li, "S")
+
+    # sb: row 3, up the p0 column, over Y and down the p1 column
+    cell.hli(row3, c_sb, node_0 + half_li, "sb")
+    cell.vli(node_0, row3 - half_li, y_high + half_li, "sb")
+    cell.hli(y_high, node_0 - half_li, node_1 + half_li, "sb")
+    cell.vli(node_1, row3 - half_li, y_high + half_li, "sb")
+    cell.li(node_1 - half_li, row3 - half_li, g_e1 + shift_1, row3 + pad_li, "sb")
+
+    # pins
+    pin_a1 = t.x_track(5)
+    pin_y = (t.x_track(4), t.y_track(3))
+    cell.hli(row2, g_a1, pin_a1 + half_li, "A1")
+    cell.hli(pin_y[1], c_y, pin_y[0] + half_li, "Y")
+    cell.pin("S", g_s, pin_s, "INPUT")
+    cell.pin("A0", g_a0, row2, "INPUT")
+    cell.pin("A1", pin_a1, row2, "INPUT")
+    cell.pin("Y", *pin_y, "OUTPUT")
+    return cell
+
+
+def main():
+    draw().write(HERE / f"{NAME}.cdl", "cells/muxi2t/layout.py")
+
+
+if __name__ == "__main__":
+    main()

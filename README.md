@@ -32,10 +32,13 @@ The GDS is built under `build/gds/` and never committed.
 | Cell | Function | Size (um) |
 | --- | --- | --- |
 | `fmx12t__muxtg2_1` | X = S ? A1 : A0, transmission gates with a restoring output | 4.14 x 4.08 |
+| `fmx12t__muxi2t_1` | Y = !(S ? A1 : A0), two clocked inverters | 3.22 x 4.08 |
+| `fmx12t__xnx2_1` | X = A ^ B and X_N = !(A ^ B) | 5.98 x 4.08 |
+| `fmx12t__muxs2_1` | X = S ? A1 : A0 and X_N = !X on the select pair S, S_N (legal while S ^ S_N) | 6.44 x 4.08 |
 | `fmx12t__tap_1` | ties the n-well to VPWR and the substrate to VGND | 0.46 x 4.08 |
 | `fmx12t__fill_1`, `_2`, `_4`, `_8` | rails and wells only | 0.46 to 3.68 x 4.08 |
 
-The other cells of the library and the multiplier are not built yet. Each has a row in `signoff/pending`, which `make` and `make check` print.
+Each central cell's folder has a README with its circuit and the reason for each device size. The other cells of the library and the multiplier are not built yet. Each has a row in `signoff/pending`, which `make` and `make check` print.
 
 ## Sign-off
 

@@ -30,6 +30,20 @@ The kit's combined model library takes about 10 s to load in each ngspice proces
 
 Each table entry is the delay of the slowest side state that sensitises the arc at that slew and load, because the slowest state can change across a table (design review finding 6). The slew and the internal energy at that entry come from the same run. With up to four states, every state is simulated at every point. With more, all states are simulated at the four corners and the centre of the grid first, and each state that was slowest at any of those five points is then simulated over the whole grid.
 
+## Select pairs
+
+The MUX* `fmx12t__muxs2_1` has a dual-rail select, and its `cell.toml` says so with two keys: `legal = "S ^ S_N"` (the states the cell may see) and `complement = { S_N = "S" }` (S_N moves only as the complement of S). A single rail moving alone would start or end with S = S_N, where both AOI22 gates of the MUX* are enabled or both are off, and the outputs go to a state that the function does not describe (second review, case R3).
+
+We therefore never move S_N on its own. The piece for S moves both rails, S_N as the complement of S, and the same table goes to the arcs of S and of S_N with the edges exchanged. The capacitance of each rail comes from its own source, and leakage is given for the legal states only. A test moves S alone on the MUX* schematic and checks that the run stops on an unsettled output, while the paired move gives clean edges on both outputs.
+
+The architecture asks for the rails to move with the skew that `fmx12t__xnx2_1` gives them, and the characteriser can do that. A `skew` key names the source cell and its two outputs, the skew is measured on the source's extracted netlist at the middle of its grid (the widest of its input moves and side states), S_N is moved that much later, and each delay is taken from the later rail. Tests check that a late S_N shortens the delay by about its lag while an early one leaves it, and the skew of one xnx2 move against ngspice's own `.meas`.
+
+The MUX* does not set `skew`, for two reasons. An xnx2 gives its two outputs about one gate apart, because one of them is reached through its first-stage gate and the other directly, so with that skew the output often moves on the earlier rail and the delay from the later rail comes out short or even negative. The test `test_xnx2_skew_moves_the_select_arcs_beyond_the_arcs_tolerance` runs the two schematics at tt, 0.15 ns and 8 fF. There the xnx2's X_N leads a rising X by 73 ps and trails a falling one by 39 ps, and with that skew the S to X rise of the MUX* (A0 low, A1 high) drops from 151 ps to 71 ps. signoff's arcs check drives a legal pair on one edge, and it would fail any table that far from its own runs. STA still sees the skew, because each rail has its own arc and the later arrival of S and S_N wins. The skew part of case R3 stays open in `signoff/pending`.
+
+## One point
+
+`python3 -m fulcrum.characterise --point 0.05 0.005 [CELL ...]` runs each cell at that one input slew (ns) and load (pF) at every corner, with the same side-state rule, and prints the slowest arc of each cell. It writes no Liberty. This is how the delays at 50 ps and 5 fF in the closing notes and the budget page are taken.
+
 ## Other figures
 
 | Figure | How it is measured |
@@ -53,7 +67,6 @@ The specify block of each model has one path for each Liberty arc, with the `whe
 The following parts of the plan are not in the characteriser yet, and each has a row in `signoff/pending`.
 
 - The minimum-delay Liberty with the fastest side state at every point, which the hold check of the registered block reads (second review, case R4).
-- Inputs that switch together. The select pair of `fmx12t__muxs2_1` (`legal = "S ^ S_N"`) must be driven as complements with the skew that `fmx12t__xnx2_1` gives at the same corner, with the delay measured from the later rail and written to the arcs of both S and S_N (second review, case R3). Moving one rail alone would start or end in the illegal state S = S_N, where both branches conduct.
 - Three-state outputs, whose pin capacitance is measured with the driver off.
 
 Input pins carry no internal energy of their own yet, so a data input that toggles while its output holds (A1 of the MUX2 while S is low) adds no power in a power analysis.

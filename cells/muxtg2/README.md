@@ -1,0 +1,10 @@
+# fmx12t__muxtg2_1
+
+X = S ? A1 : A0. Each data input is inverted, one of two transmission gates passes the selected one onto the node m, and an output inverter restores X. The select inverter gives sb for the gates. X is always driven by the output inverter, so it swings rail to rail at every corner, and no output hangs on a pass device.
+
+| Devices | W (um), NMOS / PMOS | Reason |
+| --- | --- | --- |
+| XMNS, XMPS (select inverter) | 0.55 / 0.84 | sb drives one device of each transmission gate |
+| XMN0, XMP0, XMN1, XMP1 (data inverters) | 0.55 / 0.84 | each drives m through one transmission gate, and m carries only the output inverter and the other gate's diffusion |
+| XMNT0, XMPT0, XMNT1, XMPT1 (transmission gates) | 0.55 / 0.84 | both devices of a gate conduct together, so the pair passes either edge with the resistance of about one device |
+| XMNX, XMPX (output inverter) | 0.84 / 1.14 | it drives the load, so it takes the widest single devices of the template |
