@@ -9,3 +9,7 @@ Each output is one AOI22 gate on the select rails. X_N = !(S&A1 | S_N&A0) takes 
 | XMN0, XMP0, XMN1, XMP1 (data inverters) | 0.42 / 0.64 | the data inputs are off the critical path, so the inverters are kept small, which keeps the A0 and A1 pin capacitance low |
 | NMOS of both AOI22 gates | 0.84 | every falling output edge passes two NMOS in series, so they take the widest NMOS of the template; the select device sits next to the output |
 | PMOS of both AOI22 gates | 1.14 | every rising edge passes two PMOS in series, so they take the widest PMOS of the template |
+
+## Figures
+
+The cell's area is 26.275 um2. At a 50 ps input slew and a 5 fF load its slowest arc takes 169.4 ps (A1 rising to X rising) at tt_025C_1v80 and 235.2 ps (the same arc) at ss_100C_1v60. These come from `python3 -m fulcrum.characterise --point 0.05 0.005` on the extracted netlists of the commit that added the MUX*, the XOR-XNOR and the inverting MUX2.

@@ -8,3 +8,7 @@ X = S ? A1 : A0. Each data input is inverted, one of two transmission gates pass
 | XMN0, XMP0, XMN1, XMP1 (data inverters) | 0.55 / 0.84 | each drives m through one transmission gate, and m carries only the output inverter and the other gate's diffusion |
 | XMNT0, XMPT0, XMNT1, XMPT1 (transmission gates) | 0.55 / 0.84 | both devices of a gate conduct together, so the pair passes either edge with the resistance of about one device |
 | XMNX, XMPX (output inverter) | 0.84 / 1.14 | it drives the load, so it takes the widest single devices of the template |
+
+## Figures
+
+The cell's area is 16.891 um2. At a 50 ps input slew and a 5 fF load its slowest arc takes 136.3 ps (S falling to X rising, A0 high and A1 low) at tt_025C_1v80 and 196.2 ps (A1 falling to X falling) at ss_100C_1v60. These come from `python3 -m fulcrum.characterise --point 0.05 0.005` on the extracted netlists of the commit that added the MUX*, the XOR-XNOR and the inverting MUX2.
