@@ -161,12 +161,19 @@ class Cell:
         low, high = self.span(kind, width)
         return low - self.r["poly.8"], high + self.r["poly.8"]
 
-    def poly_contact(self, x, y, net, shift=0.0, li_reach=None):
-        """A poly landing with its contact and li1 pad; the pad can be shifted off the gate's centre."""
+    def poly_contact(self, x, y, net, shift=0.0, li_reach=None, along="y"):
+        """A poly landing with its contact and li1 pad; the pad can be shifted off the gate's centre.
+
+        With along="x" the li1 pad encloses the contact left and right instead, and is only li.1 tall, for a
+        pad between two li1 lines one track apart."""
         size, side, end = self.r["licon.1"], self.r["licon.8"], self.r["licon.8a"]
         cx = x + shift
         self.box("poly", cx - size / 2 - side, y - size / 2 - end, cx + size / 2 + side, y + size / 2 + end)
         self.box("licon", cx - size / 2, y - size / 2, cx + size / 2, y + size / 2, net)
+        if along == "x":
+            if li_reach is not None:
+                raise LayoutError(f"{self.name}: a pad along x at ({cx}, {y}) cannot reach {li_reach}")
+            return self.hli(y, cx - size / 2 - self.r["li.5"], cx + size / 2 + self.r["li.5"], net)
         bottom, top = y - size / 2 - self.r["li.5"], y + size / 2 + self.r["li.5"]
         if li_reach is not None:
             bottom, top = min(bottom, li_reach), max(top, li_reach)

@@ -75,3 +75,18 @@ def test_pin_without_its_own_li1(owner, low):
     cell, x, y = routed(owner, low)
     with pytest.raises(LayoutError, match="no li1 of its own"):
         cell.pin("A", x, y, "INPUT")
+
+
+# Poly contacts
+
+def test_poly_contact_pads_along_either_axis():
+    cell = Cell("fmx12t__pad_1", 2)
+    r = cell.r
+    x, y = cell.t.x_track(0), cell.t.contact_rows[1]
+    tall = cell.poly_contact(x, y, "A")
+    wide = cell.poly_contact(x + 0.46, y, "B", along="x")
+    enclosed = r["licon.1"] + 2 * r["li.5"]
+    assert tall[2] - tall[0] == pytest.approx(r["li.1"]) and tall[3] - tall[1] == pytest.approx(enclosed)
+    assert wide[2] - wide[0] == pytest.approx(enclosed) and wide[3] - wide[1] == pytest.approx(r["li.1"])
+    with pytest.raises(LayoutError, match="cannot reach"):
+        cell.poly_contact(x, y, "C", li_reach=y + 0.5, along="x")

@@ -14,15 +14,6 @@ W_AOI = (0.84, 1.14)
 W_CUT = 0.84
 
 
-def bridge_contact(cell, x, y, net):
-    """A poly contact whose li1 encloses it along x, for a pad that sits between two li1 lines 0.34 um apart."""
-    r = cell.r
-    size, side, end = r["licon.1"], r["licon.8"], r["licon.8a"]
-    cell.box("poly", x - size / 2 - side, y - size / 2 - end, x + size / 2 + side, y + size / 2 + end)
-    cell.box("licon", x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
-    return cell.hli(y, x - size / 2 - r["li.5"], x + size / 2 + r["li.5"], net)
-
-
 def jumper(cell, x_low, y_low, x_high, y_high, net):
     """Two mcons joined in met1: up from the lower one, then across to the upper one."""
     r = cell.r
@@ -128,15 +119,15 @@ def draw():
             raise LayoutError(f"{NAME}: the pad at {pad} leaves its gate at {gate}")
 
     # gate pads
-    bridge_contact(cell, a0_pad, a0_row, "A0")
-    bridge_contact(cell, c["g_x0"], low_row, "a0b")
-    bridge_contact(cell, c["g_xn"], sn_row, "S_N")
-    bridge_contact(cell, c["g_xs"], low_row, "S")
-    bridge_contact(cell, c["g_x1"], top_row, "a1b")
-    bridge_contact(cell, a1_pad, top_row, "A1")
-    bridge_contact(cell, c["g_ys"], low_row, "S")
-    bridge_contact(cell, c["g_yn"], sn_row, "S_N")
-    bridge_contact(cell, c["g_y0"], low_row, "A0")
+    cell.poly_contact(a0_pad, a0_row, "A0", along="x")
+    cell.poly_contact(c["g_x0"], low_row, "a0b", along="x")
+    cell.poly_contact(c["g_xn"], sn_row, "S_N", along="x")
+    cell.poly_contact(c["g_xs"], low_row, "S", along="x")
+    cell.poly_contact(c["g_x1"], top_row, "a1b", along="x")
+    cell.poly_contact(a1_pad, top_row, "A1", along="x")
+    cell.poly_contact(c["g_ys"], low_row, "S", along="x")
+    cell.poly_contact(c["g_yn"], sn_row, "S_N", along="x")
+    cell.poly_contact(c["g_y0"], low_row, "A0", along="x")
 
     # pin points
     x_pin, x_n_pin = (t.x_track(4), t.y_track(2)), (t.x_track(11), t.y_track(2))

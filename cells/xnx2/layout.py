@@ -16,15 +16,6 @@ W_OAI = (0.84, 1.14)
 W_CUT = (0.64, 0.84)
 
 
-def bridge_contact(cell, x, y, net):
-    """A poly contact whose li1 encloses it along x, for a pad that sits between two li1 lines 0.34 um apart."""
-    r = cell.r
-    size, side, end = r["licon.1"], r["licon.8"], r["licon.8a"]
-    cell.box("poly", x - size / 2 - side, y - size / 2 - end, x + size / 2 + side, y + size / 2 + end)
-    cell.box("licon", x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
-    return cell.hli(y, x - size / 2 - r["li.5"], x + size / 2 + r["li.5"], net)
-
-
 def draw():
     cell = Cell(NAME, sites=13, npc=True)
     t, r, h = cell.t, cell.r, cell.height
@@ -97,13 +88,13 @@ def draw():
     # li1 of the contacts beside them.
     for left, right, y in ((g_xa, g_ra, mid_line), (g_rb, g_db, high_line), (g_da, g_ya, mid_line)):
         cell.box("poly", left - half_gate, y - half_gate, right + half_gate, y + half_gate)
-    a_left = bridge_contact(cell, (aoi[3] + core[0]) / 2, mid_line, "A")
-    a_right = bridge_contact(cell, (core[4] + oai[0]) / 2, mid_line, "A")
+    a_left = cell.poly_contact((aoi[3] + core[0]) / 2, mid_line, "A", along="x")
+    a_right = cell.poly_contact((core[4] + oai[0]) / 2, mid_line, "A", along="x")
 
     # B's pad fills the gap between RB and DB, which is too narrow for poly.2 on either side of a pad
     pad_half = r["licon.1"] / 2 + r["licon.8a"]
     cell.box("poly", g_rb, high_line - pad_half, g_db, high_line + pad_half)
-    bridge_contact(cell, core[2], high_line, "B")
+    cell.poly_contact(core[2], high_line, "B", along="x")
 
     # X and X_N cross the middle at the cell's sides, clear of the nor and nand pads
     edge = r["li.3"] / 2
