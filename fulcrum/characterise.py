@@ -6,6 +6,7 @@ entry of an arc at a grid point is the slowest of the side states that sensitise
 """
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -593,7 +594,8 @@ def characterise(names, corner_names, jobs, netlists=BUILD / "extracted", out=BU
                  generator="python3 -m fulcrum.characterise", log=print, point=None):
     """Writes the Liberty of every corner and returns the paths. With point = (slew in ns, load in pF), each
     cell is run at that one point instead, and the arcs of each cell and corner are returned."""
-    if point is not None and not (len(point) == 2 and all(isinstance(value, (int, float)) and value > 0 for value in point)):
+    if point is not None and not (len(point) == 2 and all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                                                          and math.isfinite(value) and value > 0 for value in point)):
         raise CharError(f"a point needs a slew and a load above zero, not {point!r}")
     all_corners = models.corners()
     unknown = [name for name in corner_names if name not in all_corners]

@@ -376,7 +376,8 @@ def test_slowest_arc_both_orders():
         char.slowest([])
 
 
-@pytest.mark.parametrize("point", [(0.0, 0.005), (0.05, 0.0), (-0.05, 0.005), (0.05,), ("0.05", 0.005)])
+@pytest.mark.parametrize("point", [(0.0, 0.005), (0.05, 0.0), (-0.05, 0.005), (0.05,), ("0.05", 0.005), (True, 0.005),
+                                   (float("inf"), 0.005), (0.05, float("nan"))])
 def test_point_must_be_a_slew_and_a_load_above_zero(point, tmp_path):
     with pytest.raises(char.CharError, match="a point needs"):
         char.characterise(["fmx12t__muxtg2_1"], ["tt_025C_1v80"], 1, netlists=tmp_path, work=tmp_path, point=point)
