@@ -133,7 +133,7 @@ def area(cell):
 # Stimulus
 
 def timing(slew, load, drive, settle=1.0, lead=0.0):
-    """Edge start times, stop time and largest step for one transient, all in seconds.
+    """Edge start, stop time and largest step for the transient of one edge, all in seconds.
 
     settle is the cell's own delay allowance in ns, beyond the input ramp and the load's share. lead is the
     largest time in seconds by which a follower's edge can come before or after the moving pin's.
@@ -144,22 +144,16 @@ def timing(slew, load, drive, settle=1.0, lead=0.0):
     # inputs read up to 20% slow.
     output = 20e-12 + 5e-9 * load / drive
     window = ramp + settle * 1e-9 + 6 * output + 2 * lead
-    rise = 0.1e-9 + lead
-    fall = rise + window
-    found = {"ramp": ramp, "rise": rise, "fall": fall, "stop": fall + window,
-             "step": max(0.5e-12, min(output / 5, 20e-12))}
+    start = 0.1e-9 + lead
+    found = {"ramp": ramp, "start": start, "stop": start + window, "step": max(0.5e-12, min(output / 5, 20e-12))}
     return {key: round(value, 15) for key, value in found.items()}
 
 
-def pwl(edges, vdd, skew=None):
-    """The moving pin's ramps, or with skew its follower's: the complement, each edge shifted by its skew."""
-    r, f, ramp = edges["rise"], edges["fall"], edges["ramp"]
-    if skew is None:
-        points = (0, 0, r, 0, r + ramp, vdd, f, vdd, f + ramp, 0)
-    else:
-        r, f = r + skew["rise"], f + skew["fall"]
-        points = (0, vdd, r, vdd, r + ramp, 0, f, 0, f + ramp, vdd)
-    return " ".join(f"{value:.10g}" for value in points)
+def pwl(edges, vdd, edge, shift=0.0, complement=False):
+    """One ramp of the moving pin from its DC level, or with complement=True its follower's, shifted in time."""
+    at, ramp = edges["start"] + shift, edges["ramp"]
+    low, high = (0, vdd) if (edge == "rise") != complement else (vdd, 0)
+    return " ".join(f"{value:.10g}" for value in (0, low, at, low, at + ramp, high))
 
 
 def bench(cell, corner, netlist, model_file, title):
@@ -265,19 +259,19 @@ class Piece:
         vdd = self.corner["vdd"]
         for number, (state, point) in enumerate(runs):
             try:
-                self.results[(_key(state), point)] = self._measure(folder / f"run{number}.txt", state, point, vdd)
+                self.results[(_key(state), point)] = self._measure(folder, number, state, point, vdd)
             except waves.WaveError as error:
                 raise CharError(f"{self.where(state, point)}: {error}") from None
-        self.transients += len(runs)
+        self.transients += 2 * len(runs)
 
     def _deck(self, runs, model_file):
         cell, vdd = self.cell, self.corner["vdd"]
         outputs = list(cell["outputs"])
         lines = bench(cell, self.corner, self.netlist, model_file, self.where())
         first = timing(SLEWS[0], LOADS[0], 1)
-        lines.append(f"Vmove {self.pin.lower()} 0 pwl({pwl(first, vdd)})")
+        lines.append(f"Vmove {self.pin.lower()} 0 pwl({pwl(first, vdd, 'rise')})")
         if self.follower:
-            lines.append(f"Vfollow {self.follower.lower()} 0 pwl({pwl(first, vdd, {'rise': 0, 'fall': 0})})")
+            lines.append(f"Vfollow {self.follower.lower()} 0 pwl({pwl(first, vdd, 'rise', complement=True)})")
         lines += [f"Vside_{name.lower()} {name.lower()} 0 0" for name in self.side]
         lines += [f"Cload_{name.lower()} {name.lower()} 0 1f" for name in outputs]
         # ngspice's default charge tolerance of 10 fC ignores the error on femtofarad nodes
@@ -289,38 +283,40 @@ class Piece:
             lines.append(f"echo \"fulcrum run {number}\"")
             lines += [f"alter vside_{name.lower()} dc={vdd if state[name] else 0:g}" for name in self.side]
             lines += [f"alter cload_{name.lower()} capacitance={cell['loads'][j] * 1e-12:.6g}" for name in outputs]
-            lines.append(f"alter @vmove[pwl] = [ {pwl(edges, vdd)} ]")
-            if self.follower:
-                lines.append(f"alter @vfollow[pwl] = [ {pwl(edges, vdd, self.skew)} ]")
-            lines.append(f"tran {edges['step']:.10g} {edges['stop']:.10g} 0 {edges['step']:.10g}")
-            lines.append(f"wrdata run{number}.txt {vectors}")
+            # Each edge starts from the DC state before it, because a node that floats between edges (the inner
+            # node of an AOI22 stack) keeps a level from the previous edge that speeds the next one up.
+            for edge in ("rise", "fall"):
+                lines.append(f"alter @vmove[pwl] = [ {pwl(edges, vdd, edge)} ]")
+                if self.follower:
+                    lines.append(f"alter @vfollow[pwl] = [ {pwl(edges, vdd, edge, self.skew[edge], complement=True)} ]")
+                lines.append(f"tran {edges['step']:.10g} {edges['stop']:.10g} 0 {edges['step']:.10g}")
+                lines.append(f"wrdata run{number}_{edge}.txt {vectors}")
         lines += ["echo \"fulcrum done\"", ".endc", ".end", ""]
         return "\n".join(lines)
 
-    def _measure(self, path, state, point, vdd):
-        """Delay, slew and internal energy of every output edge, and the pins' charge, for one transient.
+    def _measure(self, folder, number, state, point, vdd):
+        """Delay, slew and internal energy of every output edge, and the pins' charge, for the two transients
+        of one side state and grid point.
 
         With a follower the delay runs from the later of the two rails, and each window opens at the earlier."""
         cell = self.cell
         edges = timing(cell["slews"][point[0]], cell["loads"][point[1]], cell["drive"], cell["settle_ns"], self.lead)
         skew = self.skew or {"rise": 0.0, "fall": 0.0}
         load = cell["loads"][point[1]] * 1e-12
-        try:
-            columns = read_data(path)
-        except CharError as error:
-            raise CharError(f"{self.where(state, point)}: {error}") from None
-        times = columns["time"]
-        if times[-1] < edges["stop"] * (1 - 1e-6):
-            raise CharError(f"{self.where(state, point)}: the transient stopped at {times[-1]:.4g} s of "
-                            f"{edges['stop']:.4g} s (no convergence)")
-        stimulus = columns[f"v({self.pin.lower()})"]
-        supply = [-(a + b) for a, b in zip(columns["i(vsupply_vpwr)"], columns["i(vsupply_vpb)"])]
-        moved = [-value for value in columns["i(vmove)"]]
-        followed = [-value for value in columns["i(vfollow)"]] if self.follower else None
         result = {}
-        end = min(edges["stop"], times[-1])
-        opens = {edge: edges[edge] + min(0.0, skew[edge]) for edge in ("rise", "fall")}
-        for edge, start, stop in (("rise", opens["rise"], opens["fall"]), ("fall", opens["fall"], end)):
+        for edge in ("rise", "fall"):
+            path = Path(folder) / f"run{number}_{edge}.txt"
+            try:
+                columns = read_data(path)
+            except CharError as error:
+                raise CharError(f"{self.where(state, point, edge)}: {error}") from None
+            times = columns["time"]
+            if times[-1] < edges["stop"] * (1 - 1e-6):
+                raise CharError(f"{self.where(state, point, edge)}: the transient stopped at {times[-1]:.4g} s of "
+                                f"{edges['stop']:.4g} s (no convergence)")
+            stimulus = columns[f"v({self.pin.lower()})"]
+            supply = [-(a + b) for a, b in zip(columns["i(vsupply_vpwr)"], columns["i(vsupply_vpb)"])]
+            start, stop = edges["start"] + min(0.0, skew[edge]), min(edges["stop"], times[-1])
             before = {**state, self.pin: edge == "fall"}
             after = {**state, self.pin: edge == "rise"}
             if self.follower:
@@ -350,11 +346,12 @@ class Piece:
             energy -= len(rising) * load * vdd * vdd
             share = energy / len(measured) * 1e12 if measured else 0.0
             result[edge] = {output: (delay * 1e9, slew * 1e9, share) for output, (delay, slew) in measured.items()}
-            charge = waves.integral(times, moved, start, stop)
-            result[f"cap_{edge}"] = abs(charge) / vdd * 1e12
-            if followed:
+            moved = [-value for value in columns["i(vmove)"]]
+            result[f"cap_{edge}"] = abs(waves.integral(times, moved, start, stop)) / vdd * 1e12
+            if self.follower:
                 # the follower falls while the pin rises
                 own = "fall" if edge == "rise" else "rise"
+                followed = [-value for value in columns["i(vfollow)"]]
                 result[f"follow_cap_{own}"] = abs(waves.integral(times, followed, start, stop)) / vdd * 1e12
         return result
 

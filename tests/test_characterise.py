@@ -87,30 +87,29 @@ def test_sampled_states_slowest_at_any_sample_are_chosen():
 
 # Measurement limits, on written waveforms
 
-def write_wave(path, cell, point, final, vdd=1.8, delay=0.1e-9):
-    """An inverter's response to the characteriser's stimulus, ending at `final` volts after each edge."""
+def write_wave(folder, cell, point, final, vdd=1.8, delay=0.1e-9):
+    """An inverter's response to the characteriser's two stimuli, ending at `final` volts after each edge."""
     edges = char.timing(cell["slews"][point[0]], cell["loads"][point[1]], 1)
-    ramp = edges["ramp"]
-    corners = [(0, 0, vdd), (edges["rise"], 0, vdd), (edges["rise"] + ramp, vdd, vdd),
-               (edges["rise"] + ramp + delay, vdd, vdd - final), (edges["fall"], vdd, vdd - final),
-               (edges["fall"] + ramp, 0, vdd - final), (edges["fall"] + ramp + delay, 0, final), (edges["stop"], 0, final)]
-    steps = 4000
-    lines = ["time v(a) v(y) i(vsupply_vpwr) i(vsupply_vpb) i(vmove)"]
-    for k in range(steps + 1):
-        t = edges["stop"] * k / steps
-        for (t0, a0, y0), (t1, a1, y1) in zip(corners, corners[1:]):
-            if t0 <= t <= t1:
-                share = (t - t0) / (t1 - t0) if t1 > t0 else 0
-                lines.append(f"{t:.12e} {a0 + (a1 - a0) * share:.6e} {y0 + (y1 - y0) * share:.6e} 0 0 0")
-                break
-    path.write_text("\n".join(lines) + "\n")
+    start, ramp, stop = edges["start"], edges["ramp"], edges["stop"]
+    for edge, (low, high), (y0, y1) in (("rise", (0, vdd), (vdd, vdd - final)), ("fall", (vdd, 0), (0, final))):
+        corners = [(0, low, y0), (start, low, y0), (start + ramp, high, y0), (start + ramp + delay, high, y1), (stop, high, y1)]
+        steps = 2000
+        lines = ["time v(a) v(y) i(vsupply_vpwr) i(vsupply_vpb) i(vmove)"]
+        for k in range(steps + 1):
+            t = stop * k / steps
+            for (t0, a0, v0), (t1, a1, v1) in zip(corners, corners[1:]):
+                if t0 <= t <= t1:
+                    share = (t - t0) / (t1 - t0) if t1 > t0 else 0
+                    lines.append(f"{t:.12e} {a0 + (a1 - a0) * share:.6e} {v0 + (v1 - v0) * share:.6e} 0 0 0")
+                    break
+        (folder / f"run0_{edge}.txt").write_text("\n".join(lines) + "\n")
 
 
 def measure(tmp_path, final):
     cell = describe("test_inv", ["A"], {"Y": "!A"})
     piece = char.Piece(cell, TT, "A", "unused.spice", tmp_path)
-    write_wave(tmp_path / "run0.txt", cell, (0, 0), final)
-    return piece._measure(tmp_path / "run0.txt", {}, (0, 0), 1.8)
+    write_wave(tmp_path, cell, (0, 0), final)
+    return piece._measure(tmp_path, 0, {}, (0, 0), 1.8)
 
 
 def test_settled_output_just_inside_the_limit(tmp_path):
@@ -126,30 +125,35 @@ def test_unsettled_output_just_past_the_limit(tmp_path):
 
 @pytest.mark.parametrize("short, fails", [(0.5e-6, False), (2e-6, True)])
 def test_transient_that_stops_short(tmp_path, short, fails):
-    # the last sample is moved from the stop time to just inside or just past the allowed shortfall
+    # the last sample of the falling edge's run is moved from the stop time to just inside or just past the
+    # allowed shortfall
     cell = describe("test_inv", ["A"], {"Y": "!A"})
     piece = char.Piece(cell, TT, "A", "unused.spice", tmp_path)
-    path = tmp_path / "run0.txt"
-    write_wave(path, cell, (0, 0), 1.8)
+    write_wave(tmp_path, cell, (0, 0), 1.8)
+    path = tmp_path / "run0_fall.txt"
     lines = path.read_text().splitlines()
     stop = float(lines[-1].split()[0])
     lines[-1] = f"{stop * (1 - short):.12e} " + lines[-1].split(" ", 1)[1]
     path.write_text("\n".join(lines) + "\n")
     if fails:
-        with pytest.raises(char.CharError, match="no convergence"):
-            piece._measure(path, {}, (0, 0), 1.8)
+        with pytest.raises(char.CharError, match=r"\(A fall\).*no convergence"):
+            piece._measure(tmp_path, 0, {}, (0, 0), 1.8)
     else:
-        assert piece._measure(path, {}, (0, 0), 1.8)["fall"]["Y"][0] > 0
+        assert piece._measure(tmp_path, 0, {}, (0, 0), 1.8)["fall"]["Y"][0] > 0
 
 
 def test_missing_and_garbled_data(tmp_path):
     cell = describe("test_inv", ["A"], {"Y": "!A"})
     piece = char.Piece(cell, TT, "A", "unused.spice", tmp_path)
-    with pytest.raises(char.CharError, match="no data file"):
-        piece._measure(tmp_path / "run0.txt", {}, (0, 0), 1.8)
-    (tmp_path / "run0.txt").write_text("time v(a) v(y)\n0 0\n1e-9 0 0\n2e-9 0 0\n")
+    with pytest.raises(char.CharError, match="no data file run0_rise.txt"):
+        piece._measure(tmp_path, 0, {}, (0, 0), 1.8)
+    write_wave(tmp_path, cell, (0, 0), 1.8)
+    (tmp_path / "run0_fall.txt").unlink()
+    with pytest.raises(char.CharError, match="no data file run0_fall.txt"):
+        piece._measure(tmp_path, 0, {}, (0, 0), 1.8)
+    (tmp_path / "run0_rise.txt").write_text("time v(a) v(y)\n0 0\n1e-9 0 0\n2e-9 0 0\n")
     with pytest.raises(char.CharError, match="2 values for 3 columns"):
-        piece._measure(tmp_path / "run0.txt", {}, (0, 0), 1.8)
+        piece._measure(tmp_path, 0, {}, (0, 0), 1.8)
 
 
 # ngspice runs
@@ -303,9 +307,11 @@ def test_follower_is_not_moved_alone():
 
 
 def test_follower_waveform_is_the_shifted_complement():
-    edges = {"rise": 1.0, "fall": 5.0, "ramp": 0.5}
-    assert char.pwl(edges, 1.8) == "0 0 1 0 1.5 1.8 5 1.8 5.5 0"
-    assert char.pwl(edges, 1.8, {"rise": 0.25, "fall": -0.25}) == "0 1.8 1.25 1.8 1.75 0 4.75 0 5.25 1.8"
+    edges = {"start": 1.0, "ramp": 0.5}
+    assert char.pwl(edges, 1.8, "rise") == "0 0 1 0 1.5 1.8"
+    assert char.pwl(edges, 1.8, "fall") == "0 1.8 1 1.8 1.5 0"
+    assert char.pwl(edges, 1.8, "rise", 0.25, complement=True) == "0 1.8 1.25 1.8 1.75 0"
+    assert char.pwl(edges, 1.8, "fall", -0.25, complement=True) == "0 0 0.75 0 1.25 1.8"
 
 
 def test_widest_skew_both_orders():
@@ -424,3 +430,26 @@ def test_xnx2_skew_moves_the_select_arcs_beyond_the_arcs_tolerance(tmp_path, mod
         piece = char.Piece(cell, TT, "S", CASES / "muxs2.spice", tmp_path / name, given).run(model_file)
         runs[name] = piece.results[(char._key(state(A0=0, A1=1)), (0, 0))]["rise"]["X"][0]
     assert abs(runs["skewed"] - runs["together"]) > 0.05 * runs["together"]
+
+
+def test_each_edge_starts_from_its_dc_state(tmp_path, model_file):
+    # In the MUX*, px floats while S is high, and a run that had just raised S left it at a level that made
+    # the next falling S edge about 4% fast. The falling edge must match a deck that starts from DC.
+    slew, load = 0.01, 0.03
+    cell = describe_pair(slews=(slew,), loads=(load,))
+    piece = char.Piece(cell, TT, "S", CASES / "muxs2.spice", tmp_path / "piece").run(model_file)
+    ours = piece.results[(char._key(state(A0=1, A1=0)), (0, 0))]["fall"]["X"][0]
+
+    ramp = slew / 0.6
+    deck = ["* falling S of test_muxs2 from DC, second measurement", f".include {model_file}", ".temp 25",
+            f".include {CASES / 'muxs2.spice'}", "Vdd vdd 0 1.8", "Va0 a0 0 1.8", "Va1 a1 0 0",
+            f"Vs s 0 pwl(0 1.8 1n 1.8 {1 + ramp:.6g}n 0)", f"Vsn s_n 0 pwl(0 0 1n 0 {1 + ramp:.6g}n 1.8)",
+            "Xdut a0 a1 s s_n 0 0 vdd vdd x x_n test_muxs2", f"Cx x 0 {load}p", f"Cy x_n 0 {load}p",
+            ".option chgtol=1e-16 trtol=0.3", ".tran 0.5p 5n", ".meas tran tx trig v(s) val=0.9 fall=1 targ v(x) val=0.9 rise=1",
+            ".end", ""]
+    (tmp_path / "meas.sp").write_text("\n".join(deck))
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    text = subprocess.run(["ngspice", "-b", "meas.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    found = re.search(r"^tx\s*=\s*(\S+)", text, re.M)
+    assert found, text[-500:]
+    assert ours == pytest.approx(float(found.group(1)) * 1e9, abs=0.001)

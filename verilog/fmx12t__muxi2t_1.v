@@ -12,8 +12,8 @@ module fmx12t__muxi2t_1 (A0, A1, S, Y);
     // delays at slew 0.15 ns, load 0.008 pF
     (A0 => Y) = (0.182, 0.087);
     (A1 => Y) = (0.183, 0.088);
-    if (A0&!A1) (S => Y) = (0.201, 0.161);
-    if (!A0&A1) (S => Y) = (0.187, 0.080);
+    if (A0&!A1) (S => Y) = (0.201, 0.162);
+    if (!A0&A1) (S => Y) = (0.188, 0.080);
   endspecify
 endmodule
 `endcelldefine

@@ -20,7 +20,9 @@ The Liberty files keep the kit's conventions, so that the comparison with `sky13
 
 ## Transients
 
-One transient moves one input up and then down, with the other inputs held at one side state, at one slew and load. Every output edge that follows is measured, so one run serves all outputs and both edges. The work is split by cell, corner and input. Each piece is one ngspice process in its own folder under `build/char/`, with one thread, and the pieces run in parallel with the longest first. A progress line is printed as each piece ends.
+For one input, one side state, one slew and one load we run two transients, one in which the input rises and one in which it falls. Every output edge that follows is measured, so one pair of runs serves all outputs. The work is split by cell, corner and input. Each piece is one ngspice process in its own folder under `build/char/`, with one thread, and the pieces run in parallel with the longest first. A progress line is printed as each piece ends.
+
+Each transient starts from the DC state before its edge. An earlier version moved the input up and then down in one transient, and that read some edges fast. The inner node of an AOI22 pull-up (px in the MUX*) floats while its select device is off, and after the first edge it held a level that sped up the second. The falling-S arc of the MUX* at ss then read 456 ps against 475 ps from a start at DC, 4% fast, which is close to the 5% that signoff's arcs check allows. Two transients of half the length cost about the same as one of full length, because the models are loaded once per process. A test compares the falling edge with ngspice's own `.meas` on a deck that starts from DC.
 
 Each edge gets a window of the input ramp plus the cell's settling allowance (1 ns unless `settle_ns` says more) plus six times a rough output slew (20 ps plus 5 ns/pF of load). Every output must lie within 2% of its rail at the start and the end of each window, or the run stops. The largest time step is a fifth of the same rough output slew, and the run sets `chgtol=1e-16` and `trtol=0.3`. We need both because the default settings sampled a fast output edge behind a slow input ramp only every 10 to 20 ps, and the 20% to 80% slew then read up to 20% high. With these settings the slews of the MUX2 lie within 0.6% of a run with a 0.2 ps step.
 
@@ -52,11 +54,11 @@ The MUX* does not set `skew`, for two reasons. An xnx2 gives its two outputs abo
 | internal energy | supply charge over the window times VDD, less the mean leakage current times the window, less C V^2 of each output load that the supply charges; shared equally among the outputs that switch |
 | leakage | VDD times the DC supply current (VPWR and VPB) for every input state, with `cell_leakage_power` the mean |
 
-A test checks the energy against C V^2 of 50 fF inside an inverter cell (`tests/test_characterise.py`), which gives 174 fJ against 162 fJ from C V^2 alone (the devices add their own drain and gate charge). The sign-off run re-simulates delays, slews, capacitance, leakage and energy. In the run of the first landing of the characteriser its `arcs` check found every MUX2 delay and slew within 0.4% of its own ngspice runs at both corners.
+A test checks the energy against C V^2 of 50 fF inside an inverter cell (`tests/test_characterise.py`), which gives 174 fJ against 162 fJ from C V^2 alone (the devices add their own drain and gate charge). The sign-off run re-simulates delays, slews, capacitance, leakage and energy. In the sign-off run after each edge was started from DC, its `arcs` check found every delay and slew of the four central cells within 0.5% of its own ngspice runs at both corners (452 items). With one transient for both edges, the same check had found gaps of up to 4.05% on the MUX* and 4.0% on the XOR-XNOR.
 
 ## Errors
 
-A missing or garbled netlist, an ngspice error, a transient that stops short of its end, an output that does not settle, and an edge that does not happen each stop the run with a message that names the cell, corner, arc and grid point, for example `fmx12t__muxtg2_1 ss_100C_1v60 A1->X at slew 0.5 ns, load 0.1 pF, side state !A0&S: the transient stopped at 1.2e-08 s of 1.743e-08 s (no convergence)`. There is no time limit.
+A missing or garbled netlist, an ngspice error, a transient that stops short of its end, an output that does not settle, and an edge that does not happen each stop the run with a message that names the cell, corner, arc and grid point, for example `fmx12t__muxtg2_1 ss_100C_1v60 A1->X (A1 fall) at slew 0.5 ns, load 0.1 pF, side state !A0&S: the transient stopped at 6e-09 s of 8.715e-09 s (no convergence)`. There is no time limit.
 
 ## Verilog timing
 

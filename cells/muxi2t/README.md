@@ -12,4 +12,4 @@ In the final adder of the multiplier the cell is the carry chain: S is the propa
 
 ## Figures
 
-The cell's area is 13.138 um2. At a 50 ps input slew and a 5 fF load its slowest arc takes 154.7 ps (S rising to Y rising, A0 high and A1 low) at tt_025C_1v80 and 212.1 ps (the same arc) at ss_100C_1v60. These come from `python3 -m fulcrum.characterise --point 0.05 0.005` on the extracted netlists of the commit that added the MUX*, the XOR-XNOR and the inverting MUX2.
+The cell's area is 13.138 um2. At a 50 ps input slew and a 5 fF load its slowest arc takes 154.7 ps (S rising to Y rising, A0 high and A1 low) at tt_025C_1v80 and 212.1 ps (the same arc) at ss_100C_1v60. These come from `python3 -m fulcrum.characterise --point 0.05 0.005` on the extracted netlists, run with the characteriser that starts each edge from its DC state.

@@ -12,4 +12,4 @@ Each output is one AOI22 gate on the select rails. X_N = !(S&A1 | S_N&A0) takes 
 
 ## Figures
 
-The cell's area is 26.275 um2. At a 50 ps input slew and a 5 fF load its slowest arc takes 169.4 ps (A1 rising to X rising) at tt_025C_1v80 and 235.2 ps (the same arc) at ss_100C_1v60. These come from `python3 -m fulcrum.characterise --point 0.05 0.005` on the extracted netlists of the commit that added the MUX*, the XOR-XNOR and the inverting MUX2.
+The cell's area is 26.275 um2. At a 50 ps input slew and a 5 fF load its slowest arc takes 169.4 ps (A1 rising to X rising) at tt_025C_1v80 and 235.2 ps (the same arc) at ss_100C_1v60. These come from `python3 -m fulcrum.characterise --point 0.05 0.005` on the extracted netlists, run with the characteriser that starts each edge from its DC state.

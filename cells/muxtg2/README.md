@@ -11,4 +11,4 @@ X = S ? A1 : A0. Each data input is inverted, one of two transmission gates pass
 
 ## Figures
 
-The cell's area is 16.891 um2. At a 50 ps input slew and a 5 fF load its slowest arc takes 136.3 ps (S falling to X rising, A0 high and A1 low) at tt_025C_1v80 and 196.2 ps (A1 falling to X falling) at ss_100C_1v60. These come from `python3 -m fulcrum.characterise --point 0.05 0.005` on the extracted netlists of the commit that added the MUX*, the XOR-XNOR and the inverting MUX2.
+The cell's area is 16.891 um2. At a 50 ps input slew and a 5 fF load its slowest arc takes 136.3 ps (S falling to X rising, A0 high and A1 low) at tt_025C_1v80 and 196.2 ps (A1 falling to X falling) at ss_100C_1v60. These come from `python3 -m fulcrum.characterise --point 0.05 0.005` on the extracted netlists, run with the characteriser that starts each edge from its DC state.

@@ -17,4 +17,4 @@ The late input of each output gate (nor or nand) drives the device next to the o
 
 ## Figures
 
-The cell's area is 24.398 um2. At a 50 ps input slew and a 5 fF load its slowest arc takes 136.0 ps (A rising to X rising, B low) at tt_025C_1v80 and 188.4 ps (the same arc) at ss_100C_1v60. These come from `python3 -m fulcrum.characterise --point 0.05 0.005` on the extracted netlists of the commit that added the MUX*, the XOR-XNOR and the inverting MUX2.
+The cell's area is 24.398 um2. At a 50 ps input slew and a 5 fF load its slowest arc takes 137.0 ps (B falling to X rising, A high) at tt_025C_1v80 and 188.4 ps (A rising to X rising, B low) at ss_100C_1v60. These come from `python3 -m fulcrum.characterise --point 0.05 0.005` on the extracted netlists, run with the characteriser that starts each edge from its DC state.
