@@ -350,9 +350,8 @@ class Piece:
             result[f"cap_{edge}"] = abs(waves.integral(times, moved, start, stop)) / vdd * 1e12
             if self.follower:
                 # the follower falls while the pin rises
-                own = "fall" if edge == "rise" else "rise"
                 followed = [-value for value in columns["i(vfollow)"]]
-                result[f"follow_cap_{own}"] = abs(waves.integral(times, followed, start, stop)) / vdd * 1e12
+                result[f"follow_cap_{FLIP[edge]}"] = abs(waves.integral(times, followed, start, stop)) / vdd * 1e12
         return result
 
 
@@ -471,10 +470,17 @@ def leakage(cell, corner, netlist, folder, model_file):
 
 # Tables
 
+FLIP = {"rise": "fall", "fall": "rise"}
+
+
+def cause(arc, output_edge):
+    """The edge of the arc's related pin that moves its output that way."""
+    return output_edge if arc["sense"] == "positive_unate" else FLIP[output_edge]
+
+
 def tables(cell, pieces):
     """Timing and energy tables of every arc: the slowest side state at each grid point."""
     by_pin = {piece.pin: piece for piece in pieces}
-    flip = {"rise": "fall", "fall": "rise"}
     found = []
     for arc in cell["arcs"]:
         # a follower's arcs come from its leader's runs, whose edges are the follower's own reversed
@@ -484,19 +490,19 @@ def tables(cell, pieces):
             raise CharError(f"{cell['name']}: no results for input {arc['pin']}")
         entry = dict(arc)
         for output_edge in ("rise", "fall"):
-            cause = output_edge if arc["sense"] == "positive_unate" else flip[output_edge]
+            moved = cause(arc, output_edge)
             if leader != arc["pin"]:
-                cause = flip[cause]
+                moved = FLIP[moved]
             rows = []
             for i in range(len(cell["slews"])):
                 row = []
                 for j in range(len(cell["loads"])):
-                    runs = [(piece.results[(_key(state), (i, j))][cause][arc["output"]], state) for state in arc["states"]
+                    runs = [(piece.results[(_key(state), (i, j))][moved][arc["output"]], state) for state in arc["states"]
                             if (_key(state), (i, j)) in piece.results]
                     if not runs:
-                        raise CharError(f"{piece.where(None, (i, j), cause, arc['output'])}: no side state was run")
+                        raise CharError(f"{piece.where(None, (i, j), moved, arc['output'])}: no side state was run")
                     slowest = pick(runs)
-                    row.append(piece.results[(_key(slowest), (i, j))][cause][arc["output"]])
+                    row.append(piece.results[(_key(slowest), (i, j))][moved][arc["output"]])
                 rows.append(row)
             entry[output_edge] = rows
         found.append(entry)
@@ -678,8 +684,7 @@ def slowest(arcs):
     for arc in arcs:
         for output_edge in ("rise", "fall"):
             delay, slew, _ = arc[output_edge][0][0]
-            moved = output_edge if arc["sense"] == "positive_unate" else ("fall" if output_edge == "rise" else "rise")
-            found.append((delay, slew, f"{arc['pin']} {moved} to {arc['output']} {output_edge}"
+            found.append((delay, slew, f"{arc['pin']} {cause(arc, output_edge)} to {arc['output']} {output_edge}"
                           + (f" when {arc['when']}" if arc["when"] else "")))
     if not found:
         raise CharError("no arc to pick from")

@@ -170,6 +170,8 @@ class Cell:
         cx = x + shift
         self.box("poly", cx - size / 2 - side, y - size / 2 - end, cx + size / 2 + side, y + size / 2 + end)
         self.box("licon", cx - size / 2, y - size / 2, cx + size / 2, y + size / 2, net)
+        if along not in ("x", "y"):
+            raise LayoutError(f"{self.name}: a pad runs along x or y, not {along!r}")
         if along == "x":
             if li_reach is not None:
                 raise LayoutError(f"{self.name}: a pad along x at ({cx}, {y}) cannot reach {li_reach}")

@@ -90,3 +90,5 @@ def test_poly_contact_pads_along_either_axis():
     assert wide[2] - wide[0] == pytest.approx(enclosed) and wide[3] - wide[1] == pytest.approx(r["li.1"])
     with pytest.raises(LayoutError, match="cannot reach"):
         cell.poly_contact(x, y, "C", li_reach=y + 0.5, along="x")
+    with pytest.raises(LayoutError, match="along x or y"):
+        cell.poly_contact(x, y, "D", along="z")
