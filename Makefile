@@ -9,7 +9,10 @@ export PYTHONPATH := $(CURDIR)
 # group 1: the central cells built so far and the cells that the block needs
 CORE = muxtg2 muxi2t xnx2 muxs2 tap fill
 
-.PHONY: all core block sequential more cell site extract lib verilog budget views test check signoff pending clean
+# kit partners of the comparison, hd by signoff extract and hs by our own Magic run
+KIT = mux2_1 mux2i_1 xor2_1 xnor2_1
+
+.PHONY: all core block sequential more cell site extract kit lib verilog compare budget views test check signoff pending clean
 
 all: core
 	@echo "built:"
@@ -19,6 +22,7 @@ all: core
 core: site
 	@for one in $(CORE); do $(MAKE) -s cell CELL=$$one || exit 1; done
 	@$(MAKE) -s extract
+	@$(MAKE) -s kit
 	@$(PYTHON) -m fulcrum.ties build/gds/fmx12t__tap_1.gds fmx12t__tap_1
 	@$(MAKE) -s lib
 	@$(MAKE) -s verilog
@@ -33,6 +37,14 @@ site:
 extract:
 	$(SIGNOFF) extract $(CONFIG) > build/extract.log 2>&1 || { tail -20 build/extract.log; exit 1; }
 
+kit:
+	$(SIGNOFF) extract $(CONFIG) $(KIT:%=sky130_fd_sc_hd__%) --out build/signoff/kit > build/extract_kit.log 2>&1 || { tail -20 build/extract_kit.log; exit 1; }
+	$(PYTHON) -m fulcrum.kitextract $(KIT:%=sky130_fd_sc_hs__%) > build/kitextract.log 2>&1 || { tail -20 build/kitextract.log; exit 1; }
+
+# each central cell beside its kit partner at every corner, printed and written to build/comparison.md
+compare:
+	$(PYTHON) -m fulcrum.compare
+
 # Liberty at every corner of the specification, from the extracted netlists
 lib:
 	$(PYTHON) -m fulcrum.characterise
@@ -43,7 +55,7 @@ verilog:
 
 # 25-point batches at ss for the CI budget: the MUX2 and two kit fa_1 cells
 budget:
-	$(SIGNOFF) extract $(CONFIG) sky130_fd_sc_hd__fa_1 > build/extract_kit.log 2>&1 || { tail -20 build/extract_kit.log; exit 1; }
+	$(SIGNOFF) extract $(CONFIG) sky130_fd_sc_hd__fa_1 --out build/signoff/budget > build/extract_fa.log 2>&1 || { tail -20 build/extract_fa.log; exit 1; }
 	$(PYTHON) -m fulcrum.budget
 
 block:
@@ -79,6 +91,7 @@ check:
 	$(TIMED) sequential $(MAKE) -s sequential
 	$(TIMED) more $(MAKE) -s more
 	$(TIMED) signoff $(MAKE) -s signoff
+	$(TIMED) compare $(MAKE) -s compare
 	@$(MAKE) -s pending
 
 clean:

@@ -295,8 +295,8 @@ class Piece:
         return "\n".join(lines)
 
     def _measure(self, folder, number, state, point, vdd):
-        """Delay, slew and internal energy of every output edge, and the pins' charge, for the two transients
-        of one side state and grid point.
+        """Delay, slew and internal energy of every output edge, the supply energy of each edge (pJ, less leakage,
+        with the load's share) and the pins' charge, for the two transients of one side state and grid point.
 
         With a follower the delay runs from the later of the two rails, and each window opens at the earlier."""
         cell = self.cell
@@ -343,6 +343,7 @@ class Piece:
                     rising.append(output)
             leakage = (waves.value_at(times, supply, start) + waves.value_at(times, supply, stop)) / 2
             energy = vdd * (waves.integral(times, supply, start, stop) - leakage * (stop - start))
+            result[f"supply_{edge}"] = energy * 1e12
             energy -= len(rising) * load * vdd * vdd
             share = energy / len(measured) * 1e12 if measured else 0.0
             result[edge] = {output: (delay * 1e9, slew * 1e9, share) for output, (delay, slew) in measured.items()}
@@ -355,17 +356,18 @@ class Piece:
         return result
 
 
-def skews(source, corner, netlist, folder, model_file, true, complement):
+def skews(source, corner, netlist, folder, model_file, true, complement, point=None):
     """How far the complement output of a source cell lags its true output, in seconds, when the true output
-    rises and when it falls: the widest of its input moves and side states at the middle of its grid.
+    rises and when it falls: the widest of its input moves and side states at the middle of its grid, or at
+    point = (slew in ns, load in pF).
 
     A pair of select rails driven by such a cell arrives with this skew, so a follower is moved that much
     after its leader."""
     for name in (true, complement):
         if name not in source["outputs"]:
             raise CharError(f"{source['name']} has no output {name} to drive a pair from")
-    middle = dict(source, slews=(source["slews"][len(source["slews"]) // 2],),
-                  loads=(source["loads"][len(source["loads"]) // 2],))
+    slew, load = point or (source["slews"][len(source["slews"]) // 2], source["loads"][len(source["loads"]) // 2])
+    middle = dict(source, slews=(slew,), loads=(load,))
     found = {"rise": [], "fall": []}
     for pin in movers(middle):
         piece = Piece(middle, corner, pin, netlist, Path(folder) / pin).run(model_file)

@@ -13,8 +13,18 @@ BUILD = ROOT / "build"
 POWER = {"VPWR": ("INOUT", "POWER"), "VGND": ("INOUT", "GROUND"), "VPB": ("INOUT", "POWER"), "VNB": ("INOUT", "GROUND")}
 
 
+# met1 of the kit's li1 to met1 vias in the flow's technology LEF, width by height in um
+LANDINGS = {"L1M1_PR": (0.29, 0.23), "L1M1_PR_M": (0.23, 0.29)}
+
+
 class LayoutError(Exception):
     pass
+
+
+def _distance(a, b):
+    dx = max(0.0, b[0] - a[2], a[0] - b[2])
+    dy = max(0.0, b[1] - a[3], a[1] - b[3])
+    return math.hypot(dx, dy)
 
 
 class Cell:
@@ -204,6 +214,20 @@ class Cell:
         self.pins[net] = (direction, "SIGNAL")
         self.box("li1_pin", x - half, y - half, x + half, y + half, net)
         self.label("li1_label", net, x, y)
+
+    def landing_clearance(self, net, via="L1M1_PR"):
+        """The least distance from a router's met1 landing centred on a pin to the met1 of any other net."""
+        if via not in LANDINGS:
+            raise LayoutError(f"{self.name}: no landing for a via {via!r}")
+        places = [(x, y) for layer, text, x, y in self.labels if layer == "li1_label" and text == net]
+        if len(places) != 1:
+            raise LayoutError(f"{self.name}: {len(places)} pin labels for {net}, not one")
+        (x, y), (width, height) = places[0], LANDINGS[via]
+        landing = (x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        others = [box for layer, box, owner in self.shapes if layer == "met1" and owner != net]
+        if not others:
+            raise LayoutError(f"{self.name}: no met1 of another net near {net}")
+        return round(min(_distance(landing, box) for box in others), 6)
 
     # Output
 

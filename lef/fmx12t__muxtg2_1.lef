@@ -109,7 +109,7 @@ MACRO fmx12t__muxtg2_1
       LAYER met1 ;
         RECT 1.380 0.415 1.610 0.705 ;
         RECT 1.380 3.260 1.610 3.550 ;
-        RECT 1.425 0.560 1.565 3.405 ;
+        RECT 1.470 0.560 1.610 3.405 ;
         RECT 1.840 0.415 2.070 0.705 ;
         RECT 1.840 3.260 2.070 3.550 ;
         RECT 1.885 0.560 2.025 3.405 ;

@@ -92,3 +92,57 @@ def test_poly_contact_pads_along_either_axis():
         cell.poly_contact(x, y, "C", li_reach=y + 0.5, along="x")
     with pytest.raises(LayoutError, match="along x or y"):
         cell.poly_contact(x, y, "D", along="z")
+
+
+# Via landings on pins
+
+def landed(*gaps):
+    """A pin on a two-site cell with a 0.14 um met1 line of another net at each gap right of a 0.29 um landing."""
+    cell, x, y = routed()
+    cell.pin("A", x, y, "INPUT")
+    for gap in gaps:
+        left = x + 0.145 + gap
+        cell.met1(left, y - 0.5, left + 0.14, y + 0.5, "B")
+    return cell
+
+
+@pytest.mark.parametrize("gap", [0.135, 0.14, 0.145])
+def test_landing_clearance_near_m1_2(gap):
+    assert landed(gap).landing_clearance("A") == pytest.approx(gap, abs=1e-6)
+    # the narrow landing gains 0.03 um on each side
+    assert landed(gap).landing_clearance("A", "L1M1_PR_M") == pytest.approx(gap + 0.03, abs=1e-6)
+
+
+@pytest.mark.parametrize("gaps", [(0.3, 0.2), (0.2, 0.3)])
+def test_landing_clearance_takes_the_nearest(gaps):
+    assert landed(*gaps).landing_clearance("A") == pytest.approx(0.2, abs=1e-6)
+
+
+def test_landing_clearance_across_a_corner():
+    cell, x, y = routed()
+    cell.pin("A", x, y, "INPUT")
+    cell.met1(x + 0.145 + 0.09, y + 0.115 + 0.12, x + 1.0, y + 1.0, "B")
+    assert cell.landing_clearance("A") == pytest.approx(0.15, abs=1e-6)
+
+
+def test_landing_clearance_needs_a_pin_a_via_and_other_metal():
+    cell = landed(0.2)
+    with pytest.raises(LayoutError, match="0 pin labels for Z"):
+        cell.landing_clearance("Z")
+    with pytest.raises(LayoutError, match="no landing"):
+        cell.landing_clearance("A", "M1M2_PR")
+    bare, x, y = routed()
+    bare.pin("A", x, y, "INPUT")
+    bare.shapes = [shape for shape in bare.shapes if shape[0] != "met1"]
+    with pytest.raises(LayoutError, match="no met1 of another net"):
+        bare.landing_clearance("A")
+
+
+def test_mux2_a0_takes_the_usual_landing():
+    import importlib.util
+    from fulcrum.rules import ROOT
+    spec = importlib.util.spec_from_file_location("muxtg2_layout", ROOT / "cells" / "muxtg2" / "layout.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    cell = module.draw()
+    assert cell.landing_clearance("A0") >= cell.r["m1.2"]

@@ -11,7 +11,7 @@ module fmx12t__muxtg2_1 (A0, A1, S, X);
   specify
     // delays at slew 0.15 ns, load 0.008 pF
     (A0 => X) = (0.149, 0.174);
-    (A1 => X) = (0.153, 0.182);
+    (A1 => X) = (0.153, 0.183);
     if (!A0&A1) (S => X) = (0.137, 0.167);
     if (A0&!A1) (S => X) = (0.191, 0.152);
   endspecify

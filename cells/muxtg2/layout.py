@@ -41,13 +41,15 @@ def draw():
     for x, n_width, p_width in ((c_rail0, W_SEL[0], W_SEL[1]), (c_rail1, W_DATA[0], W_DATA[1])):
         cell.contact("n", x, n_width, "VGND", reach=0.0)
         cell.contact("p", x, p_width, "VPWR", reach=h)
-    for x, net in ((c_a0b, "a0b"), (c_m, "m")):
+    # The a0b strap runs 0.045 um right of its contacts, flush with their met1 pads, so that a router's
+    # 0.29 um wide landing on A0 keeps m1.2 to it.
+    for x, net, offset in ((c_a0b, "a0b", 0.045), (c_m, "m", 0.0)):
         n_li = cell.contact("n", x, W_GATE[0], net)
         p_li = cell.contact("p", x, W_GATE[1], net)
         low, high = n_li[3] - 0.135, (p_li[1] + p_li[3]) / 2
         cell.mcon(x, low, net)
         cell.mcon(x, high, net)
-        cell.met1(x - 0.07, low, x + 0.07, high, net)
+        cell.met1(x + offset - 0.07, low, x + offset + 0.07, high, net)
     n_a1b = cell.contact("n", c_a1b, W_GATE[0], "a1b")
     p_a1b = cell.contact("p", c_a1b, W_GATE[1], "a1b")
     cell.vli(c_a1b, n_a1b[1], p_a1b[3], "a1b")

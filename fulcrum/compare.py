@@ -1,0 +1,351 @@
+"""Each fmx12t cell beside its nearest sky130_fd_sc_hd cell, measured with the same deck on extracted netlists."""
+
+import argparse
+import datetime
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import characterise as char
+from . import function as logic
+from . import liberty, models
+from .rules import ROOT
+
+BUILD = ROOT / "build"
+HD, HS = "sky130_fd_sc_hd", "sky130_fd_sc_hs"
+
+# input slew in ns (20% to 80% of a straight ramp) and the load on every output in pF
+SLEW, LOAD = 0.05, 0.005
+
+# pins and functions of the kit partners, the same in hd and hs
+KIT = {
+    "mux2_1": {"inputs": ["A0", "A1", "S"], "outputs": {"X": "(A0&!S) | (A1&S)"}},
+    "mux2i_1": {"inputs": ["A0", "A1", "S"], "outputs": {"Y": "!((A0&!S) | (A1&S))"}},
+    "xor2_1": {"inputs": ["A", "B"], "outputs": {"X": "A^B"}},
+    "xnor2_1": {"inputs": ["A", "B"], "outputs": {"Y": "!(A^B)"}},
+}
+
+# The partner judges the ratios. A kit cell under "beside" is measured for one output only, for information.
+# A select pair driven by a cell's two outputs moves with that cell's skew: (cell, true output, complement).
+PAIRS = {
+    "fmx12t__muxtg2_1": {"bench": "kit_muxtg2", "partner": "mux2_1"},
+    "fmx12t__muxi2t_1": {"bench": "kit_muxi2t", "partner": "mux2i_1"},
+    "fmx12t__xnx2_1": {"bench": "kit_xnx2", "partner": "xor2_1", "beside": {"X_N": "xnor2_1"}},
+    "fmx12t__muxs2_1": {"bench": "kit_muxs2", "partner": "mux2_1", "skew": ("fmx12t__xnx2_1", "X", "X_N")},
+}
+
+
+class CompareError(Exception):
+    pass
+
+
+# Cells and their files
+
+def kit_cell(library, short):
+    """The description of a kit cell, as the characteriser takes it."""
+    if short not in KIT:
+        raise CompareError(f"{library}__{short}: no kit partner of that name (known: {', '.join(sorted(KIT))})")
+    return char.make_description(f"{library}__{short}", {"drive": 1, **KIT[short]}, "fulcrum/compare.py")
+
+
+def kit_netlist(library, short, netlists=BUILD / "extracted"):
+    folder = Path(netlists) if library == HD else Path(netlists) / "hs"
+    return folder / f"{library}__{short}.spice"
+
+
+def kit_lef(library):
+    if library == HD:
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise CompareError("PDK_ROOT is not set")
+        return Path(root) / "sky130A" / "libs.ref" / HD / "lef" / f"{HD}.lef"
+    return Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "sky130hs" / "lef" / f"{HS}_merged.lef"
+
+
+def lef_area(path, cell):
+    """Width times height in um2 of a MACRO in a LEF file that may hold many."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise CompareError(f"{cell}: no LEF at {path}") from None
+    macro = re.search(rf"^MACRO\s+{re.escape(cell)}\s*$(.*?)^END\s+{re.escape(cell)}\s*$", text, re.M | re.S)
+    if not macro:
+        raise CompareError(f"{cell}: no MACRO {cell} in {path}")
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", macro.group(1), re.M)
+    if not size:
+        raise CompareError(f"{cell}: the MACRO in {path} has no SIZE")
+    return round(float(size.group(1)) * float(size.group(2)), 6)
+
+
+def check_ports(cell, netlist):
+    try:
+        text = Path(netlist).read_text()
+    except FileNotFoundError:
+        raise CompareError(f"{cell['name']}: no extracted netlist at {netlist}") from None
+    try:
+        have = set(char.ports(text, cell["name"]))
+    except char.CharError as error:
+        raise CompareError(f"{netlist}: {error}") from None
+    want = set(cell["inputs"]) | set(cell["outputs"]) | set(char.SUPPLIES)
+    if have != want:
+        raise CompareError(f"{netlist}: the ports {sorted(have)} are not {cell['name']}'s pins {sorted(want)}")
+    return text
+
+
+# Measurement
+
+def measure(cell, corner, netlist, folder, model_file, point=(SLEW, LOAD), skew=None, jobs=1, outputs=None):
+    """Delay, slew and energy of every arc over every sensitising side state, leakage of every input state and
+    the capacitance of every input, at one input slew (ns) and load (pF).
+
+    outputs limits the arcs to those outputs. With skew, a follower moves that many seconds after its leader."""
+    check_ports(cell, netlist)
+    one = dict(cell, slews=(float(point[0]),), loads=(float(point[1]),))
+    pieces = [char.Piece(one, corner, pin, netlist, Path(folder) / pin, skew) for pin in char.movers(one)]
+    try:
+        with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+            list(pool.map(lambda piece: piece.run(model_file), pieces))
+        leak = char.leakage(one, corner, netlist, Path(folder) / "leakage", model_file)
+    except char.CharError as error:
+        raise CompareError(str(error)) from None
+    return figures(one, pieces, leak, outputs)
+
+
+def records(cell, pieces, outputs=None):
+    """One record for each arc, output edge and side state, from the pieces' one-point runs."""
+    by_pin = {piece.pin: piece for piece in pieces}
+    found = []
+    for arc in cell["arcs"]:
+        if outputs and arc["output"] not in outputs:
+            continue
+        leader = char.leader_of(cell, arc["pin"])
+        piece = by_pin.get(leader)
+        if piece is None:
+            raise CompareError(f"{cell['name']}: no runs for {arc['pin']}")
+        for output_edge in ("rise", "fall"):
+            edge = char.cause(arc, output_edge)
+            moved = edge if leader == arc["pin"] else char.FLIP[edge]
+            for state in arc["states"]:
+                result = piece.results.get((char._key(state), (0, 0)))
+                if result is None or arc["output"] not in result[moved]:
+                    raise CompareError(f"{piece.where(state, (0, 0), moved, arc['output'])}: no edge of "
+                                       f"{arc['output']} was measured")
+                delay, slew, _ = result[moved][arc["output"]]
+                found.append({"delay": delay, "slew": slew, "energy": result[f"supply_{moved}"],
+                              "arc": f"{arc['pin']} {edge} to {arc['output']} {output_edge}",
+                              "state": logic.condition(state) if state else "", "output": arc["output"]})
+    if not found:
+        raise CompareError(f"{cell['name']}: no arc to measure")
+    return found
+
+
+def worst(items, key):
+    """The item with the greatest value under key; the first of equals."""
+    if not items:
+        raise CompareError(f"no {key} to pick from")
+    return max(items, key=lambda item: item[key])
+
+
+def figures(cell, pieces, leak, outputs=None):
+    found = records(cell, pieces, outputs)
+    if not leak:
+        raise CompareError(f"{cell['name']}: no leakage state")
+    capacitance = {}
+    for piece in pieces:
+        runs = list(piece.results.values())
+        for pin, key in ((piece.pin, "cap"), (piece.follower, "follow_cap")):
+            if pin:
+                capacitance[pin] = sum(run[f"{key}_rise"] + run[f"{key}_fall"] for run in runs) / (2 * len(runs))
+    states = [{"leakage": value, "state": state} for state, value in leak.items()]
+    return {"cell": cell["name"], "records": found, "delay": worst(found, "delay"), "slew": worst(found, "slew"),
+            "energy": worst(found, "energy"), "energy_mean": sum(item["energy"] for item in found) / len(found),
+            "leakage": worst(states, "leakage"), "leakage_mean": sum(leak.values()) / len(leak),
+            "capacitance": {pin: capacitance[pin] for pin in cell["inputs"]}}
+
+
+def ratios(mine, theirs):
+    return {"delay_ratio": mine["delay"]["delay"] / theirs["delay"]["delay"],
+            "energy_ratio": mine["energy"]["energy"] / theirs["energy"]["energy"]}
+
+
+# Pairs
+
+def pair(name, corner, model_file, work, netlist=None, netlists=BUILD / "extracted", jobs=1, information=True,
+         point=(SLEW, LOAD)):
+    """The fmx12t cell, its hd partner and, with information, the hs cells and the cells beside single outputs."""
+    if name not in PAIRS:
+        raise CompareError(f"{name}: no kit partner is set for it")
+    given = PAIRS[name]
+    mine = char.description(name)
+    netlist = Path(netlist or Path(netlists) / f"{name}.spice")
+    work = Path(work) / name / corner["name"]
+    skew = None
+    if "skew" in given:
+        source, true, complement = given["skew"]
+        try:
+            skew = char.skews(char.description(source), corner, Path(netlists) / f"{source}.spice", work / "skew",
+                              model_file, true, complement, point)
+        except char.CharError as error:
+            raise CompareError(str(error)) from None
+    found = {"corner": corner["name"], "skew": skew, "cells": []}
+    mine_figures = measure(mine, corner, netlist, work / "fmx12t", model_file, point, skew, jobs)
+    found["cells"].append({**mine_figures, "library": "fmx12t", "role": "cell", "area": char.area(name)})
+    libraries = (HD, HS) if information else (HD,)
+    for library in libraries:
+        partners = [(given["partner"], None)]
+        if information:
+            partners += [(short, output) for output, short in given.get("beside", {}).items()]
+        for short, output in partners:
+            kit = kit_cell(library, short)
+            figures_found = measure(kit, corner, kit_netlist(library, short, netlists), work / f"{library}__{short}",
+                                    model_file, point, None, jobs)
+            role = "partner" if output is None and library == HD else "information"
+            found["cells"].append({**figures_found, "library": library, "role": role, "beside": output,
+                                   "area": lef_area(kit_lef(library), kit["name"])})
+    partner = next(cell for cell in found["cells"] if cell["role"] == "partner")
+    found["ratios"] = ratios(mine_figures, partner)
+    return found
+
+
+# Command bench for signoff run
+
+def bench(name, jobs):
+    """Prints delay_ratio and energy_ratio of the cell whose bench this is, at the corner that signoff sets."""
+    cell = next((cell for cell, given in PAIRS.items() if given["bench"] == name), None)
+    if cell is None:
+        raise CompareError(f"no bench {name} (known: {', '.join(given['bench'] for given in PAIRS.values())})")
+    keys = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+            "SIGNOFF_DIR")
+    missing = [key for key in keys if not os.environ.get(key)]
+    if missing:
+        raise CompareError(f"{name} runs under signoff run, and {', '.join(missing)} is not set")
+    try:
+        corner = {"name": os.environ["SIGNOFF_CORNER"], "process": os.environ["SIGNOFF_PROCESS"],
+                  "vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"])}
+    except ValueError:
+        raise CompareError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers") from None
+    found = pair(cell, corner, os.environ["SIGNOFF_HEADER"], Path(os.environ["SIGNOFF_DIR"]) / "compare",
+                 netlist=os.environ["SIGNOFF_NETLIST"], jobs=jobs, information=False)
+    for entry in found["cells"]:
+        delay = entry["delay"]
+        print(f"{name}: {entry['cell']} worst delay {delay['delay'] * 1e3:.1f} ps ({delay['arc']}"
+              f"{', ' + delay['state'] if delay['state'] else ''}), worst energy {entry['energy']['energy'] * 1e3:.2f} fJ")
+    for key, value in found["ratios"].items():
+        print(f"{key} = {value:.4f}")
+
+
+# Report
+
+def _state(item):
+    return f", {item['state']}" if item["state"] else ""
+
+
+def report(found, run):
+    """The comparison as Markdown: a table of figures and a table of ratios for each corner."""
+    lines = ["<!-- Written by make compare (python3 -m fulcrum.compare); do not edit. -->", "", "# Kit comparison", "",
+             "Each fmx12t cell is measured beside its nearest `sky130_fd_sc_hd` cell with the same deck at each corner. "
+             f"Every input is driven by a straight ramp of {SLEW * 1e3:g} ps from 20% to 80% of the supply, and every "
+             f"output carries {LOAD * 1e3:g} fF. The fmx12t and hd netlists are those of `signoff extract`, and the hs "
+             "netlists come from the same Magic extraction run by `python3 -m fulcrum.kitextract`, because the kit "
+             "here has no hs schematic for `signoff extract`.", "",
+             "Delay runs from 50% of the input to 50% of the output, and slew is the output's 20% to 80% time. The worst "
+             "delay and slew are taken over every arc and every side state that sensitises it. Energy is the supply "
+             "charge times VDD over one input edge's window, less leakage, and it includes the charge of the load. For "
+             "a cell with two outputs it is the whole cell's energy for the edge. Leakage is taken at every input state "
+             "(legal states only for the MUX*), and input capacitance is the charge drawn by the pin over its swing, "
+             "the mean of its rising and falling edges.", "",
+             "The ratios are fmx12t over hd, worst arc against worst arc, as the specification's rows read them. The "
+             "hs cells use the low-threshold `nfet_01v8_lvt` as fmx12t does, and they are shown for information only.",
+             "", f"Figures from {run}.", ""]
+    for corner in sorted({entry["corner"] for entry in found}, key=lambda name: [e["corner"] for e in found].index(name)):
+        rows = [entry for entry in found if entry["corner"] == corner]
+        lines += [f"## {corner}", "",
+                  "| Cell | Area (um2) | Worst delay (ps) | Its arc and side state | Worst slew (ps) | Energy worst / mean (fJ) "
+                  "| Leakage worst / mean (nW) | Input capacitance (fF) |",
+                  "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+        for entry in rows:
+            if entry["skew"]:
+                lines.append(f"| *S_N of the MUX* follows S by {entry['skew']['rise'] * 1e12:.1f} ps as S rises and "
+                             f"{entry['skew']['fall'] * 1e12:.1f} ps as it falls (from the XOR-XNOR)* | | | | | | | |")
+            for cell in entry["cells"]:
+                delay, slew = cell["delay"], cell["slew"]
+                name = f"`{cell['cell']}`" + (f" (beside {cell['beside']})" if cell.get("beside") else "")
+                if cell["role"] == "information":
+                    name += ", information"
+                caps = ", ".join(f"{pin} {value * 1e3:.2f}" for pin, value in cell["capacitance"].items())
+                lines.append(f"| {name} | {cell['area']:.3f} | {delay['delay'] * 1e3:.1f} | {delay['arc']}{_state(delay)} "
+                             f"| {slew['slew'] * 1e3:.1f} | {cell['energy']['energy'] * 1e3:.2f} / {cell['energy_mean'] * 1e3:.2f} "
+                             f"| {cell['leakage']['leakage']:.3g} / {cell['leakage_mean']:.3g} | {caps} |")
+        lines += ["", "| fmx12t cell | hd partner | Delay ratio | Energy ratio | Area ratio | Delay ratio to hs | Energy ratio to hs |",
+                  "| --- | --- | --- | --- | --- | --- | --- |"]
+        for entry in rows:
+            mine = entry["cells"][0]
+            partner = next(cell for cell in entry["cells"] if cell["role"] == "partner")
+            fast = next((cell for cell in entry["cells"] if cell["library"] == HS and not cell.get("beside")), None)
+            other = ratios(mine, fast) if fast else None
+            lines.append(f"| `{mine['cell']}` | `{partner['cell']}` | {entry['ratios']['delay_ratio']:.3f} "
+                         f"| {entry['ratios']['energy_ratio']:.3f} | {mine['area'] / partner['area']:.3f} "
+                         + (f"| {other['delay_ratio']:.3f} | {other['energy_ratio']:.3f} |" if other else "| | |"))
+        lines.append("")
+    return "\n".join(lines)
+
+
+def describe_run():
+    try:
+        commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True,
+                                check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit = "a tree outside git"
+    return f"`make compare` at {commit} on {datetime.date.today().isoformat()}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m fulcrum.compare")
+    parser.add_argument("cells", nargs="*", help="fmx12t cells (default: every cell with a kit partner)")
+    parser.add_argument("--bench", help="run as the command bench of this name under signoff run")
+    parser.add_argument("--corner", action="append", help="corner name (default: every corner of the specification)")
+    parser.add_argument("--write", type=Path, help="also write the Markdown report here")
+    parser.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    args = parser.parse_args(argv)
+    try:
+        if args.bench:
+            bench(args.bench, max(1, min(args.jobs, 2)))
+            return 0
+        names = args.cells or list(PAIRS)
+        corners = models.corners()
+        unknown = [name for name in args.corner or [] if name not in corners]
+        if unknown:
+            raise CompareError(f"no corner {', '.join(unknown)} in the specification")
+        texts = []
+        for name in names:
+            netlist = Path(BUILD / "extracted" / f"{name}.spice")
+            texts.append(netlist.read_text() if netlist.is_file() else "")
+        texts += [path.read_text() for path in (BUILD / "extracted").rglob("sky130_fd_sc_h?__*.spice")]
+        kinds = sorted({device for text in texts for device in models.devices(text)})
+        found = []
+        with tempfile.TemporaryDirectory(prefix="fmx12t-models-") as scratch:
+            for corner_name in args.corner or list(corners):
+                corner = corners[corner_name]
+                model_file = models.light_include(corner["process"], kinds, scratch)
+                for name in names:
+                    found.append(pair(name, corner, model_file, BUILD / "compare", jobs=max(1, args.jobs)))
+                    print(f"compare: {name} {corner_name}: delay ratio {found[-1]['ratios']['delay_ratio']:.3f}, "
+                          f"energy ratio {found[-1]['ratios']['energy_ratio']:.3f}", file=sys.stderr)
+        text = report(found, describe_run())
+        (BUILD / "comparison.md").write_text(text + "\n")
+        if args.write:
+            args.write.write_text(text + "\n")
+        print(text)
+    except (CompareError, char.CharError, models.ModelError, liberty.LibertyError, OSError) as error:
+        print(f"compare: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,186 @@
+"""Kit comparison: picks, refusals, and one figure of each kind against a second method."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from fulcrum import characterise as char
+from fulcrum import compare, models
+from fulcrum.liberty import parse
+from fulcrum.rules import ROOT
+
+CASES = Path(__file__).parent / "cases"
+TT = models.corners()["tt_025C_1v80"]
+
+
+def inverter(name):
+    return char.make_description(name, {"drive": 1, "inputs": ["A"], "outputs": {"Y": "!A"}}, "tests")
+
+
+def model_file(folder, *netlists):
+    kinds = sorted({kind for netlist in netlists for kind in models.devices(Path(netlist).read_text())})
+    return models.light_include("tt", kinds, folder)
+
+
+def extracted(cell, folder):
+    """A netlist from signoff extract, written into a test folder."""
+    status = subprocess.run(["signoff", "extract", str(ROOT / "signoff" / "fmx12t.toml"), cell, "--to", str(folder / "net"),
+                             "--out", str(folder / "extract")], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert status.returncode == 0, status.stdout[-2000:] + status.stderr[-2000:]
+    return folder / "net" / f"{cell}.spice"
+
+
+# Picks
+
+@pytest.mark.parametrize("values", [(0.1, 0.3), (0.3, 0.1)])
+def test_worst_takes_the_greatest_in_either_order(values):
+    items = [{"delay": value, "arc": f"arc {n}"} for n, value in enumerate(values)]
+    assert compare.worst(items, "delay")["delay"] == 0.3
+
+
+def test_worst_keeps_the_first_of_equals_and_needs_items():
+    items = [{"energy": 0.2, "arc": "first"}, {"energy": 0.2, "arc": "second"}]
+    assert compare.worst(items, "energy")["arc"] == "first"
+    with pytest.raises(compare.CompareError, match="no energy"):
+        compare.worst([], "energy")
+
+
+@pytest.mark.parametrize("order", [(1.0, 2.0), (2.0, 1.0)])
+def test_ratios_are_ours_over_the_kit(order):
+    mine = {"delay": {"delay": order[0]}, "energy": {"energy": order[1]}}
+    kit = {"delay": {"delay": 4.0}, "energy": {"energy": 4.0}}
+    assert compare.ratios(mine, kit) == {"delay_ratio": order[0] / 4, "energy_ratio": order[1] / 4}
+
+
+# Refusals
+
+def test_a_kit_cell_that_does_not_exist():
+    with pytest.raises(compare.CompareError, match="sky130_fd_sc_hd__nokit: no kit partner"):
+        compare.kit_cell(compare.HD, "nokit")
+    with pytest.raises(compare.CompareError, match="no MACRO sky130_fd_sc_hd__nokit"):
+        compare.lef_area(compare.kit_lef(compare.HD), "sky130_fd_sc_hd__nokit")
+    with pytest.raises(compare.CompareError, match="fmx12t__nokit_1: no kit partner is set"):
+        compare.pair("fmx12t__nokit_1", TT, "unused.spice", "unused")
+
+
+def test_a_missing_kit_netlist(tmp_path):
+    kit = compare.kit_cell(compare.HD, "mux2_1")
+    with pytest.raises(compare.CompareError, match="no extracted netlist"):
+        compare.measure(kit, TT, compare.kit_netlist(compare.HD, "mux2_1", tmp_path), tmp_path / "work", "unused.spice")
+
+
+@pytest.mark.parametrize("case, message", [("no_ends", "has no .ends"), ("garbled", "too few nodes")])
+def test_a_garbled_netlist(tmp_path, case, message):
+    netlist = CASES / "compare" / f"{case}.spice"
+    models_path = model_file(tmp_path, CASES / "char" / "inv_cap.spice")
+    with pytest.raises(compare.CompareError, match=message):
+        compare.measure(inverter(f"test_{case}"), TT, netlist, tmp_path / "work", models_path)
+
+
+def test_ports_that_are_not_the_pins(tmp_path):
+    netlist = CASES / "char" / "inv_cap.spice"
+    wrong = char.make_description("test_inv_cap", {"drive": 1, "inputs": ["B"], "outputs": {"Y": "!B"}}, "tests")
+    with pytest.raises(compare.CompareError, match="are not test_inv_cap's pins"):
+        compare.measure(wrong, TT, netlist, tmp_path / "work", "unused.spice")
+
+
+def test_an_output_that_makes_no_edge_fails(tmp_path):
+    # the inverter is described as a buffer, so the rising edge that the function asks for never comes
+    netlist = CASES / "char" / "inv_cap.spice"
+    buffer = char.make_description("test_inv_cap", {"drive": 1, "inputs": ["A"], "outputs": {"Y": "A"}}, "tests")
+    with pytest.raises(compare.CompareError, match="Y is at .* V before the edge"):
+        compare.measure(buffer, TT, netlist, tmp_path / "work", model_file(tmp_path, netlist))
+
+
+def test_the_bench_needs_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(compare.CompareError, match="SIGNOFF_HEADER"):
+        compare.bench("kit_muxtg2", 1)
+    with pytest.raises(compare.CompareError, match="no bench kit_nokit"):
+        compare.bench("kit_nokit", 1)
+
+
+def test_the_makefile_extracts_every_partner():
+    listed = re.search(r"^KIT = (.*)$", (ROOT / "Makefile").read_text(), re.M).group(1).split()
+    assert sorted(listed) == sorted(compare.KIT)
+    wanted = {given["partner"] for given in compare.PAIRS.values()}
+    wanted |= {short for given in compare.PAIRS.values() for short in given.get("beside", {}).values()}
+    assert wanted == set(compare.KIT)
+
+
+# Second methods
+
+def test_inverter_energy_against_c_v_squared(tmp_path):
+    # 50 fF inside the cell and 5 fF of load; the inverter's own drains add a few per cent
+    netlist = CASES / "char" / "inv_cap.spice"
+    found = compare.measure(inverter("test_inv_cap"), TT, netlist, tmp_path / "work", model_file(tmp_path, netlist))
+    by_arc = {item["arc"]: item["energy"] for item in found["records"]}
+    charge = 55e-15 * TT["vdd"] ** 2 * 1e12
+    assert 1.0 < by_arc["A fall to Y rise"] / charge < 1.1
+    assert abs(by_arc["A rise to Y fall"]) < 0.05 * charge
+    assert found["energy"]["arc"] == "A fall to Y rise"
+
+
+def test_kit_input_capacitance_against_the_kit_liberty(tmp_path):
+    netlist = extracted("sky130_fd_sc_hd__mux2_1", tmp_path)
+    found = compare.measure(compare.kit_cell(compare.HD, "mux2_1"), TT, netlist, tmp_path / "work",
+                            model_file(tmp_path, netlist))
+    text = (Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+            / "sky130_fd_sc_hd__tt_025C_1v80.lib").read_text()
+    block = text[text.index('cell ("sky130_fd_sc_hd__mux2_1")'):]
+    block = block[block.index('pin ("S")'):]
+    kit = float(re.search(r"^\s*capacitance\s*:\s*([\d.]+)\s*;", block, re.M).group(1))
+    assert found["capacitance"]["S"] == pytest.approx(kit, rel=0.2)
+
+
+def test_arc_delay_against_our_liberty(tmp_path):
+    # a grid point of the Liberty, so that no interpolation enters
+    cell = "fmx12t__muxtg2_1"
+    subprocess.run(["python3", str(ROOT / "cells" / "muxtg2" / "layout.py")], cwd=ROOT, check=True, timeout=120,
+                   env={**os.environ, "PYTHONPATH": str(ROOT)})
+    netlist = extracted(cell, tmp_path)
+    slew, load = char.SLEWS[1], char.LOADS[2]
+    found = compare.measure(char.description(cell), TT, netlist, tmp_path / "work", model_file(tmp_path, netlist),
+                            point=(slew, load))
+    table = parse((ROOT / "lib" / "fmx12t__tt_025C_1v80.lib").read_text())
+    timing = next(group for group in table.one("cell", cell).one("pin", "X").find("timing")
+                  if group.simple["related_pin"] == "A0")
+    index_1, index_2, rows = timing.table("cell_rise")
+    assert (index_1[1], index_2[2]) == (slew, load)
+    measured = max(item["delay"] for item in found["records"] if item["arc"] == "A0 rise to X rise")
+    assert measured == pytest.approx(rows[1][2], rel=0.02)
+
+
+# Records and report
+
+def fake_piece(results):
+    from types import SimpleNamespace
+    return SimpleNamespace(pin="A", follower=None, results=results, where=lambda *args: "test_inv A->Y")
+
+
+def test_a_record_without_its_edge_fails():
+    cell = inverter("test_inv")
+    run = {"rise": {}, "fall": {"Y": (0.1, 0.1, 0.0)}, "supply_rise": 0.0, "supply_fall": 0.0}
+    with pytest.raises(compare.CompareError, match="no edge of Y was measured"):
+        compare.records(cell, [fake_piece({((), (0, 0)): run})])
+
+
+def test_report_gives_each_corner_its_tables():
+    # results are filed by the input edge, so the falling output of an inverter is the one of the rising input
+    cell = inverter("test_inv")
+    run = {"rise": {"Y": (0.2, 0.1, 0.0)}, "fall": {"Y": (0.1, 0.1, 0.0)}, "supply_rise": 0.03, "supply_fall": 0.01,
+           "cap_rise": 0.002, "cap_fall": 0.002}
+    mine = compare.figures(cell, [fake_piece({((), (0, 0)): run})], {"A": 1.0, "!A": 2.0})
+    kit = {**mine, "delay": {**mine["delay"], "delay": 0.4}}
+    found = [{"corner": corner, "skew": None, "ratios": compare.ratios(mine, kit),
+              "cells": [{**mine, "library": "fmx12t", "role": "cell", "area": 2.0},
+                        {**kit, "cell": "sky130_fd_sc_hd__inv_1", "library": compare.HD, "role": "partner", "area": 1.0}]}
+             for corner in ("tt_025C_1v80", "ss_100C_1v60")]
+    text = compare.report(found, "a test")
+    assert text.splitlines()[0].startswith("<!-- Written by make compare")
+    assert text.index("## tt_025C_1v80") < text.index("## ss_100C_1v60")
+    assert "| `test_inv` | `sky130_fd_sc_hd__inv_1` | 0.500 | 1.000 | 2.000 | | |" in text
+    assert "| `test_inv` | 2.000 | 200.0 | A rise to Y fall | 100.0 | 30.00 / 20.00 | 2 / 1.5 | A 2.00 |" in text

@@ -10,6 +10,7 @@ Every layout is drawn by a `klayout.db` script in the cell's folder under `cells
 make          # build the views that exist, then list them and what is still pending
 make check    # unit tests, the four build groups in order, and the whole sign-off run
 make views    # copy the built LEF, Liberty and Verilog over the committed ones
+make compare  # each central cell beside its sky130_fd_sc_hd partner at both corners
 make budget   # time the 25-point characterisation batches at ss
 ```
 
@@ -26,6 +27,10 @@ Built files go to `build/` only. `make views` copies the built LEF, Liberty and 
 | Verilog with specify delays from the tt Liberty | `verilog/` | `make verilog` |
 
 The GDS is built under `build/gds/` and never committed.
+
+## Kit comparison
+
+`make core` also extracts the kit partners of the central cells: the `sky130_fd_sc_hd` cells with `signoff extract`, and the `sky130_fd_sc_hs` cells of the same names with `python3 -m fulcrum.kitextract`, which runs the same Magic extraction on the GDS of the flow's sky130hs platform (`signoff extract` has no hs schematic to work from). `make compare` measures each pair with one deck and prints the tables that `doc/comparison.md` keeps. The sign-off run calls the same module as the command benches `kit_muxtg2`, `kit_muxi2t`, `kit_xnx2` and `kit_muxs2`, whose delay and energy ratios the specification bounds. To refresh the page, run `python3 -m fulcrum.compare --write doc/comparison.md` after `make core`.
 
 ## Cells
 
@@ -46,4 +51,4 @@ The project is signed off by `signoff`, a command installed on the machine, with
 
 ## Tools
 
-`make check` needs these on PATH: `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `openroad`, `sta` and `iverilog`, with `PDK_ROOT` holding `sky130A`. Python 3.11 with the packages of `requirements.txt` runs the layout code and the tests.
+`make check` needs these on PATH: `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `openroad`, `sta` and `iverilog`, with `PDK_ROOT` holding `sky130A` and `FLOW_HOME` (default `/opt/orfs/flow`) holding the sky130hs platform. Python 3.11 with the packages of `requirements.txt` runs the layout code and the tests.
