@@ -260,8 +260,10 @@ def report(found, run):
              "(legal states only for the MUX*), and input capacitance is the charge drawn by the pin over its swing, "
              "the mean of its rising and falling edges.", "",
              "The ratios are fmx12t over hd, worst arc against worst arc, as the specification's rows read them. The "
-             "hs cells use the low-threshold `nfet_01v8_lvt` as fmx12t does, and they are shown for information only.",
-             "", f"Figures from {run}.", ""]
+             "hs cells use the low-threshold `nfet_01v8_lvt` as fmx12t does, and they are shown for information only. "
+             "That device is also why the leakage of fmx12t and hs cells is far above that of hd cells. The XOR-XNOR and "
+             "the MUX* drive two outputs, each with its own load, so their energy pays for both against one output of "
+             "the kit cell.", "", f"Figures from {run}.", ""]
     for corner in sorted({entry["corner"] for entry in found}, key=lambda name: [e["corner"] for e in found].index(name)):
         rows = [entry for entry in found if entry["corner"] == corner]
         lines += [f"## {corner}", "",
@@ -269,9 +271,6 @@ def report(found, run):
                   "| Leakage worst / mean (nW) | Input capacitance (fF) |",
                   "| --- | --- | --- | --- | --- | --- | --- | --- |"]
         for entry in rows:
-            if entry["skew"]:
-                lines.append(f"| *S_N of the MUX* follows S by {entry['skew']['rise'] * 1e12:.1f} ps as S rises and "
-                             f"{entry['skew']['fall'] * 1e12:.1f} ps as it falls (from the XOR-XNOR)* | | | | | | | |")
             for cell in entry["cells"]:
                 delay, slew = cell["delay"], cell["slew"]
                 name = f"`{cell['cell']}`" + (f" (beside {cell['beside']})" if cell.get("beside") else "")
@@ -281,6 +280,12 @@ def report(found, run):
                 lines.append(f"| {name} | {cell['area']:.3f} | {delay['delay'] * 1e3:.1f} | {delay['arc']}{_state(delay)} "
                              f"| {slew['slew'] * 1e3:.1f} | {cell['energy']['energy'] * 1e3:.2f} / {cell['energy_mean'] * 1e3:.2f} "
                              f"| {cell['leakage']['leakage']:.3g} / {cell['leakage_mean']:.3g} | {caps} |")
+        for entry in rows:
+            if entry["skew"]:
+                lines += ["", f"In the runs of `{entry['cells'][0]['cell']}`, " + " and ".join(
+                    f"S_N moved {abs(lag) * 1e12:.1f} ps {'after' if lag >= 0 else 'before'} S as S {'rose' if edge == 'rise' else 'fell'}"
+                    for edge, lag in entry["skew"].items()) + ", as the outputs of the XOR-XNOR do at this slew and load. "
+                          "Each S delay runs from the later of the two rails."]
         lines += ["", "| fmx12t cell | hd partner | Delay ratio | Energy ratio | Area ratio | Delay ratio to hs | Energy ratio to hs |",
                   "| --- | --- | --- | --- | --- | --- | --- |"]
         for entry in rows:

@@ -179,7 +179,9 @@ def test_report_gives_each_corner_its_tables():
               "cells": [{**mine, "library": "fmx12t", "role": "cell", "area": 2.0},
                         {**kit, "cell": "sky130_fd_sc_hd__inv_1", "library": compare.HD, "role": "partner", "area": 1.0}]}
              for corner in ("tt_025C_1v80", "ss_100C_1v60")]
+    found[1]["skew"] = {"rise": -85e-12, "fall": 37e-12}
     text = compare.report(found, "a test")
+    assert "S_N moved 85.0 ps before S as S rose and S_N moved 37.0 ps after S as S fell" in text.split("## ss")[1]
     assert text.splitlines()[0].startswith("<!-- Written by make compare")
     assert text.index("## tt_025C_1v80") < text.index("## ss_100C_1v60")
     assert "| `test_inv` | `sky130_fd_sc_hd__inv_1` | 0.500 | 1.000 | 2.000 | | |" in text
