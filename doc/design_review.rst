@@ -205,7 +205,9 @@ none of their fixes is built yet. A finding stays open, with its own row in
        clean edges. The characteriser moves the pair on one edge, because
        signoff's arcs check does the same and the xnx2's skew moves the
        select arcs far past its tolerance (``doc/characterisation.md``,
-       Select pairs). The skew, the kit bench and the path runs are open.
+       Select pairs). The kit bench ``kit_muxs2`` moves S_N with the
+       xnx2's skew at its own slew and load (``doc/comparison.md``). The
+       skew in the Liberty and the path runs are open.
      - open (pending row ``fulcrum:review:R3``)
    * - R4
      - Liberty keeps only the slowest side state, so hold checks become

@@ -164,7 +164,7 @@ def figures(cell, pieces, leak, outputs=None):
     states = [{"leakage": value, "state": state} for state, value in leak.items()]
     return {"cell": cell["name"], "records": found, "delay": worst(found, "delay"), "slew": worst(found, "slew"),
             "energy": worst(found, "energy"), "energy_mean": sum(item["energy"] for item in found) / len(found),
-            "leakage": worst(states, "leakage"), "leakage_mean": sum(leak.values()) / len(leak),
+            "leakage": worst(states, "leakage"), "leakage_mean": sum(leak.values()) / len(leak), "leakage_states": dict(leak),
             "capacitance": {pin: capacitance[pin] for pin in cell["inputs"]}}
 
 

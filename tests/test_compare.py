@@ -124,16 +124,49 @@ def test_inverter_energy_against_c_v_squared(tmp_path):
     assert found["energy"]["arc"] == "A fall to Y rise"
 
 
-def test_kit_input_capacitance_against_the_kit_liberty(tmp_path):
-    netlist = extracted("sky130_fd_sc_hd__mux2_1", tmp_path)
-    found = compare.measure(compare.kit_cell(compare.HD, "mux2_1"), TT, netlist, tmp_path / "work",
-                            model_file(tmp_path, netlist))
+def kit_liberty_cell(cell):
     text = (Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
             / "sky130_fd_sc_hd__tt_025C_1v80.lib").read_text()
-    block = text[text.index('cell ("sky130_fd_sc_hd__mux2_1")'):]
-    block = block[block.index('pin ("S")'):]
-    kit = float(re.search(r"^\s*capacitance\s*:\s*([\d.]+)\s*;", block, re.M).group(1))
-    assert found["capacitance"]["S"] == pytest.approx(kit, rel=0.2)
+    start = text.index(f'cell ("{cell}")')
+    end = text.index("\n    cell (", start + 1)
+    return parse("library (kit) {" + text[start:end] + "}").one("cell", cell)
+
+
+def test_kit_mux2_against_the_kit_liberty(tmp_path):
+    # a grid point of the kit's tables; its characterisation used another extraction, so delays agree to about 15%
+    netlist = extracted("sky130_fd_sc_hd__mux2_1", tmp_path)
+    slew, load = 0.0531329, 0.003510476
+    found = compare.measure(compare.kit_cell(compare.HD, "mux2_1"), TT, netlist, tmp_path / "work",
+                            model_file(tmp_path, netlist), point=(slew, load))
+    cell = kit_liberty_cell("sky130_fd_sc_hd__mux2_1")
+    kit_cap = float(cell.one("pin", "S").simple["capacitance"])
+    assert found["capacitance"]["S"] == pytest.approx(kit_cap, rel=0.2)
+    for timing in cell.one("pin", "X").find("timing"):
+        pin, sense = timing.simple["related_pin"], timing.simple["timing_sense"]
+        for output_edge in ("rise", "fall"):
+            index_1, index_2, rows = timing.table(f"cell_{output_edge}")
+            assert (index_1[2], index_2[2]) == pytest.approx((slew, load), rel=1e-5)
+            edge = output_edge if sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[output_edge]
+            arc = f"{pin} {edge} to X {output_edge}"
+            ours = [item for item in found["records"] if item["arc"] == arc]
+            assert ours, arc
+            assert max(item["delay"] for item in ours) == pytest.approx(rows[2][2], rel=0.2), arc
+            slews = timing.table(f"{output_edge}_transition")[2]
+            assert max(item["slew"] for item in ours) == pytest.approx(slews[2][2], rel=0.25), arc
+
+
+def test_leakage_against_the_off_device(tmp_path):
+    # with A low only the NMOS is off, so the inverter leaks what that device passes at VDS = VDD
+    netlist = CASES / "char" / "inv_cap.spice"
+    models_path = model_file(tmp_path, netlist)
+    found = compare.measure(inverter("test_inv_cap"), TT, netlist, tmp_path / "work", models_path)
+    deck = ["* off NMOS", f".include {models_path}", ".temp 25",
+            "X0 d 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15", "Vd d 0 1.8",
+            ".control", "op", "echo \"off $&i(vd)\"", ".endc", ".end", ""]
+    (tmp_path / "off.sp").write_text("\n".join(deck))
+    run = subprocess.run(["ngspice", "-b", "off.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    current = abs(float(re.search(r"^off (\S+)$", run.stdout, re.M).group(1)))
+    assert found["leakage_states"]["!A"] == pytest.approx(current * 1.8 * 1e9, rel=0.1)
 
 
 def test_arc_delay_against_our_liberty(tmp_path):
