@@ -9,7 +9,7 @@ export PYTHONPATH := $(CURDIR)
 # group 1: the central cells built so far and the cells that the block needs
 CORE = muxtg2 muxi2t xnx2 muxs2 tap fill
 
-.PHONY: all core block sequential more cell site extract lib verilog budget views test check signoff pending clean
+.PHONY: all core block sequential more cell site extract lib verilog sheets datasheets budget views test check signoff pending clean
 
 all: core
 	@echo "built:"
@@ -22,6 +22,7 @@ core: site
 	@$(PYTHON) -m fulcrum.ties build/gds/fmx12t__tap_1.gds fmx12t__tap_1
 	@$(MAKE) -s lib
 	@$(MAKE) -s verilog
+	@$(MAKE) -s sheets
 
 # one cell's layout and LEF, as a planted fault's build needs
 cell:
@@ -40,6 +41,16 @@ lib:
 # cell models with specify blocks from the typical Liberty
 verilog:
 	$(PYTHON) -m fulcrum.specify build/lib/fmx12t__tt_025C_1v80.lib
+
+# datasheets of the built cells, under build/datasheets only
+sheets:
+	$(PYTHON) -m fulcrum.datasheet
+
+# copy the built datasheets over the committed ones, for a commit
+datasheets: sheets
+	mkdir -p doc/cells
+	rm -f doc/cells/*.md doc/cells/*.svg
+	cp build/datasheets/*.md build/datasheets/*.svg doc/cells/
 
 # 25-point batches at ss for the CI budget: the MUX2 and two kit fa_1 cells
 budget:

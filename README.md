@@ -24,6 +24,7 @@ Built files go to `build/` only. `make views` copies the built LEF, Liberty and 
 | LEF, with the site `unit12t` | `lef/` | the layout script of each cell |
 | Liberty, tt_025C_1v80 and ss_100C_1v60 | `lib/` | `make lib`, the characteriser, on the netlists of `signoff extract` (see `doc/characterisation.md`) |
 | Verilog with specify delays from the tt Liberty | `verilog/` | `make verilog` |
+| Datasheet of each cell, with its pins, size, timing, energy, leakage, layout and a delay plot | `doc/cells/` | `make datasheets`, from the built Liberty, LEF and GDS |
 
 The GDS is built under `build/gds/` and never committed.
 
