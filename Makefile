@@ -12,7 +12,7 @@ CORE = muxtg2 muxi2t xnx2 muxs2 tap fill
 # kit partners of the comparison, hd by signoff extract and hs by our own Magic run
 KIT = mux2_1 mux2i_1 xor2_1 xnor2_1
 
-.PHONY: all core block sequential more cell site extract kit lib verilog compare budget views test check signoff pending clean
+.PHONY: all core block sequential more cell site extract kit lib verilog sheets datasheets compare budget views test check signoff pending clean
 
 all: core
 	@echo "built:"
@@ -26,6 +26,7 @@ core: site
 	@$(PYTHON) -m fulcrum.ties build/gds/fmx12t__tap_1.gds fmx12t__tap_1
 	@$(MAKE) -s lib
 	@$(MAKE) -s verilog
+	@$(MAKE) -s sheets
 
 # one cell's layout and LEF, as a planted fault's build needs
 cell:
@@ -53,6 +54,16 @@ lib:
 verilog:
 	$(PYTHON) -m fulcrum.specify build/lib/fmx12t__tt_025C_1v80.lib
 
+# datasheets of the built cells, under build/datasheets only
+sheets:
+	$(PYTHON) -m fulcrum.datasheet
+
+# copy the built datasheets over the committed ones, for a commit
+datasheets: sheets
+	mkdir -p doc/cells
+	rm -f doc/cells/*.md doc/cells/*.svg
+	cp build/datasheets/*.md build/datasheets/*.svg doc/cells/
+
 # 25-point batches at ss for the CI budget: the MUX2 and two kit fa_1 cells
 budget:
 	$(SIGNOFF) extract $(CONFIG) sky130_fd_sc_hd__fa_1 --out build/signoff/budget > build/extract_fa.log 2>&1 || { tail -20 build/extract_fa.log; exit 1; }
@@ -67,12 +78,13 @@ sequential:
 more:
 	@echo "group 4 (more): not built yet, see signoff/pending"
 
-# copy the built views over the committed ones, for a commit
+# copy the built views and datasheets over the committed ones, for a commit
 views: core
 	cp build/lef/*.lef lef/
 	mkdir -p lib verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	$(MAKE) -s datasheets
 
 test:
 	$(PYTHON) -m pytest -q tests
