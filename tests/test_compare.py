@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from fulcrum import characterise as char
-from fulcrum import compare, models
+from fulcrum import compare, datasheet, models
 from fulcrum.liberty import parse
 from fulcrum.rules import ROOT
 
@@ -185,6 +185,13 @@ def test_arc_delay_against_our_liberty(tmp_path):
     assert (index_1[1], index_2[2]) == (slew, load)
     measured = max(item["delay"] for item in found["records"] if item["arc"] == "A0 rise to X rise")
     assert measured == pytest.approx(rows[1][2], rel=0.02)
+
+    # the datasheet's worst delay, interpolated in the same Liberty at the comparison's point
+    library = datasheet.read_liberty(ROOT / "lib" / "fmx12t__tt_025C_1v80.lib")
+    sheet = datasheet.corner_figures(library, cell, "tt")["delay"]
+    found = compare.measure(char.description(cell), TT, netlist, tmp_path / "point", model_file(tmp_path, netlist))
+    assert sheet[0] == pytest.approx(found["delay"]["delay"], rel=0.03)
+    assert sheet[1].startswith(found["delay"]["arc"])
 
 
 # Records and report
