@@ -263,7 +263,10 @@ def report(found, run):
              "hs cells use the low-threshold `nfet_01v8_lvt` as fmx12t does, and they are shown for information only. "
              "That device is also why the leakage of fmx12t and hs cells is far above that of hd cells. The XOR-XNOR and "
              "the MUX* drive two outputs, each with its own load, so their energy pays for both against one output of "
-             "the kit cell.", "", f"Figures from {run}.", ""]
+             "the kit cell.", "",
+             "Our runs of the hd `mux2_1` read somewhat slower than the kit's own tt tables at their nearest grid point "
+             "(`tests/test_compare.py` holds every arc within 20%), so ratios taken from the kit's Liberty rather than "
+             "from the same deck would be somewhat higher.", "", f"Figures from {run}.", ""]
     for corner in sorted({entry["corner"] for entry in found}, key=lambda name: [e["corner"] for e in found].index(name)):
         rows = [entry for entry in found if entry["corner"] == corner]
         lines += [f"## {corner}", "",

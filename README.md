@@ -44,7 +44,7 @@ The GDS is built under `build/gds/` and never committed.
 | `fmx12t__tap_1` | ties the n-well to VPWR and the substrate to VGND | 0.46 x 4.08 |
 | `fmx12t__fill_1`, `_2`, `_4`, `_8` | rails and wells only | 0.46 to 3.68 x 4.08 |
 
-Each central cell's folder has a README with its circuit and the reason for each device size. The other cells of the library and the multiplier are not built yet. Each has a row in `signoff/pending`, which `make` and `make check` print.
+Each central cell's folder has a README with its circuit and the reason for each device size, and each cell has a datasheet in `doc/cells/`. The other cells of the library and the multiplier are not built yet. Each has a row in `signoff/pending`, which `make` and `make check` print.
 
 ## Sign-off
 
