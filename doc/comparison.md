@@ -8,7 +8,9 @@ Delay runs from 50% of the input to 50% of the output, and slew is the output's 
 
 The ratios are fmx12t over hd, worst arc against worst arc, as the specification's rows read them. The hs cells use the low-threshold `nfet_01v8_lvt` as fmx12t does, and they are shown for information only. That device is also why the leakage of fmx12t and hs cells is far above that of hd cells. The XOR-XNOR and the MUX* drive two outputs, each with its own load, so their energy pays for both against one output of the kit cell.
 
-Figures from `make compare` at 8102973 on 2026-12-20.
+Our runs of the hd `mux2_1` read somewhat slower than the kit's own tt tables at their nearest grid point (`tests/test_compare.py` holds every arc within 20%), so ratios taken from the kit's Liberty rather than from the same deck would be somewhat higher.
+
+Figures from `make compare` at e457f65 on 2026-12-20.
 
 ## tt_025C_1v80
 
