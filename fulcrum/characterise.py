@@ -477,6 +477,8 @@ FLIP = {"rise": "fall", "fall": "rise"}
 
 def cause(arc, output_edge):
     """The edge of the arc's related pin that moves its output that way."""
+    if arc["sense"] not in ("positive_unate", "negative_unate"):
+        raise CharError(f"an arc from {arc['pin']} is {arc['sense']}, so no one input edge moves it")
     return output_edge if arc["sense"] == "positive_unate" else FLIP[output_edge]
 
 

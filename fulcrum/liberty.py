@@ -41,6 +41,9 @@ class Group:
         width, height = (len(index_2), len(index_1)) if index_2 is not None else (len(index_1), 1)
         if not width or len(rows) != height or any(len(row) != width for row in rows):
             raise LibertyError(f"line {group.line}: {kind} values do not fit its indexes")
+        for index in (index_1, index_2 or []):
+            if any(later <= earlier for earlier, later in zip(index, index[1:])):
+                raise LibertyError(f"line {group.line}: {kind} has an index that does not rise")
         return index_1, index_2, rows
 
 

@@ -453,3 +453,13 @@ def test_each_edge_starts_from_its_dc_state(tmp_path, model_file):
     found = re.search(r"^tx\s*=\s*(\S+)", text, re.M)
     assert found, text[-500:]
     assert ours == pytest.approx(float(found.group(1)) * 1e9, abs=0.001)
+
+
+@pytest.mark.parametrize("sense, moved", [("positive_unate", "rise"), ("negative_unate", "fall")])
+def test_cause_follows_the_sense(sense, moved):
+    assert char.cause({"pin": "A", "sense": sense}, "rise") == moved
+
+
+def test_cause_refuses_a_non_unate_arc():
+    with pytest.raises(char.CharError, match="non_unate"):
+        char.cause({"pin": "A", "sense": "non_unate"}, "rise")

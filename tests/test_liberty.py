@@ -41,6 +41,13 @@ def test_table_does_not_fit(values):
         timing(SMALL.replace(TABLE, values + "\n")).table("cell_rise")
 
 
+@pytest.mark.parametrize("index", ['index_1 ("0.5, 0.01")', 'index_1 ("0.01, 0.01")', 'index_2 ("0.05, 0.0005")'])
+def test_index_must_rise(index):
+    text = SMALL.replace('index_1 ("0.01, 0.5")', index) if index.startswith("index_1") else SMALL.replace('index_2 ("0.0005, 0.05")', index)
+    with pytest.raises(LibertyError, match="does not rise"):
+        timing(text).table("cell_rise")
+
+
 def test_one_dimensional_table():
     text = SMALL.replace('          index_2 ("0.0005, 0.05");\n', "").replace(TABLE, 'values ("0.021, 0.310");\n')
     assert timing(text).table("cell_rise") == ([0.01, 0.5], None, [[0.021, 0.31]])
