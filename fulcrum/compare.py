@@ -2,9 +2,7 @@
 
 import argparse
 import datetime
-import math
 import os
-import re
 import subprocess
 import sys
 import tempfile
@@ -13,7 +11,7 @@ from pathlib import Path
 
 from . import characterise as char
 from . import function as logic
-from . import liberty, models
+from . import datasheet, liberty, models
 from .rules import ROOT
 
 BUILD = ROOT / "build"
@@ -70,16 +68,10 @@ def kit_lef(library):
 def lef_area(path, cell):
     """Width times height in um2 of a MACRO in a LEF file that may hold many."""
     try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise CompareError(f"{cell}: no LEF at {path}") from None
-    macro = re.search(rf"^MACRO\s+{re.escape(cell)}\s*$(.*?)^END\s+{re.escape(cell)}\s*$", text, re.M | re.S)
-    if not macro:
-        raise CompareError(f"{cell}: no MACRO {cell} in {path}")
-    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", macro.group(1), re.M)
-    if not size:
-        raise CompareError(f"{cell}: the MACRO in {path} has no SIZE")
-    return round(float(size.group(1)) * float(size.group(2)), 6)
+        found = datasheet.read_lef(path, cell)
+    except datasheet.DatasheetError as error:
+        raise CompareError(f"{cell}: {error}") from None
+    return round(found["width"] * found["height"], 6)
 
 
 def check_ports(cell, netlist):
