@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import characterise as char
 from . import function as logic
-from . import datasheet, liberty, models
+from . import datasheet, kitextract, liberty, models
 from .rules import ROOT
 
 BUILD = ROOT / "build"
@@ -62,7 +62,10 @@ def kit_lef(library):
         if not root:
             raise CompareError("PDK_ROOT is not set")
         return Path(root) / "sky130A" / "libs.ref" / HD / "lef" / f"{HD}.lef"
-    return Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "sky130hs" / "lef" / f"{HS}_merged.lef"
+    try:
+        return kitextract.platform() / "lef" / f"{HS}_merged.lef"
+    except kitextract.ExtractError as error:
+        raise CompareError(str(error)) from None
 
 
 def lef_area(path, cell):

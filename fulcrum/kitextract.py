@@ -41,9 +41,15 @@ class ExtractError(Exception):
     pass
 
 
+def platform():
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        raise ExtractError("FLOW_HOME is not set; it names the flow that holds the sky130hs platform")
+    return Path(home) / "platforms" / "sky130hs"
+
+
 def library_gds():
-    home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
-    path = Path(home) / "platforms" / "sky130hs" / "gds" / "sky130_fd_sc_hs.gds"
+    path = platform() / "gds" / "sky130_fd_sc_hs.gds"
     if not path.is_file():
         raise ExtractError(f"no sky130_fd_sc_hs GDS at {path}")
     return path

@@ -34,3 +34,9 @@ def test_a_missing_library(tmp_path, monkeypatch):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path))
     with pytest.raises(kitextract.ExtractError, match="no sky130_fd_sc_hs GDS"):
         kitextract.library_gds()
+
+
+def test_an_unset_flow(monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(kitextract.ExtractError, match="FLOW_HOME is not set"):
+        kitextract.library_gds()

@@ -52,4 +52,4 @@ The project is signed off by `signoff`, a command installed on the machine, with
 
 ## Tools
 
-`make check` needs these on PATH: `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `openroad`, `sta` and `iverilog`, with `PDK_ROOT` holding `sky130A` and `FLOW_HOME` (default `/opt/orfs/flow`) holding the sky130hs platform. Python 3.11 with the packages of `requirements.txt` runs the layout code and the tests.
+`make check` needs these on PATH: `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `openroad`, `sta` and `iverilog`, with `PDK_ROOT` holding `sky130A` and `FLOW_HOME` holding the flow's sky130hs platform. Python 3.11 with the packages of `requirements.txt` runs the layout code and the tests.
