@@ -171,8 +171,11 @@ def ratios(mine, theirs):
 # Pairs
 
 def pair(name, corner, model_file, work, netlist=None, netlists=BUILD / "extracted", jobs=1, information=True,
-         point=(SLEW, LOAD)):
-    """The fmx12t cell, its hd partner and, with information, the hs cells and the cells beside single outputs."""
+         point=(SLEW, LOAD), kit_runs=None):
+    """The fmx12t cell, its hd partner and, with information, the hs cells and the cells beside single outputs.
+
+    kit_runs keeps the kit cells' figures by name and corner, so that a partner shared by two cells runs once."""
+    kit_runs = {} if kit_runs is None else kit_runs
     if name not in PAIRS:
         raise CompareError(f"{name}: no kit partner is set for it")
     given = PAIRS[name]
@@ -189,7 +192,8 @@ def pair(name, corner, model_file, work, netlist=None, netlists=BUILD / "extract
             raise CompareError(str(error)) from None
     found = {"corner": corner["name"], "skew": skew, "cells": []}
     mine_figures = measure(mine, corner, netlist, work / "fmx12t", model_file, point, skew, jobs)
-    found["cells"].append({**mine_figures, "library": "fmx12t", "role": "cell", "area": char.area(name)})
+    area = lef_area(BUILD / "lef" / f"{name}.lef", name)
+    found["cells"].append({**mine_figures, "library": "fmx12t", "role": "cell", "area": area})
     libraries = (HD, HS) if information else (HD,)
     for library in libraries:
         partners = [(given["partner"], None)]
@@ -197,8 +201,11 @@ def pair(name, corner, model_file, work, netlist=None, netlists=BUILD / "extract
             partners += [(short, output) for output, short in given.get("beside", {}).items()]
         for short, output in partners:
             kit = kit_cell(library, short)
-            figures_found = measure(kit, corner, kit_netlist(library, short, netlists), work / f"{library}__{short}",
-                                    model_file, point, None, jobs)
+            key = (kit["name"], corner["name"], tuple(point))
+            if key not in kit_runs:
+                kit_runs[key] = measure(kit, corner, kit_netlist(library, short, netlists), work / kit["name"],
+                                        model_file, point, None, jobs)
+            figures_found = kit_runs[key]
             role = "partner" if output is None and library == HD else "information"
             found["cells"].append({**figures_found, "library": library, "role": role, "beside": output,
                                    "area": lef_area(kit_lef(library), kit["name"])})
@@ -330,13 +337,14 @@ def main(argv=None):
             texts.append(netlist.read_text() if netlist.is_file() else "")
         texts += [path.read_text() for path in (BUILD / "extracted").rglob("sky130_fd_sc_h?__*.spice")]
         kinds = sorted({device for text in texts for device in models.devices(text)})
-        found = []
+        found, kit_runs = [], {}
         with tempfile.TemporaryDirectory(prefix="fmx12t-models-") as scratch:
             for corner_name in args.corner or list(corners):
                 corner = corners[corner_name]
                 model_file = models.light_include(corner["process"], kinds, scratch)
                 for name in names:
-                    found.append(pair(name, corner, model_file, BUILD / "compare", jobs=max(1, args.jobs)))
+                    found.append(pair(name, corner, model_file, BUILD / "compare", jobs=max(1, args.jobs),
+                                      kit_runs=kit_runs))
                     print(f"compare: {name} {corner_name}: delay ratio {found[-1]['ratios']['delay_ratio']:.3f}, "
                           f"energy ratio {found[-1]['ratios']['energy_ratio']:.3f}", file=sys.stderr)
         text = report(found, describe_run())

@@ -226,3 +226,19 @@ def test_report_gives_each_corner_its_tables():
     assert text.index("## tt_025C_1v80") < text.index("## ss_100C_1v60")
     assert "| `test_inv` | `sky130_fd_sc_hd__inv_1` | 0.500 | 1.000 | 2.000 | | |" in text
     assert "| `test_inv` | 2.000 | 200.0 | A rise to Y fall | 100.0 | 30.00 / 20.00 | 2 / 1.5 | A 2.00 |" in text
+
+
+def test_a_shared_partner_runs_once(monkeypatch):
+    calls = []
+
+    def measure(cell, corner, netlist, folder, *rest):
+        calls.append(cell["name"])
+        return {"delay": {"delay": 1.0}, "energy": {"energy": 1.0}}
+
+    monkeypatch.setattr(compare, "measure", measure)
+    monkeypatch.setattr(compare, "lef_area", lambda path, cell: 1.0)
+    monkeypatch.setattr(char, "skews", lambda *args: {"rise": 0.0, "fall": 0.0})
+    runs = {}
+    for name in ("fmx12t__muxtg2_1", "fmx12t__muxs2_1"):
+        compare.pair(name, TT, "unused.spice", "unused", information=False, kit_runs=runs)
+    assert calls == ["fmx12t__muxtg2_1", "sky130_fd_sc_hd__mux2_1", "fmx12t__muxs2_1"]
