@@ -206,6 +206,7 @@ class Piece:
         self.side = [other for other in cell["inputs"] if other not in (pin, self.follower)]
         self.results = {}
         self.transients = 0
+        self.picks = []
         wide = [arc for arc in self.arcs if len(arc["states"]) > ALL_POINTS_STATES]
         narrow = [arc for arc in self.arcs if len(arc["states"]) <= ALL_POINTS_STATES]
         self.everywhere = _unique(state for arc in narrow for state in arc["states"])
@@ -239,6 +240,7 @@ class Piece:
     def _chosen(self):
         """Side states of the wide arcs that were slowest at any sampled point, for either output edge."""
         chosen = []
+        self.picks = []
         for arc in self.arcs:
             if len(arc["states"]) <= ALL_POINTS_STATES:
                 continue
@@ -248,6 +250,7 @@ class Piece:
                             if (_key(state), point) in self.results]
                     if runs:
                         slowest = pick(runs)
+                        self.picks.append((arc, point, edge, slowest))
                         if slowest not in chosen:
                             chosen.append(slowest)
         return chosen
@@ -679,7 +682,24 @@ def characterise(names, corner_names, jobs, netlists=BUILD / "extracted", out=BU
         path = Path(out) / f"fmx12t__{name}.lib"
         write_liberty(path, corner, finished, generator)
         written.append(path)
+        for cell in cells:
+            picks = [entry for piece in pieces if piece.cell is cell and piece.corner is corner for entry in piece.picks]
+            if picks:
+                report = Path(work) / cell["name"] / name / "side_states.txt"
+                report.write_text("\n".join(side_state_report(cell, name, picks)) + "\n")
+                log(f"char: wrote {report.relative_to(ROOT) if report.is_relative_to(ROOT) else report}")
     return written
+
+
+def side_state_report(cell, corner, picks):
+    """The slowest side state of each wide arc at each sampled point, the points as (slew ns, load pF)."""
+    lines = [f"# Written by python3 -m fulcrum.characterise: {cell['name']} at {corner}, the slowest side state of each "
+             f"arc with more than {ALL_POINTS_STATES} states at the corners and the centre of the grid"]
+    for arc, (i, j), edge, state in picks:
+        moved = f"{arc['pin']}->{arc['output']}" + (f" when {arc['when']}" if arc["when"] else "")
+        lines.append(f"{moved} | {arc['output']} {edge} | slew {cell['slews'][i]:g} load {cell['loads'][j]:g} | "
+                     f"{logic.condition(state)}")
+    return lines
 
 
 def slowest(arcs):

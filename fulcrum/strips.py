@@ -1,0 +1,332 @@
+"""Row cells drawn as strips of shared diffusion, with the nets between columns joined on met1 tracks.
+
+A strip lists its columns from left to right: a contact, a gate, a contact and so on. A contact that is not a rail
+joins its NMOS and PMOS contacts with an li1 line across the cell, so that a met1 track at any height can land on
+it. A gate whose NMOS and PMOS nets differ is one of a transmission-gate pair. The pair's first net runs in poly
+from the first gate's NMOS to the second gate's PMOS, and its second net is contacted on both gates. Every net then
+takes one met1 track, chosen so that no two nets come within the met1 or mcon spacing.
+"""
+
+import math
+
+from .layout import LayoutError
+
+RAILS = ("VGND", "VPWR")
+
+# centre spacings, um: a rail contact to a gate, an li1 line to a gate, and the end contacts of two strips
+RAIL_GATE = 0.345
+LINE_GATE = 0.345
+STRIP_GAP = 0.52
+
+# a transmission-gate pair crosses in poly here, with its pads below and above the crossing
+CROSS_Y = 1.87
+LOW_PAD = 1.36
+HIGH_PAD = 2.38
+
+# met1 of a router's usual landing on a pin (L1M1_PR), width by height
+LANDING = (0.29, 0.23)
+
+# placements tried before the track search gives up
+SEARCH_LIMIT = 200000
+
+
+class Gate:
+    def __init__(self, n, p=None, widths=(0.55, 0.84), pin=None, cross="n", pads="first"):
+        self.n, self.p = n, p or n
+        self.widths = widths
+        self.pin = pin
+        # for the first gate of a pair: which of its nets crosses to the second gate in poly, and which gate
+        # carries the crossing net's pad beside the other net's
+        if cross not in ("n", "p") or pads not in ("first", "second"):
+            raise LayoutError(f"a pair crosses from n or p and has its pads on the first or second gate, not {cross!r}, {pads!r}")
+        self.cross, self.pads = cross, pads
+        self.x = None
+
+    @property
+    def split(self):
+        return self.n != self.p
+
+
+class Contact:
+    def __init__(self, net, pin=None, via=False):
+        self.net = net
+        self.pin = pin
+        # a net may change tracks at a contact whose li1 line crosses both
+        self.via = via
+        self.x = None
+
+    @property
+    def rail(self):
+        return self.net == "rail"
+
+
+class Terminal:
+    """A place where a net can take an mcon: its x, the tracks that its li1 can reach, and the pad it starts from."""
+
+    def __init__(self, net, x, tracks, pad=None, pin=None, via=False):
+        self.net, self.x, self.tracks, self.pad, self.pin, self.via = net, x, tuple(tracks), pad, pin, via
+
+
+class Strips:
+    def __init__(self, cell):
+        self.cell = cell
+        self.t, self.r = cell.t, cell.r
+        self.strips = []
+        self.terminals = []
+        self.tracks = {}
+
+    def strip(self, *items):
+        if len(items) % 2 == 0 or not all(isinstance(item, Contact if k % 2 == 0 else Gate) for k, item in enumerate(items)):
+            raise LayoutError(f"{self.cell.name}: a strip runs contact, gate, contact and so on, and ends on a contact")
+        self.strips.append(items)
+
+    # Placement
+
+    def place(self):
+        """Sets every column's x and returns the right edge of the last diffusion, with its spacing to the side."""
+        t = self.t
+        x = self.r["difftap.3"] / 2 + self.cell.edge()
+        for number, items in enumerate(self.strips):
+            if number:
+                x += STRIP_GAP
+            for k, item in enumerate(items):
+                if k:
+                    contact = items[k - 1] if k % 2 else item
+                    x += RAIL_GATE if contact.rail else LINE_GATE
+                if item.pin:
+                    x = t.x_track(math.ceil((x - t.x_track(0)) / t.site_width - 1e-6))
+                x = self.r.snap(x)
+                item.x = x
+        last = self.r.snap(self.strips[-1][-1].x + self.cell.edge() + self.r["difftap.3"] / 2)
+        if last > self.cell.width + 1e-9:
+            raise LayoutError(f"{self.cell.name}: the strips need {last:.3f} um, more than {self.cell.width:g} um")
+        return last
+
+    # Devices
+
+    def draw(self):
+        cell = self.cell
+        for items in self.strips:
+            contacts, gates = items[0::2], items[1::2]
+            for k, kind in enumerate("np"):
+                cell.diffusion(kind, [c.x for c in contacts], [g.x for g in gates], [g.widths[k] for g in gates])
+            for k, contact in enumerate(contacts):
+                near = [g.widths for g in gates[max(0, k - 1):k + 1]]
+                self._contact(contact, min(w[0] for w in near), min(w[1] for w in near))
+        for items in self.strips:
+            gates = items[1::2]
+            k = 0
+            while k < len(gates):
+                if gates[k].split:
+                    partner = gates[k + 1] if k + 1 < len(gates) else None
+                    if partner is None or (partner.n, partner.p) != (gates[k].p, gates[k].n):
+                        raise LayoutError(f"{cell.name}: the split gate {gates[k].n}/{gates[k].p} at {gates[k].x} has no partner")
+                    self._pair(gates[k], partner)
+                    k += 2
+                else:
+                    self._gate(gates[k])
+                    k += 1
+
+    def _contact(self, contact, width_n, width_p):
+        cell = self.cell
+        if contact.rail:
+            cell.contact("n", contact.x, width_n, "VGND", reach=0.0)
+            cell.contact("p", contact.x, width_p, "VPWR", reach=cell.height)
+            return
+        low = cell.contact("n", contact.x, width_n, contact.net)
+        high = cell.contact("p", contact.x, width_p, contact.net)
+        line = cell.vli(contact.x, low[1], high[3], contact.net)
+        self.terminals.append(Terminal(contact.net, contact.x, self._fits(line[1], line[3]), pin=contact.pin, via=contact.via))
+
+    def _fits(self, low, high):
+        """Tracks whose mcon lies on li1 that runs from low to high."""
+        half = self.r["ct.1"] / 2
+        return [k for k in range(1, self.t.tracks - 1) if low - 1e-9 <= self.t.y_track(k) - half and self.t.y_track(k) + half <= high + 1e-9]
+
+    def _span(self, x):
+        """How far li1 over a gate at x may run, clear by li.3 of the rail contacts beside it and of the rails."""
+        r, h = self.r, self.cell.height
+        half, space = r["li.1"] / 2, r["li.3"]
+        bottom, top = self.t.rail_li1 / 2 + space, h - self.t.rail_li1 / 2 - space
+        for layer, box, net in self.cell.shapes:
+            if layer != "li1" or net not in RAILS or box[2] - box[0] > 2 * half + 1e-9:
+                continue
+            if abs((box[0] + box[2]) / 2 - x) - 2 * half >= space - 1e-9:
+                continue
+            if box[3] < h / 2:
+                bottom = max(bottom, box[3] + space)
+            else:
+                top = min(top, box[1] - space)
+        return bottom, top
+
+    def _gate(self, gate):
+        cell = self.cell
+        low, _ = cell.gate_span("n", gate.widths[0])
+        _, high = cell.gate_span("p", gate.widths[1])
+        cell.gate(gate.x, low, high)
+        bottom, top = self._span(gate.x)
+        pad = self._pad_reach()
+        tracks = [k for k in self._fits(bottom, top)
+                  if bottom <= min(self._clamp(self.t.y_track(k)) - pad, self.t.y_track(k)) + 1e-9
+                  and max(self._clamp(self.t.y_track(k)) + pad, self.t.y_track(k)) <= top + 1e-9]
+        self.terminals.append(Terminal(gate.n, gate.x, tracks, pad="any", pin=gate.pin))
+
+    def _clamp(self, y):
+        return min(max(y, LOW_PAD), HIGH_PAD)
+
+    def _pad_reach(self):
+        return self.r["licon.1"] / 2 + self.r["li.5"]
+
+    def _pair(self, first, second):
+        cell, t = self.cell, self.t
+        half = t.gate_length / 2
+        low, _ = cell.gate_span("n", first.widths[0])
+        _, high = cell.gate_span("p", first.widths[1])
+        if first.cross == "n":
+            cross, other = first.n, first.p
+            cell.box("poly", first.x - half, low, first.x + half, CROSS_Y + half)
+            cell.box("poly", second.x - half, CROSS_Y - half, second.x + half, high)
+            cell.box("poly", first.x - half, HIGH_PAD, first.x + half, high)
+            cell.box("poly", second.x - half, low, second.x + half, LOW_PAD)
+            # the crossing net's part and pad on each gate, then the other net's
+            parts = {first: (LOW_PAD, HIGH_PAD), second: (HIGH_PAD, LOW_PAD)}
+        else:
+            cross, other = first.p, first.n
+            cell.box("poly", first.x - half, CROSS_Y - half, first.x + half, high)
+            cell.box("poly", second.x - half, low, second.x + half, CROSS_Y + half)
+            cell.box("poly", first.x - half, low, first.x + half, LOW_PAD)
+            cell.box("poly", second.x - half, HIGH_PAD, second.x + half, high)
+            parts = {first: (HIGH_PAD, LOW_PAD), second: (LOW_PAD, HIGH_PAD)}
+        cell.box("poly", first.x - half, CROSS_Y - half, second.x + half, CROSS_Y + half)
+        both, lone = (first, second) if first.pads == "first" else (second, first)
+        # The gate with both pads holds two li1 lines, one on the tracks up to the crossing and one on those a
+        # track or more above it.
+        tracks = self._fits(*self._span(both.x))
+        below = [k for k in tracks if t.y_track(k) <= CROSS_Y + 1e-9]
+        above = [k for k in tracks if t.y_track(k) >= CROSS_Y + t.pitch - 1e-9]
+        cross_pad, other_pad = parts[both]
+        self.terminals.append(Terminal(cross, both.x, below if cross_pad == LOW_PAD else above, pad=cross_pad, pin=both.pin))
+        self.terminals.append(Terminal(other, both.x, below if other_pad == LOW_PAD else above, pad=other_pad))
+        self.terminals.append(Terminal(other, lone.x, self._fits(*self._span(lone.x)), pad=parts[lone][1], pin=lone.pin))
+
+    # Routing
+
+    def route(self, fixed=None):
+        """Chooses a track for every net that has terminals in more than one column or a pin, and draws it."""
+        nets = {}
+        for terminal in self.terminals:
+            nets.setdefault(terminal.net, []).append(terminal)
+        nets = self._segments(nets)
+        wanted = {net: terms for net, terms in nets.items() if len({term.x for term in terms}) > 1 or any(term.pin for term in terms)}
+        lone = [net for net, terms in nets.items() if net not in wanted and any(term.pad is not None for term in terms)]
+        if lone:
+            raise LayoutError(f"{self.cell.name}: the gates of {', '.join(sorted(lone))} reach no other column and no pin")
+        options = {}
+        for net, terms in wanted.items():
+            common = set(range(1, self.t.tracks - 1))
+            for term in terms:
+                common &= set(term.tracks)
+            if fixed and net in fixed:
+                common &= {fixed[net]}
+            if not common:
+                raise LayoutError(f"{self.cell.name}: no one track reaches every terminal of {net} "
+                                  f"({', '.join(f'{term.x:.3f}: {list(term.tracks)}' for term in terms)})")
+            middle = (self.t.tracks - 1) / 2
+            options[net] = sorted(common, key=lambda k: abs(k - middle))
+        order = sorted(wanted, key=lambda net: (len(options[net]), -self._width(wanted[net])))
+        placed, count = {}, [0]
+
+        def search(index):
+            if index == len(order):
+                return True
+            net = order[index]
+            for track in options[net]:
+                count[0] += 1
+                if count[0] > SEARCH_LIMIT:
+                    raise LayoutError(f"{self.cell.name}: no track plan within {SEARCH_LIMIT} placements")
+                boxes = self._boxes(wanted[net], track)
+                if all(not self._clash(boxes, other) for other in placed.values()):
+                    placed[net] = boxes
+                    self.tracks[net] = track
+                    if search(index + 1):
+                        return True
+                    del placed[net]
+                    del self.tracks[net]
+            return False
+
+        if not search(0):
+            raise LayoutError(f"{self.cell.name}: no track plan keeps every net clear of the others")
+        for net in order:
+            self._draw_net(net, wanted[net], self.tracks[net])
+        return dict(self.tracks)
+
+    def _segments(self, nets):
+        """Splits a net at its via contacts into pieces that may take different tracks, named NET:0, NET:1, ..."""
+        pieces = {}
+        for net, terms in nets.items():
+            vias = sorted(term.x for term in terms if term.via)
+            if not vias:
+                pieces[net] = terms
+                continue
+            edges = [-math.inf] + vias + [math.inf]
+            for k in range(len(edges) - 1):
+                part = [term for term in terms if edges[k] - 1e-9 <= term.x <= edges[k + 1] + 1e-9]
+                if len({term.x for term in part}) > 1 or any(term.pin and not term.via for term in part):
+                    pieces[f"{net}:{k}"] = [Terminal(f"{net}:{k}", term.x, term.tracks, term.pad, term.pin if not term.via or k == 0 else None)
+                                            for term in part]
+        return pieces
+
+    def _width(self, terms):
+        xs = [term.x for term in terms]
+        return max(xs) - min(xs)
+
+    def _boxes(self, terms, track):
+        """met1 and mcon boxes of a net on a track: ("m", box) for met1, ("c", box) for mcons."""
+        y = self.t.y_track(track)
+        half_ct = self.r["ct.1"] / 2
+        long, short = half_ct + self.r["m1.5"], half_ct + self.r["m1.4"]
+        xs = sorted({term.x for term in terms})
+        for left, right in zip(xs, xs[1:]):
+            if right - left < 2 * half_ct + self.r["ct.2"] - 1e-9:
+                raise LayoutError(f"{self.cell.name}: two terminals of {terms[0].net} at {left} and {right} are too close for two mcons")
+        boxes = []
+        if len(xs) > 1:
+            boxes.append(("m", (xs[0], y - self.r["m1.1"] / 2, xs[-1], y + self.r["m1.1"] / 2)))
+            for x in xs:
+                boxes.append(("m", (x - long, y - short, x + long, y + short)))
+                boxes.append(("c", (x - half_ct, y - half_ct, x + half_ct, y + half_ct)))
+        else:
+            boxes.append(("m", (xs[0] - LANDING[0] / 2, y - LANDING[1] / 2, xs[0] + LANDING[0] / 2, y + LANDING[1] / 2)))
+        return boxes
+
+    def _clash(self, mine, theirs):
+        rules = {"m": self.r["m1.2"], "c": self.r["ct.2"]}
+        for kind, box in mine:
+            for other_kind, other in theirs:
+                if kind != other_kind:
+                    continue
+                dx = max(other[0] - box[2], box[0] - other[2])
+                dy = max(other[1] - box[3], box[1] - other[3])
+                if dx < rules[kind] - 1e-9 and dy < rules[kind] - 1e-9:
+                    return True
+        return False
+
+    def _draw_net(self, piece, terms, track):
+        cell, r = self.cell, self.r
+        net = piece.split(":")[0]
+        y = self.t.y_track(track)
+        pad, half_ct = self._pad_reach(), r["ct.1"] / 2
+        for term in terms:
+            if term.pad is None:
+                continue
+            pad_y = self._clamp(y) if term.pad == "any" else term.pad
+            cell.poly_contact(term.x, pad_y, net)
+            cell.vli(term.x, min(pad_y - pad, y - half_ct), max(pad_y + pad, y + half_ct), net)
+        xs = sorted({term.x for term in terms})
+        if len(xs) > 1:
+            for x in xs:
+                cell.mcon(x, y, net, along="x")
+            cell.met1(xs[0], y - r["m1.1"] / 2, xs[-1], y + r["m1.1"] / 2, net)
+        for term in terms:
+            if term.pin:
+                cell.pin(net, term.x, y, term.pin)
