@@ -48,11 +48,9 @@ class Gate:
 
 
 class Contact:
-    def __init__(self, net, pin=None, via=False):
+    def __init__(self, net, pin=None):
         self.net = net
         self.pin = pin
-        # a net may change tracks at a contact whose li1 line crosses both
-        self.via = via
         self.x = None
 
     @property
@@ -63,8 +61,8 @@ class Contact:
 class Terminal:
     """A place where a net can take an mcon: its x, the tracks that its li1 can reach, and the pad it starts from."""
 
-    def __init__(self, net, x, tracks, pad=None, pin=None, via=False):
-        self.net, self.x, self.tracks, self.pad, self.pin, self.via = net, x, tuple(tracks), pad, pin, via
+    def __init__(self, net, x, tracks, pad=None, pin=None):
+        self.net, self.x, self.tracks, self.pad, self.pin = net, x, tuple(tracks), pad, pin
 
 
 class Strips:
@@ -136,7 +134,7 @@ class Strips:
         low = cell.contact("n", contact.x, width_n, contact.net)
         high = cell.contact("p", contact.x, width_p, contact.net)
         line = cell.vli(contact.x, low[1], high[3], contact.net)
-        self.terminals.append(Terminal(contact.net, contact.x, self._fits(line[1], line[3]), pin=contact.pin, via=contact.via))
+        self.terminals.append(Terminal(contact.net, contact.x, self._fits(line[1], line[3]), pin=contact.pin))
 
     def _fits(self, low, high):
         """Tracks whose mcon lies on li1 that runs from low to high."""
@@ -166,9 +164,9 @@ class Strips:
         cell.gate(gate.x, low, high)
         bottom, top = self._span(gate.x)
         pad = self._pad_reach()
+        # the pad sits on the track where it can, else at the nearest pad row with li1 up or down to the track
         tracks = [k for k in self._fits(bottom, top)
-                  if bottom <= min(self._clamp(self.t.y_track(k)) - pad, self.t.y_track(k)) + 1e-9
-                  and max(self._clamp(self.t.y_track(k)) + pad, self.t.y_track(k)) <= top + 1e-9]
+                  if bottom - 1e-9 <= self._clamp(self.t.y_track(k)) - pad and self._clamp(self.t.y_track(k)) + pad <= top + 1e-9]
         self.terminals.append(Terminal(gate.n, gate.x, tracks, pad="any", pin=gate.pin))
 
     def _clamp(self, y):
@@ -216,7 +214,6 @@ class Strips:
         nets = {}
         for terminal in self.terminals:
             nets.setdefault(terminal.net, []).append(terminal)
-        nets = self._segments(nets)
         wanted = {net: terms for net, terms in nets.items() if len({term.x for term in terms}) > 1 or any(term.pin for term in terms)}
         lone = [net for net, terms in nets.items() if net not in wanted and any(term.pad is not None for term in terms)]
         if lone:
@@ -260,22 +257,6 @@ class Strips:
             self._draw_net(net, wanted[net], self.tracks[net])
         return dict(self.tracks)
 
-    def _segments(self, nets):
-        """Splits a net at its via contacts into pieces that may take different tracks, named NET:0, NET:1, ..."""
-        pieces = {}
-        for net, terms in nets.items():
-            vias = sorted(term.x for term in terms if term.via)
-            if not vias:
-                pieces[net] = terms
-                continue
-            edges = [-math.inf] + vias + [math.inf]
-            for k in range(len(edges) - 1):
-                part = [term for term in terms if edges[k] - 1e-9 <= term.x <= edges[k + 1] + 1e-9]
-                if len({term.x for term in part}) > 1 or any(term.pin and not term.via for term in part):
-                    pieces[f"{net}:{k}"] = [Terminal(f"{net}:{k}", term.x, term.tracks, term.pad, term.pin if not term.via or k == 0 else None)
-                                            for term in part]
-        return pieces
-
     def _width(self, terms):
         xs = [term.x for term in terms]
         return max(xs) - min(xs)
@@ -311,9 +292,8 @@ class Strips:
                     return True
         return False
 
-    def _draw_net(self, piece, terms, track):
+    def _draw_net(self, net, terms, track):
         cell, r = self.cell, self.r
-        net = piece.split(":")[0]
         y = self.t.y_track(track)
         pad, half_ct = self._pad_reach(), r["ct.1"] / 2
         for term in terms:
