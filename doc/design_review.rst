@@ -108,8 +108,11 @@ none of their fixes is built yet. A finding stays open, with its own row in
        slowest at one of them is then run over the whole grid.
      - ``tests/test_characterise.py`` with two crossing tables given in both
        orders and with the choice of sampled states, and the arcs check of
-       ``signoff run`` on the MUX2. No cell with more than four side states
-       on one arc is characterised yet.
+       ``signoff run`` on the compressor, whose arcs have eight side states
+       each. The characteriser writes the state that was slowest at each
+       sampled point to ``build/char/CELL/CORNER/side_states.txt``. For the
+       compressor's X1 to SUM arcs the slowest state changes between small
+       and large slews, as this case says it would.
      - covered
    * - 7
      - A ripple of ``fa_1`` set against our multiplexer carry compares two
@@ -163,8 +166,9 @@ none of their fixes is built yet. A finding stays open, with its own row in
        than 24 um, and a DRC case that places the compressor between taps at
        that pitch.
      - The width limit is held by ``tests/test_template.py``, because the
-       template refuses a wider cell. The flow's tap pitch and the DRC case
-       of the compressor come with the compressor.
+       template refuses a wider cell. The compressor is 23.46 um wide, and
+       the drc check of ``signoff run`` places it, as every row cell, between
+       taps and passes. The flow's tap pitch comes with the routed block.
      - open (pending row ``fulcrum:review:10``)
    * - R1
      - The kit reference stays at drive 1, while the fmx12t block may use

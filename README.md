@@ -31,7 +31,7 @@ The GDS is built under `build/gds/` and never committed.
 
 ## Kit comparison
 
-`make core` also extracts the kit partners of the central cells: the `sky130_fd_sc_hd` cells with `signoff extract`, and the `sky130_fd_sc_hs` cells of the same names with `python3 -m fulcrum.kitextract`, which runs the same Magic extraction on the GDS of the flow's sky130hs platform (`signoff extract` has no hs schematic to work from). `make compare` measures each pair with one deck and prints the tables that `doc/comparison.md` keeps. The sign-off run calls the same module as the command benches `kit_muxtg2`, `kit_muxi2t`, `kit_xnx2` and `kit_muxs2`, whose delay and energy ratios the specification bounds. To refresh the page, run `python3 -m fulcrum.compare --write doc/comparison.md` after `make core`.
+`make core` also extracts the kit partners of the central cells (two `fa_1` in series stand beside the compressor): the `sky130_fd_sc_hd` cells with `signoff extract`, and the `sky130_fd_sc_hs` cells of the same names with `python3 -m fulcrum.kitextract`, which runs the same Magic extraction on the GDS of the flow's sky130hs platform (`signoff extract` has no hs schematic to work from). `make compare` measures each pair with one deck and prints the tables that `doc/comparison.md` keeps. The sign-off run calls the same module as the command benches `kit_muxtg2`, `kit_muxi2t`, `kit_xnx2`, `kit_muxs2` and `kit_cmp42`, whose delay and energy ratios the specification bounds. To refresh the page, run `python3 -m fulcrum.compare --write doc/comparison.md` after `make core`.
 
 ## Cells
 
@@ -41,6 +41,7 @@ The GDS is built under `build/gds/` and never committed.
 | `fmx12t__muxi2t_1` | Y = !(S ? A1 : A0), two clocked inverters | 3.22 x 4.08 |
 | `fmx12t__xnx2_1` | X = A ^ B and X_N = !(A ^ B) | 5.98 x 4.08 |
 | `fmx12t__muxs2_1` | X = S ? A1 : A0 and X_N = !X on the select pair S, S_N (legal while S ^ S_N) | 6.44 x 4.08 |
+| `fmx12t__cmp42_1` | modified 4:2 compressor: SUM, CARRY and COUT of X1 to X4 and CIN | 23.46 x 4.08 |
 | `fmx12t__tap_1` | ties the n-well to VPWR and the substrate to VGND | 0.46 x 4.08 |
 | `fmx12t__fill_1`, `_2`, `_4`, `_8` | rails and wells only | 0.46 to 3.68 x 4.08 |
 

@@ -30,7 +30,7 @@ The kit's combined model library takes about 10 s to load in each ngspice proces
 
 ## Side states
 
-Each table entry is the delay of the slowest side state that sensitises the arc at that slew and load, because the slowest state can change across a table (design review finding 6). The slew and the internal energy at that entry come from the same run. With up to four states, every state is simulated at every point. With more, all states are simulated at the four corners and the centre of the grid first, and each state that was slowest at any of those five points is then simulated over the whole grid.
+Each table entry is the delay of the slowest side state that sensitises the arc at that slew and load, because the slowest state can change across a table (design review finding 6). The slew and the internal energy at that entry come from the same run. With up to four states, every state is simulated at every point. With more, all states are simulated at the four corners and the centre of the grid first, and each state that was slowest at any of those five points is then simulated over the whole grid. The states picked at the five points are written to `build/char/CELL/CORNER/side_states.txt`, one line for each arc, output edge and point. On the compressor, whose arcs have eight states each, the slowest state of an X1 to SUM arc at tt is one state at the smallest slew and another at the largest, so the whole grid is needed for both.
 
 ## Select pairs
 
