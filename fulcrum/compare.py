@@ -26,15 +26,35 @@ KIT = {
     "mux2i_1": {"inputs": ["A0", "A1", "S"], "outputs": {"Y": "!((A0&!S) | (A1&S))"}},
     "xor2_1": {"inputs": ["A", "B"], "outputs": {"X": "A^B"}},
     "xnor2_1": {"inputs": ["A", "B"], "outputs": {"Y": "!(A^B)"}},
+    "fa_1": {"inputs": ["A", "B", "CIN"], "outputs": {"COUT": "(A&B) | (A&CIN) | (B&CIN)", "SUM": "A^B^CIN"}},
+}
+
+# Partners wired from kit cells, in a netlist of our own under build/. Each member is a kit cell and the
+# composite's net on each of its pins; a net that is no pin of the composite stays inside it.
+# fa_1_series is the conventional 4:2 compressor of Energy Efficient Implementation of Modified 4:2 Compressor
+# in High Speed Multipliers, Section III (Fig. 2). Its sum runs through both adders and takes about 2 ns at ss,
+# so the window after each edge is 3 ns.
+COMPOSITES = {
+    "fa_1_series": {
+        "inputs": ["CIN", "X1", "X2", "X3", "X4"],
+        "outputs": {"SUM": "X1^X2^X3^X4^CIN", "CARRY": "((X1^X2^X3)&X4) | ((X1^X2^X3)&CIN) | (X4&CIN)",
+                    "COUT": "(X1&X2) | (X1&X3) | (X2&X3)"},
+        "settle_ns": 3.0,
+        "members": [("fa_1", {"A": "X1", "B": "X2", "CIN": "X3", "SUM": "S1", "COUT": "COUT"}),
+                    ("fa_1", {"A": "S1", "B": "X4", "CIN": "CIN", "SUM": "SUM", "COUT": "CARRY"})],
+    },
 }
 
 # The partner judges the ratios. A kit cell under "beside" is measured for one output only, for information.
 # A select pair driven by a cell's two outputs moves with that cell's skew: (cell, true output, complement).
+# "outputs" and "partner_outputs" limit the delay of the cell and of its partner to those outputs.
 PAIRS = {
     "fmx12t__muxtg2_1": {"bench": "kit_muxtg2", "partner": "mux2_1"},
     "fmx12t__muxi2t_1": {"bench": "kit_muxi2t", "partner": "mux2i_1"},
     "fmx12t__xnx2_1": {"bench": "kit_xnx2", "partner": "xor2_1", "beside": {"X_N": "xnor2_1"}},
     "fmx12t__muxs2_1": {"bench": "kit_muxs2", "partner": "mux2_1", "skew": ("fmx12t__xnx2_1", "X", "X_N")},
+    "fmx12t__cmp42_1": {"bench": "kit_cmp42", "partner": "fa_1_series", "outputs": ("SUM", "CARRY"),
+                        "partner_outputs": ("SUM",)},
 }
 
 
@@ -45,15 +65,58 @@ class CompareError(Exception):
 # Cells and their files
 
 def kit_cell(library, short):
-    """The description of a kit cell, as the characteriser takes it."""
-    if short not in KIT:
-        raise CompareError(f"{library}__{short}: no kit partner of that name (known: {', '.join(sorted(KIT))})")
-    return char.make_description(f"{library}__{short}", {"drive": 1, **KIT[short]}, "fulcrum/compare.py")
+    """The description of a kit cell or of a composite, as the characteriser takes it."""
+    if short in COMPOSITES:
+        given = {key: value for key, value in COMPOSITES[short].items() if key != "members"}
+    elif short in KIT:
+        given = KIT[short]
+    else:
+        raise CompareError(f"{library}__{short}: no kit partner of that name "
+                           f"(known: {', '.join(sorted([*KIT, *COMPOSITES]))})")
+    return char.make_description(f"{library}__{short}", {"drive": 1, **given}, "fulcrum/compare.py")
 
 
 def kit_netlist(library, short, netlists=BUILD / "extracted"):
     folder = Path(netlists) if library == HD else Path(netlists) / "hs"
     return folder / f"{library}__{short}.spice"
+
+
+def composite_netlist(library, short, netlists, folder):
+    """Writes folder/NAME.spice: the composite's subcircuit and a copy of each member's extracted one."""
+    if short not in COMPOSITES:
+        raise CompareError(f"{library}__{short}: no composite of that name (known: {', '.join(sorted(COMPOSITES))})")
+    cell = kit_cell(library, short)
+    members = COMPOSITES[short]["members"]
+    copies, orders = {}, {}
+    for member, _ in members:
+        if member not in copies:
+            described = kit_cell(library, member)
+            copies[member] = check_ports(described, kit_netlist(library, member, netlists))
+            orders[member] = char.ports(copies[member], described["name"])
+    ports = [*cell["inputs"], *sorted(char.SUPPLIES), *cell["outputs"]]
+    lines = [f"* {cell['name']}: {' and '.join(f'{library}__{member}' for member, _ in members)}, wired by fulcrum.compare",
+             f".subckt {cell['name']} {' '.join(ports)}"]
+    for number, (member, wiring) in enumerate(members):
+        pins = [pin for pin in orders[member] if pin not in char.SUPPLIES]
+        if set(wiring) != set(pins):
+            raise CompareError(f"{cell['name']}: member {number} wires {sorted(wiring)}, not the pins {sorted(pins)} "
+                               f"of {library}__{member}")
+        nets = [wiring.get(pin, pin) for pin in orders[member]]
+        lines.append(f"X{number} {' '.join(nets)} {library}__{member}")
+    lines += [".ends", ""]
+    for text in copies.values():
+        lines += [text.rstrip("\n"), ""]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{cell['name']}.spice"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def partner_netlist(library, short, netlists, folder):
+    if short in COMPOSITES:
+        return composite_netlist(library, short, netlists, folder)
+    return kit_netlist(library, short, netlists)
 
 
 def kit_lef(library):
@@ -77,6 +140,12 @@ def lef_area(path, cell):
     return round(found["width"] * found["height"], 6)
 
 
+def kit_area(library, short):
+    if short in COMPOSITES:
+        return round(sum(kit_area(library, member) for member, _ in COMPOSITES[short]["members"]), 6)
+    return lef_area(kit_lef(library), f"{library}__{short}")
+
+
 def check_ports(cell, netlist):
     try:
         text = Path(netlist).read_text()
@@ -98,7 +167,8 @@ def measure(cell, corner, netlist, folder, model_file, point=(SLEW, LOAD), skew=
     """Delay, slew and energy of every arc over every sensitising side state, leakage of every input state and
     the capacitance of every input, at one input slew (ns) and load (pF).
 
-    outputs limits the arcs to those outputs. With skew, a follower moves that many seconds after its leader."""
+    outputs limits the delay and slew to the arcs of those outputs. With skew, a follower moves that many seconds
+    after its leader."""
     check_ports(cell, netlist)
     one = dict(cell, slews=(float(point[0]),), loads=(float(point[1]),))
     pieces = [char.Piece(one, corner, pin, netlist, Path(folder) / pin, skew) for pin in char.movers(one)]
@@ -147,7 +217,9 @@ def worst(items, key):
 
 
 def figures(cell, pieces, leak, outputs=None):
-    found = records(cell, pieces, outputs)
+    """Worst delay and slew over the arcs of outputs (all when None), and energy over every arc of the cell."""
+    every = records(cell, pieces)
+    found = records(cell, pieces, outputs) if outputs else every
     if not leak:
         raise CompareError(f"{cell['name']}: no leakage state")
     capacitance = {}
@@ -157,8 +229,8 @@ def figures(cell, pieces, leak, outputs=None):
             if pin:
                 capacitance[pin] = sum(run[f"{key}_rise"] + run[f"{key}_fall"] for run in runs) / (2 * len(runs))
     states = [{"leakage": value, "state": state} for state, value in leak.items()]
-    return {"cell": cell["name"], "records": found, "delay": worst(found, "delay"), "slew": worst(found, "slew"),
-            "energy": worst(found, "energy"), "energy_mean": sum(item["energy"] for item in found) / len(found),
+    return {"cell": cell["name"], "records": every, "delay": worst(found, "delay"), "slew": worst(found, "slew"),
+            "energy": worst(every, "energy"), "energy_mean": sum(item["energy"] for item in every) / len(every),
             "leakage": worst(states, "leakage"), "leakage_mean": sum(leak.values()) / len(leak), "leakage_states": dict(leak),
             "capacitance": {pin: capacitance[pin] for pin in cell["inputs"]}}
 
@@ -190,8 +262,9 @@ def pair(name, corner, model_file, work, netlist=None, netlists=BUILD / "extract
                               model_file, true, complement, point)
         except char.CharError as error:
             raise CompareError(str(error)) from None
-    found = {"corner": corner["name"], "skew": skew, "cells": []}
-    mine_figures = measure(mine, corner, netlist, work / "fmx12t", model_file, point, skew, jobs)
+    found = {"corner": corner["name"], "skew": skew, "cells": [],
+             "composite": given["partner"] if given["partner"] in COMPOSITES else None}
+    mine_figures = measure(mine, corner, netlist, work / "fmx12t", model_file, point, skew, jobs, given.get("outputs"))
     area = lef_area(BUILD / "lef" / f"{name}.lef", name)
     found["cells"].append({**mine_figures, "library": "fmx12t", "role": "cell", "area": area})
     libraries = (HD, HS) if information else (HD,)
@@ -201,14 +274,16 @@ def pair(name, corner, model_file, work, netlist=None, netlists=BUILD / "extract
             partners += [(short, output) for output, short in given.get("beside", {}).items()]
         for short, output in partners:
             kit = kit_cell(library, short)
-            key = (kit["name"], corner["name"], tuple(point))
+            counted = given.get("partner_outputs") if output is None else None
+            key = (kit["name"], corner["name"], tuple(point), counted)
             if key not in kit_runs:
-                kit_runs[key] = measure(kit, corner, kit_netlist(library, short, netlists), work / kit["name"],
-                                        model_file, point, None, jobs)
+                kit_work = work / kit["name"]
+                kit_runs[key] = measure(kit, corner, partner_netlist(library, short, netlists, kit_work / "netlist"),
+                                        kit_work, model_file, point, None, jobs, counted)
             figures_found = kit_runs[key]
             role = "partner" if output is None and library == HD else "information"
             found["cells"].append({**figures_found, "library": library, "role": role, "beside": output,
-                                   "area": lef_area(kit_lef(library), kit["name"])})
+                                   "area": kit_area(library, short)})
     partner = next(cell for cell in found["cells"] if cell["role"] == "partner")
     found["ratios"] = ratios(mine_figures, partner)
     return found
@@ -247,6 +322,20 @@ def _state(item):
     return f", {item['state']}" if item["state"] else ""
 
 
+def _composite_lines(found):
+    if not any(entry.get("composite") == "fa_1_series" for entry in found):
+        return []
+    lines = ["The compressor's partner `sky130_fd_sc_hd__fa_1_series` is not a kit cell. It is the conventional 4:2 "
+             "compressor of Energy Efficient Implementation of Modified 4:2 Compressor in High Speed Multipliers "
+             "(Section III, Fig. 2), two extracted `fa_1` in series in a netlist that we wire under `build/compare`. "
+             "The first adder takes X1, X2 and X3 and gives COUT, and the second adds its sum to X4 and CIN and gives "
+             "SUM and CARRY. Its delay is its worst arc to SUM, and the compressor's is its worst arc to SUM or CARRY, "
+             "so COUT counts on neither side. Energy still covers every input edge of the whole cell with "
+             f"{LOAD * 1e3:g} fF on each of its three outputs, and the area is that of the two adders. The hs pair is wired the same way "
+             "from the hs `fa_1`."]
+    return lines + [""]
+
+
 def report(found, run):
     """The comparison as Markdown: a table of figures and a table of ratios for each corner."""
     lines = ["<!-- Written by make compare (python3 -m fulcrum.compare); do not edit. -->", "", "# Kit comparison", "",
@@ -266,6 +355,7 @@ def report(found, run):
              "That device is also why the leakage of fmx12t and hs cells is far above that of hd cells. The XOR-XNOR and "
              "the MUX* drive two outputs, each with its own load, so their energy pays for both against one output of "
              "the kit cell.", "",
+             *_composite_lines(found),
              "Our runs of the hd `mux2_1` read somewhat slower than the kit's own tt tables at their nearest grid point "
              "(`tests/test_compare.py` holds every arc within 20%), so ratios taken from the kit's Liberty rather than "
              "from the same deck would be somewhat higher.", "", f"Figures from {run}.", ""]

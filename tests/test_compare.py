@@ -9,6 +9,7 @@ import pytest
 
 from fulcrum import characterise as char
 from fulcrum import compare, datasheet, models
+from fulcrum import function as logic
 from fulcrum.liberty import parse
 from fulcrum.rules import ROOT
 
@@ -108,7 +109,75 @@ def test_the_makefile_extracts_every_partner():
     assert sorted(listed) == sorted(compare.KIT)
     wanted = {given["partner"] for given in compare.PAIRS.values()}
     wanted |= {short for given in compare.PAIRS.values() for short in given.get("beside", {}).values()}
+    wanted = {member for short in wanted if short in compare.COMPOSITES
+              for member, _ in compare.COMPOSITES[short]["members"]} | (wanted - set(compare.COMPOSITES))
     assert wanted == set(compare.KIT)
+
+
+# Composite partners
+
+FA_PORTS = "A B CIN VGND VNB VPB VPWR COUT SUM"
+
+
+def fake_fa(folder, ports=FA_PORTS, ends=True):
+    """A stand-in for the extracted fa_1 with the given port order: enough for the wiring, not for a run."""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["* stand-in fa_1", f".subckt sky130_fd_sc_hd__fa_1 {ports}",
+             "X0 SUM A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15"] + ([".ends"] if ends else [])
+    (folder / "sky130_fd_sc_hd__fa_1.spice").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_a_missing_or_garbled_fa_1_stops_the_composite(tmp_path):
+    with pytest.raises(compare.CompareError, match="sky130_fd_sc_hd__fa_1: no extracted netlist"):
+        compare.composite_netlist(compare.HD, "fa_1_series", tmp_path / "none", tmp_path / "out")
+    with pytest.raises(compare.CompareError, match="has no .ends"):
+        compare.composite_netlist(compare.HD, "fa_1_series", fake_fa(tmp_path / "cut", ends=False), tmp_path / "out")
+    with pytest.raises(compare.CompareError, match="are not sky130_fd_sc_hd__fa_1's pins"):
+        compare.composite_netlist(compare.HD, "fa_1_series", fake_fa(tmp_path / "short", FA_PORTS.replace(" CIN", "")),
+                                  tmp_path / "out")
+    with pytest.raises(compare.CompareError, match="no composite of that name"):
+        compare.composite_netlist(compare.HD, "nokit", tmp_path, tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+
+
+def test_the_composite_has_the_compressor_ports(tmp_path):
+    # the hs extraction gives the ports in another order, so each instance follows the order of its netlist
+    netlists = fake_fa(tmp_path / "net", "VNB VPB VPWR CIN VGND A B COUT SUM")
+    path = compare.composite_netlist(compare.HD, "fa_1_series", netlists, tmp_path / "out")
+    assert path.parent == tmp_path / "out"
+    text = path.read_text()
+    cell = char.description("fmx12t__cmp42_1")
+    assert sorted(char.ports(text, "sky130_fd_sc_hd__fa_1_series")) == sorted(
+        [*cell["inputs"], *cell["outputs"], *char.SUPPLIES])
+    assert "X0 VNB VPB VPWR X3 VGND X1 X2 COUT S1 sky130_fd_sc_hd__fa_1" in text
+    assert "X1 VNB VPB VPWR CIN VGND S1 X4 CARRY SUM sky130_fd_sc_hd__fa_1" in text
+    assert char.ports(text, "sky130_fd_sc_hd__fa_1") == "VNB VPB VPWR CIN VGND A B COUT SUM".split()
+
+
+@pytest.mark.parametrize("cell", ["fmx12t__cmp42_1", "composite"])
+def test_both_compressors_count_their_inputs(cell):
+    described = char.description(cell) if cell != "composite" else compare.kit_cell(compare.HD, "fa_1_series")
+    functions = {name: logic.Function(text) for name, text in described["outputs"].items()}
+    states = list(logic.states(described["inputs"]))
+    assert len(states) == 32
+    for state in states:
+        ones = sum(state[pin] for pin in ("X1", "X2", "X3", "X4", "CIN"))
+        out = {name: int(function(state)) for name, function in functions.items()}
+        assert ones == out["SUM"] + 2 * (out["CARRY"] + out["COUT"]), logic.condition(state)
+
+
+def test_the_composite_functions_follow_its_wiring():
+    # each fa_1 evaluated on the nets before it, in the order of the members
+    composite = compare.kit_cell(compare.HD, "fa_1_series")
+    adder = {name: logic.Function(text) for name, text in compare.KIT["fa_1"]["outputs"].items()}
+    for state in logic.states(composite["inputs"]):
+        nets = dict(state)
+        for _, wiring in compare.COMPOSITES["fa_1_series"]["members"]:
+            given = {pin: nets[wiring[pin]] for pin in compare.KIT["fa_1"]["inputs"]}
+            nets.update({wiring[pin]: function(given) for pin, function in adder.items()})
+        for name, text in composite["outputs"].items():
+            assert bool(nets[name]) == bool(logic.Function(text)(state)), (name, logic.condition(state))
 
 
 # Second methods
@@ -242,3 +311,74 @@ def test_a_shared_partner_runs_once(monkeypatch):
     for name in ("fmx12t__muxtg2_1", "fmx12t__muxs2_1"):
         compare.pair(name, TT, "unused.spice", "unused", information=False, kit_runs=runs)
     assert calls == ["fmx12t__muxtg2_1", "sky130_fd_sc_hd__mux2_1", "fmx12t__muxs2_1"]
+
+
+def fake_pieces(cell, delays):
+    """Pieces whose every output edge takes the delay given for its output, at the one point (0, 0)."""
+    from types import SimpleNamespace
+    pieces = []
+    for pin in cell["inputs"]:
+        side = [other for other in cell["inputs"] if other != pin]
+        results = {}
+        for state in logic.states(side):
+            run = {"supply_rise": 0.01, "supply_fall": 0.01, "cap_rise": 0.001, "cap_fall": 0.001}
+            for edge in ("rise", "fall"):
+                before, after = {**state, pin: edge == "fall"}, {**state, pin: edge == "rise"}
+                run[edge] = {name: (delays[name], 0.05, 0.0) for name, text in cell["outputs"].items()
+                             if logic.Function(text)(before) != logic.Function(text)(after)}
+            results[(char._key(state), (0, 0))] = run
+        pieces.append(SimpleNamespace(pin=pin, follower=None, results=results, where=lambda *args: cell["name"]))
+    return pieces
+
+
+def test_cout_does_not_set_the_compressor_ratio(monkeypatch):
+    # COUT is the slowest output on both sides, and each side's own counted outputs give the ratio 0.3 / 0.6
+    delays = {"fmx12t__cmp42_1": {"SUM": 0.3, "CARRY": 0.25, "COUT": 0.5},
+              "sky130_fd_sc_hd__fa_1_series": {"SUM": 0.6, "CARRY": 0.7, "COUT": 0.9}}
+    counted = {}
+
+    def measure(cell, corner, netlist, folder, model_file, point, skew, jobs, outputs=None):
+        counted[cell["name"]] = outputs
+        return compare.figures(cell, fake_pieces(cell, delays[cell["name"]]), {"": 1.0}, outputs)
+
+    monkeypatch.setattr(compare, "measure", measure)
+    monkeypatch.setattr(compare, "partner_netlist", lambda *args: "unused.spice")
+    monkeypatch.setattr(compare, "lef_area", lambda path, cell: 1.0)
+    found = compare.pair("fmx12t__cmp42_1", TT, "unused.spice", "unused", information=False)
+    assert counted == {"fmx12t__cmp42_1": ("SUM", "CARRY"), "sky130_fd_sc_hd__fa_1_series": ("SUM",)}
+    assert found["ratios"]["delay_ratio"] == pytest.approx(0.5)
+    assert found["cells"][1]["area"] == 2.0
+    every = compare.figures(char.description("fmx12t__cmp42_1"),
+                            fake_pieces(char.description("fmx12t__cmp42_1"), delays["fmx12t__cmp42_1"]), {"": 1.0})
+    assert every["delay"]["output"] == "COUT"
+
+
+def worst_by_edge(found, pin, output, position):
+    """The worst delay from pin to output for each edge at that word of the arc (1 the input's, 4 the output's)."""
+    worst = {}
+    for item in found["records"]:
+        words = item["arc"].split()
+        if words[0] == pin and words[3] == output:
+            worst[words[position]] = max(worst.get(words[position], 0.0), item["delay"])
+    assert set(worst) == {"rise", "fall"}, worst
+    return worst
+
+
+def test_composite_sum_delay_against_its_two_stages(tmp_path):
+    # The worst X1 to SUM delay of the composite against one fa_1 from A to SUM loaded by the A pin of another,
+    # plus one fa_1 from A to SUM with 5 fF, joined on the edge that passes between them. In the composite the
+    # second adder sees the first one's slew rather than 50 ps, hence 25%, which still catches a stage lost or
+    # counted twice.
+    netlist = extracted("sky130_fd_sc_hd__fa_1", tmp_path)
+    models_path = model_file(tmp_path, netlist)
+    adder = compare.kit_cell(compare.HD, "fa_1")
+    second = compare.measure(adder, TT, netlist, tmp_path / "second", models_path, jobs=3)
+    first = compare.measure(adder, TT, netlist, tmp_path / "first", models_path,
+                            point=(compare.SLEW, second["capacitance"]["A"]), jobs=3)
+    composite = compare.composite_netlist(compare.HD, "fa_1_series", netlist.parent, tmp_path / "composite")
+    found = compare.measure(compare.kit_cell(compare.HD, "fa_1_series"), TT, composite, tmp_path / "whole",
+                            models_path, outputs=("SUM",), jobs=5)
+    into, out_of = worst_by_edge(first, "A", "SUM", 4), worst_by_edge(second, "A", "SUM", 1)
+    stages = max(into[edge] + out_of[edge] for edge in ("rise", "fall"))
+    whole = max(worst_by_edge(found, "X1", "SUM", 1).values())
+    assert whole == pytest.approx(stages, rel=0.25)

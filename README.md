@@ -31,7 +31,7 @@ The GDS is built under `build/gds/` and never committed.
 
 ## Kit comparison
 
-`make core` also extracts the kit partners of the central cells: the `sky130_fd_sc_hd` cells with `signoff extract`, and the `sky130_fd_sc_hs` cells of the same names with `python3 -m fulcrum.kitextract`, which runs the same Magic extraction on the GDS of the flow's sky130hs platform (`signoff extract` has no hs schematic to work from). `make compare` measures each pair with one deck and prints the tables that `doc/comparison.md` keeps. The sign-off run calls the same module as the command benches `kit_muxtg2`, `kit_muxi2t`, `kit_xnx2` and `kit_muxs2`, whose delay and energy ratios the specification bounds. To refresh the page, run `python3 -m fulcrum.compare --write doc/comparison.md` after `make core`.
+`make core` also extracts the kit partners of the central cells: the `sky130_fd_sc_hd` cells with `signoff extract`, and the `sky130_fd_sc_hs` cells of the same names with `python3 -m fulcrum.kitextract`, which runs the same Magic extraction on the GDS of the flow's sky130hs platform (`signoff extract` has no hs schematic to work from). `make compare` measures each pair with one deck and prints the tables that `doc/comparison.md` keeps. The sign-off run calls the same module as the command benches `kit_muxtg2`, `kit_muxi2t`, `kit_xnx2`, `kit_muxs2` and `kit_cmp42`, whose delay and energy ratios the specification bounds. The compressor has no single kit partner, so it is measured beside two hd `fa_1` in series, the conventional 4:2 compressor, whose netlist the module wires under `build/compare` from the extracted `fa_1`. To refresh the page, run `python3 -m fulcrum.compare --write doc/comparison.md` after `make core`.
 
 ## Cells
 
