@@ -11,11 +11,9 @@ import math
 
 from .layout import LayoutError
 
-RAILS = ("VGND", "VPWR")
-
-# centre spacings, um: a rail contact to a gate, an li1 line to a gate, and the end contacts of two strips
-RAIL_GATE = 0.345
-LINE_GATE = 0.345
+# centre spacings, um: a contact to a gate, and the end contacts of two strips. A gate's li1 pad keeps li.3 to the
+# li1 of the contacts on both sides at any height, so that the pad can run up or down to any track.
+GATE_SPACING = 0.345
 STRIP_GAP = 0.52
 
 # a transmission-gate pair crosses in poly here, with its pads below and above the crossing
@@ -31,15 +29,14 @@ SEARCH_LIMIT = 200000
 
 
 class Gate:
-    def __init__(self, n, p=None, widths=(0.55, 0.84), pin=None, cross="n", pads="first"):
+    def __init__(self, n, p=None, widths=(0.55, 0.84), pin=None, pads="first"):
         self.n, self.p = n, p or n
         self.widths = widths
         self.pin = pin
-        # for the first gate of a pair: which of its nets crosses to the second gate in poly, and which gate
-        # carries the crossing net's pad beside the other net's
-        if cross not in ("n", "p") or pads not in ("first", "second"):
-            raise LayoutError(f"a pair crosses from n or p and has its pads on the first or second gate, not {cross!r}, {pads!r}")
-        self.cross, self.pads = cross, pads
+        # for the first gate of a pair: the gate that carries the crossing net's pad beside the other net's
+        if pads not in ("first", "second"):
+            raise LayoutError(f"a pair has its two pads on the first or the second gate, not {pads!r}")
+        self.pads = pads
         self.x = None
 
     @property
@@ -89,8 +86,7 @@ class Strips:
                 x += STRIP_GAP
             for k, item in enumerate(items):
                 if k:
-                    contact = items[k - 1] if k % 2 else item
-                    x += RAIL_GATE if contact.rail else LINE_GATE
+                    x += GATE_SPACING
                 if item.pin:
                     x = t.x_track(math.ceil((x - t.x_track(0)) / t.site_width - 1e-6))
                 x = self.r.snap(x)
@@ -141,28 +137,17 @@ class Strips:
         half = self.r["ct.1"] / 2
         return [k for k in range(1, self.t.tracks - 1) if low - 1e-9 <= self.t.y_track(k) - half and self.t.y_track(k) + half <= high + 1e-9]
 
-    def _span(self, x):
-        """How far li1 over a gate at x may run, clear by li.3 of the rail contacts beside it and of the rails."""
-        r, h = self.r, self.cell.height
-        half, space = r["li.1"] / 2, r["li.3"]
-        bottom, top = self.t.rail_li1 / 2 + space, h - self.t.rail_li1 / 2 - space
-        for layer, box, net in self.cell.shapes:
-            if layer != "li1" or net not in RAILS or box[2] - box[0] > 2 * half + 1e-9:
-                continue
-            if abs((box[0] + box[2]) / 2 - x) - 2 * half >= space - 1e-9:
-                continue
-            if box[3] < h / 2:
-                bottom = max(bottom, box[3] + space)
-            else:
-                top = min(top, box[1] - space)
-        return bottom, top
+    def _span(self):
+        """How far li1 over a gate may run, clear by li.3 of the rails."""
+        space, h = self.r["li.3"], self.cell.height
+        return self.t.rail_li1 / 2 + space, h - self.t.rail_li1 / 2 - space
 
     def _gate(self, gate):
         cell = self.cell
         low, _ = cell.gate_span("n", gate.widths[0])
         _, high = cell.gate_span("p", gate.widths[1])
         cell.gate(gate.x, low, high)
-        bottom, top = self._span(gate.x)
+        bottom, top = self._span()
         pad = self._pad_reach()
         # the pad sits on the track where it can, else at the nearest pad row with li1 up or down to the track
         tracks = [k for k in self._fits(bottom, top)
@@ -180,32 +165,24 @@ class Strips:
         half = t.gate_length / 2
         low, _ = cell.gate_span("n", first.widths[0])
         _, high = cell.gate_span("p", first.widths[1])
-        if first.cross == "n":
-            cross, other = first.n, first.p
-            cell.box("poly", first.x - half, low, first.x + half, CROSS_Y + half)
-            cell.box("poly", second.x - half, CROSS_Y - half, second.x + half, high)
-            cell.box("poly", first.x - half, HIGH_PAD, first.x + half, high)
-            cell.box("poly", second.x - half, low, second.x + half, LOW_PAD)
-            # the crossing net's part and pad on each gate, then the other net's
-            parts = {first: (LOW_PAD, HIGH_PAD), second: (HIGH_PAD, LOW_PAD)}
-        else:
-            cross, other = first.p, first.n
-            cell.box("poly", first.x - half, CROSS_Y - half, first.x + half, high)
-            cell.box("poly", second.x - half, low, second.x + half, CROSS_Y + half)
-            cell.box("poly", first.x - half, low, first.x + half, LOW_PAD)
-            cell.box("poly", second.x - half, HIGH_PAD, second.x + half, high)
-            parts = {first: (HIGH_PAD, LOW_PAD), second: (LOW_PAD, HIGH_PAD)}
+        cell.box("poly", first.x - half, low, first.x + half, CROSS_Y + half)
+        cell.box("poly", second.x - half, CROSS_Y - half, second.x + half, high)
+        cell.box("poly", first.x - half, HIGH_PAD, first.x + half, high)
+        cell.box("poly", second.x - half, low, second.x + half, LOW_PAD)
+        # the crossing net's part and pad on each gate, then the other net's
+        cross, other = first.n, first.p
+        parts = {first: (LOW_PAD, HIGH_PAD), second: (HIGH_PAD, LOW_PAD)}
         cell.box("poly", first.x - half, CROSS_Y - half, second.x + half, CROSS_Y + half)
         both, lone = (first, second) if first.pads == "first" else (second, first)
         # The gate with both pads holds two li1 lines, one on the tracks up to the crossing and one on those a
         # track or more above it.
-        tracks = self._fits(*self._span(both.x))
+        tracks = self._fits(*self._span())
         below = [k for k in tracks if t.y_track(k) <= CROSS_Y + 1e-9]
         above = [k for k in tracks if t.y_track(k) >= CROSS_Y + t.pitch - 1e-9]
         cross_pad, other_pad = parts[both]
         self.terminals.append(Terminal(cross, both.x, below if cross_pad == LOW_PAD else above, pad=cross_pad, pin=both.pin))
         self.terminals.append(Terminal(other, both.x, below if other_pad == LOW_PAD else above, pad=other_pad))
-        self.terminals.append(Terminal(other, lone.x, self._fits(*self._span(lone.x)), pad=parts[lone][1], pin=lone.pin))
+        self.terminals.append(Terminal(other, lone.x, self._fits(*self._span()), pad=parts[lone][1], pin=lone.pin))
 
     # Routing
 

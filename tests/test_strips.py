@@ -4,7 +4,7 @@ import pytest
 
 from fulcrum.layout import Cell, LayoutError
 from fulcrum.rules import ROOT
-from fulcrum.strips import LINE_GATE, RAIL_GATE, STRIP_GAP, Contact as C, Gate as G, Strips
+from fulcrum.strips import GATE_SPACING, STRIP_GAP, Contact as C, Gate as G, Strips
 
 
 def inverter_pair(rows):
@@ -22,7 +22,7 @@ def test_a_strip_runs_contact_gate_contact():
 def test_the_strips_must_fit_the_cell():
     # one inverter: its diffusion from the first contact to the last, and difftap.3 / 2 to each side
     cell = Cell("strips", sites=3, npc=True)
-    span = cell.r["difftap.3"] + 2 * cell.edge() + RAIL_GATE + LINE_GATE
+    span = cell.r["difftap.3"] + 2 * cell.edge() + 2 * GATE_SPACING
     assert span <= cell.width
     rows = Strips(cell)
     rows.strip(C("rail"), G("in"), C("out"))
@@ -56,9 +56,7 @@ def test_a_split_gate_needs_its_partner():
 
 
 def test_pair_options_are_checked():
-    with pytest.raises(LayoutError, match="crosses from n or p"):
-        G("s", "t", cross="x")
-    with pytest.raises(LayoutError, match="crosses from n or p"):
+    with pytest.raises(LayoutError, match="first or the second gate"):
         G("s", "t", pads="both")
 
 
