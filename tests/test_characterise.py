@@ -84,6 +84,15 @@ def test_sampled_states_slowest_at_any_sample_are_chosen():
     states = piece.arcs[0]["states"]
     assert piece._chosen() == [states[3], states[1]]
 
+    # the report names the slowest state at each sampled point, for each output edge
+    lines = char.side_state_report(cell, "tt_025C_1v80", piece.picks)
+    assert lines[0].startswith("# Written by python3 -m fulcrum.characterise: test_five at tt_025C_1v80")
+    first = [line for line in lines[1:] if "| slew 0.01 load 0.0005 |" in line]
+    assert first and all(line.endswith(function.condition(states[3])) for line in first)
+    later = [line for line in lines[1:] if "| slew 1.5 load 0.1 |" in line]
+    assert later and all(line.endswith(function.condition(states[1])) for line in later)
+    assert len(lines) == 1 + len(samples) * 2 * len(piece.arcs)
+
 
 # Measurement limits, on written waveforms
 

@@ -14,7 +14,7 @@ COUT never depends on CIN, so a chain of compressors in one row has no carry rip
 
 ## Circuit
 
-Every stage is a pair of transmission gates between inverters, so each internal node swings rail to rail and every output is driven by an inverter at every corner.
+Every stage is a pair of transmission gates between inverters, so each internal node swings rail to rail and every output is driven by an inverter at every corner. The characteriser stops on any output edge that ends more than 2% of the supply from its rail, and every edge of the tt and ss tables ended within it.
 
 | Stage | Node | Built as |
 | --- | --- | --- |
