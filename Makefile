@@ -64,9 +64,8 @@ datasheets: sheets
 	rm -f doc/cells/*.md doc/cells/*.svg
 	cp build/datasheets/*.md build/datasheets/*.svg doc/cells/
 
-# 25-point batches at ss for the CI budget: the MUX2 and two kit fa_1 cells
+# 25-point batches at ss for the CI budget: the MUX2 and the compressor
 budget:
-	$(SIGNOFF) extract $(CONFIG) sky130_fd_sc_hd__fa_1 --out build/signoff/budget > build/extract_fa.log 2>&1 || { tail -20 build/extract_fa.log; exit 1; }
 	$(PYTHON) -m fulcrum.budget
 
 block:

@@ -1,8 +1,7 @@
 """Times a 25-point characterisation batch at the slow corner, for the CI budget.
 
 The batch is one side state of one input over the whole grid, in one ngspice process, as the characteriser
-runs it. Two netlists are timed: the MUX2 and two kit fa_1 cells in series, which is the size of the 4:2
-compressor (56 devices).
+runs it. Two cells are timed: the MUX2 (12 devices) and the 4:2 compressor (54 devices).
 """
 
 import argparse
@@ -15,15 +14,7 @@ from . import characterise as char
 from . import models
 from .rules import ROOT
 
-PAIR = """* two sky130_fd_sc_hd__fa_1 in series, the conventional 4:2 compressor
-.include {fa}
-.subckt fa_pair X1 X2 X3 X4 CIN VGND VNB VPB VPWR SUM CARRY COUT
-X1 X1 X2 X3 VGND VNB VPB VPWR COUT s1 sky130_fd_sc_hd__fa_1
-X2 s1 X4 CIN VGND VNB VPB VPWR CARRY SUM sky130_fd_sc_hd__fa_1
-.ends
-"""
-PAIR_OUTPUTS = {"SUM": "X1^X2^X3^X4^CIN", "CARRY": "(X1^X2^X3)&X4 | (X1^X2^X3)&CIN | X4&CIN",
-                "COUT": "X1&X2 | X1&X3 | X2&X3"}
+CELLS = ("fmx12t__muxtg2_1", "fmx12t__cmp42_1")
 
 
 def batch(cell, netlist, corner, folder, model_file):
@@ -43,23 +34,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
     corner = models.corners()[args.corner]
     work = ROOT / "build" / "char" / "budget"
-    fa = ROOT / "build" / "extracted" / "sky130_fd_sc_hd__fa_1.spice"
-    mux = ROOT / "build" / "extracted" / "fmx12t__muxtg2_1.spice"
-    for path in (fa, mux):
+    netlists = {name: ROOT / "build" / "extracted" / f"{name}.spice" for name in CELLS}
+    for path in netlists.values():
         if not path.is_file():
-            print(f"budget: no {path.relative_to(ROOT)} (make extract, and signoff extract for the kit fa_1)", file=sys.stderr)
+            print(f"budget: no {path.relative_to(ROOT)} (make extract)", file=sys.stderr)
             return 1
     work.mkdir(parents=True, exist_ok=True)
-    pair = work / "fa_pair.spice"
-    pair.write_text(PAIR.format(fa=fa))
-    pair_cell = char.make_description("fa_pair", {"drive": 1, "inputs": ["X1", "X2", "X3", "X4", "CIN"],
-                                                  "outputs": PAIR_OUTPUTS, "settle_ns": 3}, "fulcrum/budget.py")
-    mux_cell = char.description("fmx12t__muxtg2_1")
     with tempfile.TemporaryDirectory(prefix="fmx12t-models-") as scratch:
-        for name, cell, netlist in (("fmx12t__muxtg2_1", mux_cell, mux), ("two fa_1", pair_cell, pair)):
-            kinds = models.devices(netlist.read_text() + (fa.read_text() if netlist == pair else ""))
-            model_file = models.light_include(corner["process"], kinds, scratch)
-            wall, cpu, count = batch(cell, netlist, corner, work / name.replace(" ", "_"), model_file)
+        for name, netlist in netlists.items():
+            model_file = models.light_include(corner["process"], models.devices(netlist.read_text()), scratch)
+            wall, cpu, count = batch(char.description(name), netlist, corner, work / name, model_file)
             print(f"budget: {name} at {corner['name']}: {count} points in {wall:.1f} s wall, {cpu:.1f} s CPU, "
                   f"{cpu / count:.2f} s a point")
     return 0

@@ -4,47 +4,45 @@ CI must finish within 60 minutes on a machine that may have only two cores, so e
 
 | Step | Budget (CPU min) | Measured |
 | --- | --- | --- |
-| installs and tool checks | 3 | 2.2 s wall |
-| layouts, LEF, extraction of own and kit cells | 4 | about 13 s wall (the core step less `make lib`), of which 4.2 s for the eight kit cells |
-| characterisation, all cells, two corners | 35 | 64 s wall, 2.1 CPU min (the four central cells); about 28 CPU min projected for the library on this host, 44 on the host of the previous run |
+| installs and tool checks | 3 | 3.0 s wall |
+| layouts, LEF, extraction of own and kit cells | 4 | about 19 s wall (the core step less `make lib`), with the ten kit cells |
+| characterisation, all cells, two corners | 35 | 918 s wall, about 30.6 CPU min, for the five central cells; about 37 CPU min projected for the library |
 | Verilog, datasheets | 2 | under 1 s each |
 | three routed blocks | 15 | not built |
 | block checks and path simulations | 5 | not built |
-| unit tests | 3 | 24.9 s wall |
-| sign-off run, with the kit benches and the faults | 23 | 58 s wall, 1.7 CPU min |
-| total | 90 | 169 s wall for `.ci/run` |
+| unit tests | 3 | 70 s wall |
+| sign-off run, with the kit benches and the faults | 23 | 277 s wall |
+| total | 90 | 1,284 s wall for `make check` up to the sign-off run, about 1,440 s with `make compare` |
 
 ## The measuring run
 
-The figures come from `.ci/run` on a fresh clone of main at b5372f9, with the four central cells (`muxtg2_1`, `muxi2t_1`, `xnx2_1` and `muxs2_1`), the tap and the four fill cells, held to two cores with `taskset -c 0,1` on an eight-core machine, with an empty HOME. `make check` took 167 s of wall time: 25 s of unit tests, 77 s for the core group, 52 s for the sign-off run and 13 s for `make compare`. In the same clone, under the same two cores, `make lib` then took 64 s of wall time and 126 s of CPU time, `make compare` 17 s and 24 s of CPU time, and a separate `signoff run signoff/fmx12t.toml` 58 s of wall time and 103 s of CPU time.
+The figures come from `.ci/run` on a fresh clone of main at 668706d, with the five central cells (`muxtg2_1`, `muxi2t_1`, `xnx2_1`, `muxs2_1` and `cmp42_1`), the tap and the four fill cells, held to two cores with `taskset -c 0,1` on an eight-core machine, with an empty HOME. `make check` took 1,284 s of wall time: 70 s of unit tests, 936 s for the core group and 277 s for the sign-off run. That run stopped at the sign-off step on one stale datasheet (the compressor's page had been written before its notes existed, and the page links to them), which was then rebuilt and committed. `make compare` was timed apart, in the working tree on two other cores, and took 152 s of wall time and 247 s of CPU time, about 95 s more than at the previous landing because of the compressor and its two-adder partner.
 
-That sign-off run judged every check but routed. The spec check, with the four kit benches at both corners, took 34 s, alongside arcs (517 items at both corners, 41 s), logic, abutment and drc, and the three planted faults 16 s. Each kit bench runs one cell and its partner in a few ngspice processes, and they load the models from signoff's own header, which includes the kit's model files directly and loads in about 0.3 s.
+The core group is almost all characterisation. `make lib` ran its 32 pieces in 918 s on the two cores, and the compressor's ten pieces (one for each input and corner) took about 1,800 s of the CPU time, about 180 s each. The sign-off run is longer than at the previous landing (58 s) because its arcs check now re-simulates the compressor's arcs (204 more items) and its kit bench runs the compressor and two `fa_1` in series at both corners.
 
-This host is faster than the one of the previous measuring run, at aec3b66, where `make lib` took 103 s of wall time and 198 s of CPU time for the same four cells. The batches below were timed on both, and the projection gives both.
+## The compressor
 
-## Characterisation batches
+The compressor was also characterised alone, one corner at a time, with `python3 -m fulcrum.characterise` held to two cores.
 
-`make budget` extracts the kit's `sky130_fd_sc_hd__fa_1` and times one ngspice process that runs 25 grid points of one side state at ss_100C_1v60, as the characteriser runs them. Two kit fa_1 cells in series stand in for the compressor, at its size of 56 devices. The figures are from two cores in the measuring clone of each run.
+| Corner | Points | Wall | CPU | CPU per point |
+| --- | --- | --- | --- | --- |
+| ss_100C_1v60 | 1,540 | 441 s | 784 s | 0.51 s |
+| tt_025C_1v80 | 1,560 | 548 s | 945 s | 0.61 s |
 
-| Netlist | Devices | Per point at b5372f9 | Per point at aec3b66 |
-| --- | --- | --- | --- |
-| `fmx12t__muxtg2_1` | 12 | 0.08 s | 0.14 s |
-| two `sky130_fd_sc_hd__fa_1` in series | 56 | 0.51 s | 0.79 s |
+Each arc of the compressor has eight side states, so the characteriser runs all sixteen states of each input at the four corners and the centre of the grid (80 points) and then every state that was slowest at one of them over the whole grid. That second stage is the larger part. It runs between 8 and 14 of the 16 states of each input over the grid (at tt, 8 for X4 and 14 for X2), because the slowest state differs between SUM, CARRY and COUT, between their rising and falling edges, and between small and large slews. A settling allowance of 1.0 ns instead of 1.5 ns was tried at ss and saved no CPU time, so the allowance stays at 1.5 ns.
 
-With one transient for both edges the same batches had taken 0.08 s and 0.88 s a point on the older host. Two transients from DC cost the MUX2 more, because each adds an operating point and a start-up, while the compressor-sized batch, whose time goes into its long settling windows, got a little cheaper. The four central cells together run 1,100 points at two corners in 126 s of CPU here, 0.11 s a point, because the three cells whose outputs are driven through two devices in series settle with 2 ns rather than 1 ns. The compressor-sized batch runs with a settling allowance of 3 ns rather than 1 ns, because the sum takes about 1 ns to follow its first input at ss.
-
-Two levers are already in. Each ngspice process loads only the two device models that the library uses, which takes about 0.3 s instead of 6 to 10 s for the kit's combined library through `.lib`. A finer charge tolerance (`chgtol=1e-16`, `trtol=0.3`) lets the largest step be a fifth of the expected output slew rather than a fifteenth, which made a point about 2.5 times faster at the same accuracy.
+`make budget` times one ngspice process that runs 25 grid points of one side state at ss_100C_1v60, as the characteriser runs them. On this host, held to cores 6 and 7, the MUX2 took 0.07 s a point and the compressor 0.41 s a point.
 
 ## Projection for the library
 
-The projection counts the points (side state, slew and load) of each planned cell from its function (the four central cells are measured), with the side-state rule of the characteriser (all states everywhere up to four states, otherwise five sample points and then the slowest states over the grid), and prices each point by device count between the two measured batches. The second stage of the compressor is taken as about 400 points, because its count depends on which states turn out slowest.
+The projection counts the points of each planned cell from its function, with the side-state rule of the characteriser, and prices each point by the measured runs. The five central cells are measured.
 
-| Cells | Points per corner | Per point here | CPU per corner here | Per point at aec3b66 | CPU per corner at aec3b66 |
-| --- | --- | --- | --- | --- | --- |
-| `muxtg2_1`, `muxi2t_1`, `xnx2_1`, `muxs2_1` (measured) | 550 | 0.11 s | 63 s | 0.18 s | 99 s |
-| `cmp42_1` (880 first stage, about 400 second) | 1,300 | 0.45 s | 585 s | 0.70 s | 910 s |
-| `fa_1`, `fa_2` | 600 | 0.23 s | 138 s | 0.38 s | 228 s |
-| `ha_1`, `inv`, `buf`, `and2` and `ebufn` at both drives | 500 | 0.08 s | 40 s | 0.14 s | 70 s |
-| total | 2,950 | | 826 s | | 1,307 s |
+| Cells | Points per corner | CPU per corner |
+| --- | --- | --- |
+| `muxtg2_1`, `muxi2t_1`, `xnx2_1`, `muxs2_1` (measured) | 550 | 63 s |
+| `cmp42_1` (measured) | 1,550 | 784 s at ss, 945 s at tt |
+| `fa_1`, `fa_2` | 600 | 138 s |
+| `ha_1`, `inv`, `buf`, `and2` and `ebufn` at both drives | 500 | 40 s |
+| total | 3,200 | 1,025 s at ss, 1,186 s at tt |
 
-At two corners this comes to about 28 CPU minutes on this host and 44 on the older one, against the budget of 35, and the compressor alone is more than two thirds of it. The budget does not name a host, so the miss on the slower one stays listed in `signoff/pending`. The compressor's arcs to SUM and CARRY have eight side states each, and the side inputs that its COUT does not depend on (X4 and CIN) multiply the states of the COUT arcs by four. The levers left, in order, are a settling allowance fitted to each cell, fewer second-stage states where two states give the same table within a picosecond, and a longer budget for characterisation taken from the routed blocks' share if they come in under 15.
+At two corners this comes to about 37 CPU minutes on this host, against the budget of 35, and the compressor is more than three quarters of it. On the host of the run at aec3b66, which was about 1.6 times slower, it would be about 59. So the compressor's characterisation is the step that must change. Its second stage should run a state over the whole grid only where that state is the slowest of its arc at a sampled point by more than the arcs check's tolerance, rather than every state that is slowest at any point for any output edge. The other levers, in order, are a settling allowance fitted to each cell and a budget for characterisation taken from the routed blocks' share if they come in under 15. The fast corner is not added until one of these makes room for it.

@@ -7,6 +7,7 @@ CARRY = ((X1^X2^X3^X4)&CIN) | (!(X1^X2^X3^X4)&X4)
 COUT = ((X1^X2)&X3) | (!(X1^X2)&X1)
 ```
 
+The circuit and the reason for each device size are in the [cell's notes](../../cells/cmp42/README.md).
 
 ## Pins
 
