@@ -16,7 +16,7 @@ CI must finish within 60 minutes on a machine that may have only two cores, so e
 
 ## The measuring run
 
-The figures come from `.ci/run` on a fresh clone of main at 668706d, with the five central cells (`muxtg2_1`, `muxi2t_1`, `xnx2_1`, `muxs2_1` and `cmp42_1`), the tap and the four fill cells, held to two cores with `taskset -c 0,1` on an eight-core machine, with an empty HOME. `make check` took 1,284 s of wall time: 70 s of unit tests, 936 s for the core group and 277 s for the sign-off run. That run stopped at the sign-off step on one stale datasheet (the compressor's page had been written before its notes existed, and the page links to them), which was then rebuilt and committed. `make compare` was timed apart, in the working tree on two other cores, and took 152 s of wall time and 247 s of CPU time, about 95 s more than at the previous landing because of the compressor and its two-adder partner.
+The figures come from `.ci/run` on a fresh clone of main at 668706d, with the five central cells (`muxtg2_1`, `muxi2t_1`, `xnx2_1`, `muxs2_1` and `cmp42_1`), the tap and the four fill cells, held to two cores with `taskset -c 0,1` on an eight-core machine, with an empty HOME. `make check` took 1,284 s of wall time: 70 s of unit tests, 936 s for the core group and 277 s for the sign-off run. That run stopped at the sign-off step on one stale datasheet (the compressor's page had been written before its notes existed, and the page links to them), which was then rebuilt and committed. `make compare` was timed apart, in the working tree on two other cores, and took 152 s of wall time and 247 s of CPU time, against 15 s at the previous landing, because of the compressor and its two-adder partner.
 
 The core group is almost all characterisation. `make lib` ran its 32 pieces in 918 s on the two cores, and the compressor's ten pieces (one for each input and corner) took about 1,800 s of the CPU time, about 180 s each. The sign-off run is longer than at the previous landing (58 s) because its arcs check now re-simulates the compressor's arcs (204 more items) and its kit bench runs the compressor and two `fa_1` in series at both corners.
 
