@@ -32,12 +32,12 @@ The carry out uses X2 rather than X1 where h is low, because X1 equals X2 there.
 
 | Devices | W (um), NMOS / PMOS | Reason |
 | --- | --- | --- |
-| transmission gates (XMNH0 to XMPS1) | 0.55 / 0.84 | both devices conduct together, and a wider gate adds diffusion to every node that it joins |
+| transmission gates (XMNH0, XMPH0, XMNH1 and the like, named by stage H, K, P, O, C or S and 0 or 1) | 0.55 / 0.84 | both devices conduct together, and a wider gate adds diffusion to every node that it joins |
 | XMN1, XMP1, XMN3, XMP3 (x1b, x3b) | 0.55 / 0.84 | each drives one poly crossing of a transmission-gate pair, and x3b also one data side of the COUT multiplexer |
 | XMN2, XMP2, XMN4, XMP4, XMNC, XMPC (x2b, x4b, cinb) | 0.84 / 1.14 | each drives a data inverter, two transmission gates and a long met1 track |
 | XMN2T to XMPCT, XMNKN, XMPKN (x2t, x4t, cint, kn) | 0.84 / 1.14 | each drives h, k, si or pi through a transmission gate |
 | XMNHN, XMPHN, XMNPN to XMPPP (hn, pn, p) | 0.84 / 1.14 | each select line drives four or five gates over several um of met1 |
-| XMNOX to XMPSX (COUT, CARRY, SUM) | 0.84 / 1.14 | they drive the load, with the widest single devices of the template |
+| XMNOX, XMPOX, XMNCX, XMPCX, XMNSX, XMPSX (COUT, CARRY, SUM) | 0.84 / 1.14 | they drive the load, with the widest single devices of the template |
 
 The widths were chosen from point runs at 50 ps and 5 fF (`python3 -m fulcrum.characterise fmx12t__cmp42_1 --point 0.05 0.005`) on the extracted netlists of three trial layouts, each with the matching schematic. The worst tt delay was 574 ps with every device but the outputs at 0.55 / 0.84, 486 ps with the drivers above at 0.84 / 1.14, and 503 ps with every device at 0.84 / 1.14. Widening the transmission gates loads the nodes more than it lowers their resistance.
 
