@@ -4,21 +4,21 @@ CI must finish within 60 minutes on a machine that may have only two cores, so e
 
 | Step | Budget (CPU min) | Measured |
 | --- | --- | --- |
-| installs and tool checks | 3 | 3.0 s wall |
-| layouts, LEF, extraction of own and kit cells | 4 | about 19 s wall (the core step less `make lib`), with the ten kit cells |
-| characterisation, all cells, two corners | 35 | 918 s wall, about 30.6 CPU min, for the five central cells; about 37 CPU min projected for the library |
+| installs and tool checks | 3 | 2.3 s wall |
+| layouts, LEF, extraction of own and kit cells | 4 | about 20 s wall (the core step less `make lib`), with the ten kit cells |
+| characterisation, all cells, two corners | 35 | 916 s wall, about 30.5 CPU min, for the five central cells; about 37 CPU min projected for the library |
 | Verilog, datasheets | 2 | under 1 s each |
 | three routed blocks | 15 | not built |
 | block checks and path simulations | 5 | not built |
-| unit tests | 3 | 70 s wall |
-| sign-off run, with the kit benches and the faults | 23 | 277 s wall |
-| total | 90 | 1,284 s wall for `make check` up to the sign-off run, about 1,440 s with `make compare` |
+| unit tests | 3 | 56 s wall |
+| sign-off run, with the kit benches and the faults | 23 | 283 s wall |
+| total | 90 | 1,440 s wall for `make check`, with 165 s for `make compare` |
 
 ## The measuring run
 
-The figures come from `.ci/run` on a fresh clone of main at 668706d, with the five central cells (`muxtg2_1`, `muxi2t_1`, `xnx2_1`, `muxs2_1` and `cmp42_1`), the tap and the four fill cells, held to two cores with `taskset -c 0,1` on an eight-core machine, with an empty HOME. `make check` took 1,284 s of wall time: 70 s of unit tests, 936 s for the core group and 277 s for the sign-off run. That run stopped at the sign-off step on one stale datasheet (the compressor's page had been written before its notes existed, and the page links to them), which was then rebuilt and committed. `make compare` was timed apart, in the working tree on two other cores, and took 152 s of wall time and 247 s of CPU time, against 15 s at the previous landing, because of the compressor and its two-adder partner.
+The figures come from `.ci/run` on a fresh clone of main at 9243a4e, with the five central cells (`muxtg2_1`, `muxi2t_1`, `xnx2_1`, `muxs2_1` and `cmp42_1`), the tap and the four fill cells, held to two cores with `taskset -c 0,1` on an eight-core machine, with an empty HOME. It was green, and `make check` took 1,440 s of wall time: 56 s of unit tests, 936 s for the core group, 283 s for the sign-off run and 165 s for `make compare`, against 15 s for the comparison at the previous landing, because of the compressor and its two-adder partner.
 
-The core group is almost all characterisation. `make lib` ran its 32 pieces in 918 s on the two cores, and the compressor's ten pieces (one for each input and corner) took about 1,800 s of the CPU time, about 180 s each. The sign-off run is longer than at the previous landing (58 s) because its arcs check now re-simulates the compressor's arcs (204 more items) and its kit bench runs the compressor and two `fa_1` in series at both corners.
+The core group is almost all characterisation. `make lib` ran its 32 pieces in 916 s on the two cores, and the compressor's ten pieces (one for each input and corner) took about 1,800 s of the CPU time, about 180 s each. The sign-off run is longer than at the previous landing (51 s in its CI run) because its arcs check now re-simulates the compressor's arcs (204 more items) and its kit bench runs the compressor and two `fa_1` in series at both corners.
 
 ## The compressor
 
