@@ -12,7 +12,7 @@ CORE = muxtg2 muxi2t xnx2 muxs2 cmp42 tap fill
 # kit partners of the comparison, hd by signoff extract and hs by our own Magic run
 KIT = mux2_1 mux2i_1 xor2_1 xnor2_1 fa_1
 
-.PHONY: all core block sequential more cell site extract kit lib verilog sheets datasheets compare budget views test check signoff pending clean
+.PHONY: all core tree netlists products block sequential more cell site extract kit lib verilog sheets datasheets compare budget views test check signoff pending clean
 
 all: core
 	@echo "built:"
@@ -68,8 +68,22 @@ datasheets: sheets
 budget:
 	$(PYTHON) -m fulcrum.budget
 
-block:
-	@echo "group 2 (block): not built yet, see signoff/pending"
+# the 8x8 and 12x12 trees beside the thesis's Tables 2 and 4
+tree:
+	$(PYTHON) -m fulcrum.tree
+
+# the three mult8 maps, and the fmx12t map with a muxs2 at every sum bit
+netlists:
+	$(PYTHON) -m fulcrum.netlist
+	$(PYTHON) -m fulcrum.netlist fmx12t --sums muxs2
+
+# all 65,536 operand pairs through each netlist
+products: netlists
+	$(PYTHON) -m fulcrum.products build/block/netlist/*.v
+
+# group 2: the netlists, their exhaustive runs, and the two hd blocks routed and timed
+block: products
+	$(PYTHON) -m fulcrum.block
 
 sequential:
 	@echo "group 3 (sequential): not built yet, see signoff/pending"
@@ -97,6 +111,7 @@ pending:
 
 check:
 	$(TIMED) tests $(MAKE) -s test
+	$(TIMED) tree $(MAKE) -s tree
 	$(TIMED) core $(MAKE) -s core
 	$(TIMED) block $(MAKE) -s block
 	$(TIMED) sequential $(MAKE) -s sequential

@@ -1,0 +1,10 @@
+// fmx12t__and2_2: X = A & B
+`timescale 1ns / 1ps
+`celldefine
+module fmx12t__and2_2 (A, B, X);
+  input A, B;
+  output X;
+
+  assign X = A & B;
+endmodule
+`endcelldefine

@@ -1,0 +1,223 @@
+"""Routed mult8 blocks: the flow on each hd map, and the worst path of each at every corner from OpenSTA."""
+
+import argparse
+import datetime
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import liberty
+from . import netlist as netlists
+from .rules import ROOT
+
+BLOCK = ROOT / "build" / "block"
+FLOW = ROOT / "flow"
+KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+HD = ("hd_fa", "hd_mux")
+PERIOD_NS = 10.0
+MODULE = "mult8"
+
+STA = """\
+read_liberty {lib}
+read_verilog {netlist}
+link_design {module}
+read_spef {spef}
+read_sdc {sdc}
+report_checks -path_delay max -digits 4 -fields {{slew cap input_pins}}
+report_worst_slack -max -digits 4
+report_parasitic_annotation -report_unannotated
+exit
+"""
+
+
+class BlockError(Exception):
+    pass
+
+
+def results(variant, folder=BLOCK):
+    return Path(folder) / variant / "results" / "sky130hd" / f"{MODULE}_{variant}" / "base"
+
+
+def flow(variant, cores):
+    """Place and route one hd map with the flow, in a folder of its own."""
+    source = BLOCK / "netlist" / f"{MODULE}_{variant}.v"
+    if not source.is_file():
+        raise BlockError(f"{source}: no netlist; python3 -m fulcrum.netlist writes it")
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        raise BlockError("FLOW_HOME is not set")
+    folder = BLOCK / variant
+    folder.mkdir(parents=True, exist_ok=True)
+    command = ["make", "-f", f"{home}/Makefile", f"DESIGN_CONFIG={FLOW / 'hd.mk'}", f"VARIANT={variant}",
+               f"NUM_CORES={cores}"]
+    with open(folder / "flow.log", "w") as log:
+        ran = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if ran.returncode:
+        tail = (folder / "flow.log").read_text().strip().splitlines()[-10:]
+        raise BlockError(f"the flow on {variant} exited {ran.returncode}:\n  " + "\n  ".join(tail))
+    for name in ("6_final.v", "6_final.spef", "6_final.odb"):
+        if not (results(variant) / name).is_file():
+            raise BlockError(f"the flow on {variant} left no {name}")
+
+
+def parse(text):
+    """The worst path of an OpenSTA report: its ends, its stages and its arrival time in ns."""
+    start = re.search(r"^Startpoint: (\S+)", text, re.M)
+    end = re.search(r"^Endpoint: (\S+)", text, re.M)
+    arrival = re.findall(r"^\s*(-?[\d.]+)\s+data arrival time\s*$", text, re.M)
+    slack = re.findall(r"^worst slack max (-?[\d.]+)\s*$", text, re.M)
+    unannotated = re.search(r"^Found (\d+) unannotated drivers\.\s*$((?:\n [^\n]+)*)", text, re.M)
+    partial = re.search(r"^Found (\d+) partially unannotated drivers\.", text, re.M)
+    if not (start and end and unannotated and partial) or len(arrival) != 2 or len(slack) != 1:
+        raise BlockError("the OpenSTA report has no whole worst path, worst slack and annotation count")
+    if arrival[0] != arrival[1].lstrip("-"):
+        raise BlockError(f"the report gives two arrival times, {arrival[0]} and {arrival[1]} ns")
+    stages = []
+    for line in text.splitlines():
+        match = re.match(r"^\s+(?:([\d.]+)\s+)?([\d.]+)\s+([\d.]+)\s+([\d.]+)\s+([v^])\s+(\S+)\s+\((\w+)\)\s*$", line)
+        if match:
+            cap, slew, delay, time, edge, pin, cell = match.groups()
+            stages.append({"cap": float(cap) if cap else None, "slew": float(slew), "delay": float(delay),
+                           "time": float(time), "edge": "rise" if edge == "^" else "fall", "pin": pin,
+                           "cell": cell})
+    return {"start": start.group(1), "end": end.group(1), "arrival": float(arrival[0]), "slack": float(slack[0]),
+            "unannotated": [pin.strip() for pin in unannotated.group(2).splitlines() if pin.strip()],
+            "partial": int(partial.group(1)), "stages": stages}
+
+
+def unconnected(text):
+    """Instance pins that the generator's netlist leaves open, which the SPEF cannot annotate."""
+    return {f"{name}/{pin}" for _, name, pins in netlists.instances(text) for pin, net in pins.items() if not net}
+
+
+def judge(path, source_text):
+    """The worst arrival, after checking the report against its own slack and the SPEF's coverage."""
+    if not math.isclose(PERIOD_NS - path["slack"], path["arrival"], abs_tol=2e-4):
+        raise BlockError(f"arrival {path['arrival']} ns does not match the worst slack {path['slack']} ns")
+    stray = sorted(set(path["unannotated"]) - unconnected(source_text))
+    if stray or path["partial"]:
+        raise BlockError(f"drivers without parasitics: {', '.join(stray) or path['partial']}")
+    return path["arrival"]
+
+
+def timing(variant, corner, block=BLOCK):
+    folder = results(variant, block)
+    files = {"netlist": folder / "6_final.v", "spef": folder / "6_final.spef",
+             "lib": KIT_LIB / f"sky130_fd_sc_hd__{corner}.lib", "sdc": FLOW / "mult8.sdc"}
+    missing = [str(path) for path in files.values() if not path.is_file()]
+    if missing:
+        raise BlockError(f"{variant} at {corner}: no {', '.join(missing)}")
+    script = Path(block) / variant / f"sta_{corner}.tcl"
+    script.write_text(STA.format(module=MODULE, **files))
+    ran = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    report = Path(block) / variant / f"sta_{corner}.txt"
+    report.write_text(ran.stdout + ran.stderr)
+    if ran.returncode:
+        raise BlockError(f"sta on {variant} at {corner} exited {ran.returncode} (see {report})")
+    path = parse(ran.stdout)
+    source = (Path(block) / "netlist" / f"{MODULE}_{variant}.v").read_text()
+    path["arrival"] = judge(path, source)
+    return path
+
+
+# second method: the arcs of the worst path again, from the Liberty tables by hand
+def interpolate(index_1, index_2, rows, x, y):
+    def bracket(index, value):
+        low = max(0, min(len(index) - 2, sum(point <= value for point in index) - 1))
+        return low, (value - index[low]) / (index[low + 1] - index[low])
+
+    i, u = bracket(index_1, x)
+    j, v = bracket(index_2, y)
+    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j] + (1 - u) * v * rows[i][j + 1]
+            + u * v * rows[i + 1][j + 1])
+
+
+def recompute(path, library):
+    """Each cell stage of the path from its input slew and load, the slowest arc of its input pin."""
+    cells = {cell.args[0]: cell for cell in library.find("cell")}
+    stages, previous, total = [], None, 0.0
+    for stage in path["stages"]:
+        if stage["cap"] is None:
+            previous = stage
+            total += stage["delay"]
+            continue
+        if previous is None or stage["cell"] not in cells or "/" not in stage["pin"]:
+            total += stage["delay"]
+            previous = None
+            continue
+        source, output = previous["pin"].split("/")[1], stage["pin"].split("/")[1]
+        cell = cells[stage["cell"]]
+        found = [timing for pin in cell.find("pin", output) for timing in pin.find("timing")
+                 if source in timing.simple.get("related_pin", "").split()]
+        if not found:
+            raise BlockError(f"{stage['cell']} has no arc {source} to {output}")
+        kind = f"cell_{stage['edge']}"
+        delay = max(interpolate(*timing.table(kind), previous["slew"], stage["cap"]) for timing in found
+                    if timing.find(kind))
+        stages.append((stage["pin"], stage["delay"], delay))
+        total += delay
+        previous = None
+    return total, stages
+
+
+def hand_check(path, library, within=0.03):
+    """The path's arrival from the tables by hand, which must lie within 3% of OpenSTA's."""
+    hand, _ = recompute(path, library)
+    if abs(hand - path["arrival"]) > within * path["arrival"]:
+        raise BlockError(f"the tables give {hand:.4f} ns by hand against {path['arrival']:.4f} ns from OpenSTA")
+    return hand
+
+
+def faster(figures):
+    """The hd map with the shorter worst path at a corner."""
+    return min(figures, key=lambda variant: (figures[variant], variant))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--no-flow", action="store_true", help="time the blocks that the last flow left")
+    parser.add_argument("variants", nargs="*", default=list(HD))
+    args = parser.parse_args(argv)
+    try:
+        if not args.no_flow:
+            cores = max(1, len(os.sched_getaffinity(0)) // len(args.variants))
+            with ThreadPoolExecutor(len(args.variants)) as pool:
+                list(pool.map(lambda variant: flow(variant, cores), args.variants))
+        found = {(variant, corner): timing(variant, corner) for variant in args.variants for corner in CORNERS}
+
+        # hand check of one path: the hd_fa block at tt
+        check = found.get(("hd_fa", CORNERS[0]))
+        hand = None
+        if check is not None:
+            library = liberty.parse((KIT_LIB / f"sky130_fd_sc_hd__{CORNERS[0]}.lib").read_text())
+            hand = hand_check(check, library)
+    except (BlockError, liberty.LibertyError) as error:
+        print(f"block: {error}", file=sys.stderr)
+        return 1
+
+    lines = [f"Worst path of each routed hd block, OpenSTA on its SPEF, 50 ps input transition, 5 fF on each output "
+             f"({datetime.date.today().isoformat()})", "",
+             "| Block | Corner | Worst path (ns) | From | To | Cells on the path |", "| --- | --- | --- | --- | --- | --- |"]
+    for (variant, corner), path in found.items():
+        cells = sum(stage["cap"] is not None and "/" in stage["pin"] for stage in path["stages"])
+        lines.append(f"| {variant} | {corner} | {path['arrival']:.3f} | {path['start']} | {path['end']} | {cells} |")
+    lines.append("")
+    for corner in CORNERS:
+        figures = {variant: found[(variant, corner)]["arrival"] for variant in args.variants}
+        lines.append(f"faster hd block at {corner}: {faster(figures)}")
+    if hand is not None:
+        lines.append(f"hand check, hd_fa at {CORNERS[0]}: {hand:.3f} ns from the kit's tables along the path, "
+                     f"{check['arrival']:.3f} ns from OpenSTA")
+    text = "\n".join(lines) + "\n"
+    (BLOCK / "timing.md").write_text(text)
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
