@@ -33,9 +33,12 @@ none of their fixes is built yet. A finding stays open, with its own row in
        Efficient Organization of Compression Unit in Parallel Tree Multipliers
        (17, 7 and 7 for 8x8, 49, 12 and 15 for 12x12), and the generator asserts the column heights after every
        stage.
-     - ``tests/test_tree.py`` on the 8x8 and 12x12 counts and on the 8x8
-       column heights in ``tests/cases/``, and the exhaustive 8x8 simulation.
-     - open (pending row ``fulcrum:review:1``)
+     - ``tests/test_tree.py`` on the 8x8 and 12x12 counts, against the
+       thesis's tables in ``tests/fixtures/`` too, on the 8x8 column heights
+       in ``tests/cases/`` and on a stage one bit past its height. The
+       exhaustive run of ``make block`` gives every product right on all
+       three 8x8 netlists (``doc/multiplier.md``).
+     - covered
    * - 2
      - The CI steps added up to the whole 60 minutes and left nothing for
        installs, views, the kit comparison or the third block.
@@ -92,10 +95,12 @@ none of their fixes is built yet. A finding stays open, with its own row in
        S and S_N from the X and X_N of one xnx2.
      - Arcs from both rails of ``fmx12t__muxs2_1`` in the liberty and arcs
        checks of ``signoff run``, and the Verilog model's x in its logic
-       check. The generator test on the select pair of each muxs2 and the
-       exhaustive simulation, which shows x on a miswired select, come with
-       the tree generator.
-     - open (pending row ``fulcrum:review:5``)
+       check. ``tests/test_netlist.py`` checks the select pair of every
+       muxs2 and finds a tied, a swapped and a split pair, and
+       ``tests/test_products.py`` ties one pair in a copy of the netlist and
+       the exhaustive run finds x in the products. The timed netlist holds no
+       muxs2, so these run on the netlist with a muxs2 at every sum bit.
+     - covered
    * - 6
      - For the X1 to COUT arc of cmp42 the slowest side state changes across
        the table, one state at small slews and another at large ones. A state
@@ -129,7 +134,9 @@ none of their fixes is built yet. A finding stays open, with its own row in
        extraction. The OpenSTA ratio is printed beside it, and a gap of more
        than 10% counts as a miss.
      - ``block_timing`` bench at tt and ss, and the printout of
-       ``make block``.
+       ``make block``. Both hd variants are routed and timed by OpenSTA, and
+       ``hd_mux`` is the faster at both corners (``doc/multiplier.md``). The
+       path simulations and the bench wait for the fmx12t block.
      - open (pending row ``fulcrum:review:7``)
    * - 8
      - The block step ran before the and2, tap and fill views existed, and a
@@ -141,8 +148,8 @@ none of their fixes is built yet. A finding stays open, with its own row in
        block, the flip-flop and further cells.
      - ``make check`` runs the tests, then ``make core``, ``make block``,
        ``make sequential`` and ``make more`` in that order, and stops at the
-       first failure. Only group 1 has content so far, and groups 2 to 4 have
-       pending rows of their own.
+       first failure. Groups 1 and 2 have content so far (group 2 without
+       the fmx12t block), and groups 3 and 4 have pending rows of their own.
      - covered
    * - 9
      - With its implants held back from the cell edges, two abutted one-site

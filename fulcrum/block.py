@@ -63,6 +63,27 @@ def flow(variant, cores):
     for name in ("6_final.v", "6_final.spef", "6_final.odb"):
         if not (results(variant) / name).is_file():
             raise BlockError(f"the flow on {variant} left no {name}")
+    drc = folder / "reports" / "sky130hd" / f"{MODULE}_{variant}" / "base" / "5_route_drc.rpt"
+    if not drc.is_file() or drc.read_text().strip():
+        raise BlockError(f"the router left violations or no report in {drc}")
+    return kept(source.read_text(), (results(variant) / "6_final.v").read_text(), variant)
+
+
+CELL = re.compile(r"^\s*((?:sky130_fd_sc_hd|fmx12t)__\w+)\s+(\S+)\s*\(", re.M)
+
+
+def kept(source, final, variant):
+    """The cells that the flow added, after checking that it kept every cell of the generator as written."""
+    written = {name: cell for cell, name in CELL.findall(source)}
+    routed = {name: cell for cell, name in CELL.findall(final)}
+    changed = sorted(name for name, cell in written.items() if routed.get(name) != cell)
+    if changed:
+        raise BlockError(f"the flow on {variant} removed or changed {len(changed)} cells, first {changed[0]}")
+    added = {}
+    for name, cell in routed.items():
+        if name not in written:
+            added[cell] = added.get(cell, 0) + 1
+    return added
 
 
 def parse(text):
@@ -187,7 +208,10 @@ def main(argv=None):
         if not args.no_flow:
             cores = max(1, len(os.sched_getaffinity(0)) // len(args.variants))
             with ThreadPoolExecutor(len(args.variants)) as pool:
-                list(pool.map(lambda variant: flow(variant, cores), args.variants))
+                added = dict(zip(args.variants, pool.map(lambda variant: flow(variant, cores), args.variants)))
+            for variant, cells in added.items():
+                print(f"{variant}: routed with no router violation; the flow added "
+                      + (", ".join(f"{count} {cell}" for cell, count in sorted(cells.items())) or "no cell"))
         found = {(variant, corner): timing(variant, corner) for variant in args.variants for corner in CORNERS}
 
         # hand check of one path: the hd_fa block at tt

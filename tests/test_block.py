@@ -89,3 +89,13 @@ def test_hand_check_finds_a_swapped_edge(kit_tt):
         stage["edge"] = {"rise": "fall", "fall": "rise"}[stage["edge"]]
     swapped, _ = block.recompute(path, kit_tt)
     assert abs(swapped - hand) > 0.03 * hand
+
+
+def test_flow_keeps_every_cell():
+    written = "  sky130_fd_sc_hd__fa_1 add1 (.A(a), .B(b));\n  sky130_fd_sc_hd__xor2_1 add2 (.A(a), .B(b));\n"
+    final = written + " sky130_fd_sc_hd__buf_1 rebuffer1 (.A(x),\n    .X(y));\n"
+    assert block.kept(written, final, "hd_fa") == {"sky130_fd_sc_hd__buf_1": 1}
+    with pytest.raises(block.BlockError, match="removed or changed 1 cells, first add2"):
+        block.kept(written, final.replace("xor2_1 add2", "xor2_2 add2"), "hd_fa")
+    with pytest.raises(block.BlockError, match="first add1"):
+        block.kept(written, final.replace("  sky130_fd_sc_hd__fa_1 add1 (.A(a), .B(b));\n", ""), "hd_fa")

@@ -12,6 +12,8 @@ make check    # unit tests, the four build groups in order, and the whole sign-o
 make views    # copy the built LEF, Liberty and Verilog over the committed ones
 make compare  # each central cell beside its sky130_fd_sc_hd partner at both corners
 make budget   # time the 25-point characterisation batches at ss
+make tree     # the 8x8 and 12x12 trees beside the thesis's Tables 2 and 4
+make block    # the mult8 netlists, all operand pairs through each, and the two hd blocks routed and timed
 ```
 
 Both run from a fresh checkout on a machine with the tools listed below. `.ci/run` installs the Python packages of `requirements.txt` and the few Debian packages that the build uses, checks the tools, and calls `make check`.
@@ -45,7 +47,11 @@ The GDS is built under `build/gds/` and never committed.
 | `fmx12t__tap_1` | ties the n-well to VPWR and the substrate to VGND | 0.46 x 4.08 |
 | `fmx12t__fill_1`, `_2`, `_4`, `_8` | rails and wells only | 0.46 to 3.68 x 4.08 |
 
-Each central cell's folder has a README with its circuit and the reason for each device size, and each cell has a datasheet in `doc/cells/`. The other cells of the library and the multiplier are not built yet. Each has a row in `signoff/pending`, which `make` and `make check` print.
+Each central cell's folder has a README with its circuit and the reason for each device size, and each cell has a datasheet in `doc/cells/`. The support cells (`inv`, `buf`, `and2`, `ebufn`, `fa`, `ha`, `tie`) have functional Verilog in their folders for the multiplier's netlist, and no layout yet. Each cell that is not built has a row in `signoff/pending`, which `make` and `make check` print.
+
+## Multiplier
+
+`fulcrum/tree.py` builds the Wallace tree of 4:2 compressors of Investigation of a Method to Identify Energy Efficient Organization of Compression Unit in Parallel Tree Multipliers (Chapter 3), and `fulcrum/netlist.py` writes the 8x8 multiplier `mult8` in three cell maps: fmx12t, the conventional hd design of two `fa_1` per compressor, and our own structure in hd cells. `make block` runs all 65,536 operand pairs through each netlist in Icarus and routes the two hd blocks with OpenROAD-flow-scripts (`flow/`), then times them with OpenSTA at both corners. `doc/multiplier.md` gives the tree beside the thesis, the netlists and the worst paths. The routed fmx12t block waits for the support cells' layouts.
 
 ## Sign-off
 
@@ -53,4 +59,4 @@ The project is signed off by `signoff`, a command installed on the machine, with
 
 ## Tools
 
-`make check` needs these on PATH: `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `openroad`, `sta` and `iverilog`, with `PDK_ROOT` holding `sky130A` and `FLOW_HOME` holding the flow's sky130hs platform. Python 3.11 with the packages of `requirements.txt` runs the layout code and the tests.
+`make check` needs these on PATH: `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `openroad`, `sta`, `yosys`, `iverilog` and `vvp`, with `PDK_ROOT` holding `sky130A` and `FLOW_HOME` holding OpenROAD-flow-scripts with its sky130hd and sky130hs platforms. Python 3.11 with the packages of `requirements.txt` runs the layout code and the tests.
