@@ -16,7 +16,6 @@ from .rules import ROOT
 
 BLOCK = ROOT / "build" / "block"
 FLOW = ROOT / "flow"
-KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 HD = ("hd_fa", "hd_mux")
 PERIOD_NS = 10.0
@@ -37,6 +36,13 @@ exit
 
 class BlockError(Exception):
     pass
+
+
+def kit_lib(corner):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BlockError("PDK_ROOT is not set")
+    return Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / f"sky130_fd_sc_hd__{corner}.lib"
 
 
 def results(variant, folder=BLOCK):
@@ -129,7 +135,7 @@ def judge(path, source_text):
 def timing(variant, corner, block=BLOCK):
     folder = results(variant, block)
     files = {"netlist": folder / "6_final.v", "spef": folder / "6_final.spef",
-             "lib": KIT_LIB / f"sky130_fd_sc_hd__{corner}.lib", "sdc": FLOW / "mult8.sdc"}
+             "lib": kit_lib(corner), "sdc": FLOW / "mult8.sdc"}
     missing = [str(path) for path in files.values() if not path.is_file()]
     if missing:
         raise BlockError(f"{variant} at {corner}: no {', '.join(missing)}")
@@ -146,7 +152,7 @@ def timing(variant, corner, block=BLOCK):
     return path
 
 
-# second method: the arcs of the worst path again, from the Liberty tables by hand
+# second method: the arcs of the worst path again, summed from the Liberty tables alone
 def interpolate(index_1, index_2, rows, x, y):
     def bracket(index, value):
         low = max(0, min(len(index) - 2, sum(point <= value for point in index) - 1))
@@ -186,12 +192,12 @@ def recompute(path, library):
     return total, stages
 
 
-def hand_check(path, library, within=0.03):
-    """The path's arrival from the tables by hand, which must lie within 3% of OpenSTA's."""
-    hand, _ = recompute(path, library)
-    if abs(hand - path["arrival"]) > within * path["arrival"]:
-        raise BlockError(f"the tables give {hand:.4f} ns by hand against {path['arrival']:.4f} ns from OpenSTA")
-    return hand
+def table_check(path, library, within=0.03):
+    """The path's arrival summed from the tables, which must lie within 3% of OpenSTA's."""
+    total, _ = recompute(path, library)
+    if abs(total - path["arrival"]) > within * path["arrival"]:
+        raise BlockError(f"the tables alone give {total:.4f} ns against {path['arrival']:.4f} ns from OpenSTA")
+    return total
 
 
 def faster(figures):
@@ -214,12 +220,11 @@ def main(argv=None):
                       + (", ".join(f"{count} {cell}" for cell, count in sorted(cells.items())) or "no cell"))
         found = {(variant, corner): timing(variant, corner) for variant in args.variants for corner in CORNERS}
 
-        # hand check of one path: the hd_fa block at tt
+        # second method on one path: the hd_fa block at tt
         check = found.get(("hd_fa", CORNERS[0]))
-        hand = None
+        summed = None
         if check is not None:
-            library = liberty.parse((KIT_LIB / f"sky130_fd_sc_hd__{CORNERS[0]}.lib").read_text())
-            hand = hand_check(check, library)
+            summed = table_check(check, liberty.parse(kit_lib(CORNERS[0]).read_text()))
     except (BlockError, liberty.LibertyError) as error:
         print(f"block: {error}", file=sys.stderr)
         return 1
@@ -234,9 +239,9 @@ def main(argv=None):
     for corner in CORNERS:
         figures = {variant: found[(variant, corner)]["arrival"] for variant in args.variants}
         lines.append(f"faster hd block at {corner}: {faster(figures)}")
-    if hand is not None:
-        lines.append(f"hand check, hd_fa at {CORNERS[0]}: {hand:.3f} ns from the kit's tables along the path, "
-                     f"{check['arrival']:.3f} ns from OpenSTA")
+    if summed is not None:
+        lines.append(f"second method, hd_fa at {CORNERS[0]}: {summed:.3f} ns summed from the kit's tables along the "
+                     f"path, {check['arrival']:.3f} ns from OpenSTA")
     text = "\n".join(lines) + "\n"
     (BLOCK / "timing.md").write_text(text)
     print(text, end="")

@@ -24,7 +24,8 @@ OUT = ROOT / "build" / "block" / "netlist"
 PREFIX = {"fmx12t": "fmx12t__", "hd_fa": "sky130_fd_sc_hd__", "hd_mux": "sky130_fd_sc_hd__"}
 TIE = {"fmx12t": "tie_1", "hd_fa": "conb_1", "hd_mux": "conb_1"}
 
-# the row cells of the plan that the fmx12t block must hold (taps and fills come from the flow)
+# the row cells of the plan that the fmx12t netlist must hold; taps and fills come from the flow, and second
+# drives from the drive choice
 ROW_CELLS = ["and2_1", "buf_4", "tie_1", "cmp42_1", "fa_1", "ha_1", "xnx2_1", "muxi2t_1", "muxtg2_1", "muxs2_1",
              "inv_1", "ebufn_1"]
 

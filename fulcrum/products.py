@@ -9,7 +9,6 @@ from pathlib import Path
 
 from .rules import ROOT
 
-KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
 RUNS = ROOT / "build" / "block" / "sim"
 
 # Each kit primitive takes 1 ns under UNIT_DELAY, and no path of the block is near 100 gates deep.
@@ -78,7 +77,11 @@ def models(text, path, cells=ROOT / "cells", views=ROOT / "verilog"):
             raise ProductError(f"{path}: {name} has {len(found)} models, not one")
         files.append(found[0])
     if kit:
-        library = [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v"]
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise ProductError("PDK_ROOT is not set")
+        folder = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+        library = [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
         missing = [str(one) for one in library if not one.is_file()]
         if missing:
             raise ProductError(f"no kit Verilog: {', '.join(missing)}")

@@ -60,35 +60,35 @@ def test_faster_block_in_both_orders():
 
 @pytest.fixture(scope="module")
 def kit_tt():
-    return liberty.parse((block.KIT_LIB / "sky130_fd_sc_hd__tt_025C_1v80.lib").read_text())
+    return liberty.parse(block.kit_lib("tt_025C_1v80").read_text())
 
 
-def test_hand_check_of_the_path(kit_tt):
+def test_table_sum_of_the_path(kit_tt):
     path = block.parse(REPORT)
-    hand = block.hand_check(path, kit_tt)
-    assert hand == pytest.approx(6.4967, rel=0.01)
+    total = block.table_check(path, kit_tt)
+    assert total == pytest.approx(6.4967, rel=0.01)
 
 
 @pytest.mark.parametrize("off, caught", [(2.0, True), (0.031, True), (-0.031, True), (0.029, False),
                                          (-0.029, False)])
-def test_hand_check_limit(kit_tt, off, caught):
+def test_table_check_limit(kit_tt, off, caught):
     path = block.parse(REPORT)
-    hand, _ = block.recompute(path, kit_tt)
-    path["arrival"] = hand * 2 if off == 2.0 else hand / (1 - off)
+    total, _ = block.recompute(path, kit_tt)
+    path["arrival"] = total * 2 if off == 2.0 else total / (1 - off)
     if caught:
-        with pytest.raises(block.BlockError, match="by hand"):
-            block.hand_check(path, kit_tt)
+        with pytest.raises(block.BlockError, match="tables alone give"):
+            block.table_check(path, kit_tt)
     else:
-        assert block.hand_check(path, kit_tt) == hand
+        assert block.table_check(path, kit_tt) == total
 
 
-def test_hand_check_finds_a_swapped_edge(kit_tt):
+def test_table_check_finds_a_swapped_edge(kit_tt):
     path = block.parse(REPORT)
-    hand = block.hand_check(path, kit_tt)
+    total = block.table_check(path, kit_tt)
     for stage in path["stages"]:
         stage["edge"] = {"rise": "fall", "fall": "rise"}[stage["edge"]]
     swapped, _ = block.recompute(path, kit_tt)
-    assert abs(swapped - hand) > 0.03 * hand
+    assert abs(swapped - total) > 0.03 * total
 
 
 def test_flow_keeps_every_cell():
@@ -99,3 +99,9 @@ def test_flow_keeps_every_cell():
         block.kept(written, final.replace("xor2_1 add2", "xor2_2 add2"), "hd_fa")
     with pytest.raises(block.BlockError, match="first add1"):
         block.kept(written, final.replace("  sky130_fd_sc_hd__fa_1 add1 (.A(a), .B(b));\n", ""), "hd_fa")
+
+
+def test_kit_liberty_needs_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(block.BlockError, match="PDK_ROOT is not set"):
+        block.kit_lib("tt_025C_1v80")

@@ -81,3 +81,10 @@ def test_garbled_printout(output, message):
 
 def test_printout_counts_wrong_products():
     assert products.summary("wrong a 1 b 1 p 0\nproducts 65536 wrong 3 released " + "z" * 16, 8) == 3
+
+
+def test_kit_models_need_pdk_root(tmp_path, monkeypatch):
+    path = written(tmp_path, "hd_fa")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(products.ProductError, match="PDK_ROOT is not set"):
+        products.check(path, tmp_path / "run")

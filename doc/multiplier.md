@@ -72,7 +72,7 @@ OpenSTA then reads each block's final netlist and SPEF with the kit's Liberty at
 
 These are from `make block` at f310b2a on 2026-12-20, held to two cores. `hd_mux` is the faster hd block at both corners, so it is the reference that the fmx12t block must beat. The `hd_fa` path runs through three full-adder sums in the tree and eleven carries of the ripple, about 0.39 ns each at tt, where each `mux2i_1` of the `hd_mux` chain takes 0.14 to 0.23 ns.
 
-As a second method, the `hd_fa` path at tt is recomputed from the kit's tables by hand. Each stage's delay is interpolated at the input slew and load that the report gives, with the slowest arc of its input pin. That sum is 6.503 ns against OpenSTA's 6.497 ns, and `make block` fails if the two are more than 3% apart.
+As a second method, the `hd_fa` path at tt is summed again from the kit's tables alone. Each stage's delay is interpolated at the input slew and load that the report gives, with the slowest arc of its input pin. That sum is 6.503 ns against OpenSTA's 6.497 ns, and `make block` fails if the two are more than 3% apart.
 
 ## Cell choice on both sides
 
