@@ -5,6 +5,7 @@ import datetime
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -57,8 +58,10 @@ def flow(variant, cores):
     home = os.environ.get("FLOW_HOME")
     if not home:
         raise BlockError("FLOW_HOME is not set")
+    # The flow's make would keep a stale block after a change to flow/, so each run starts empty.
     folder = BLOCK / variant
-    folder.mkdir(parents=True, exist_ok=True)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
     command = ["make", "-f", f"{home}/Makefile", f"DESIGN_CONFIG={FLOW / 'hd.mk'}", f"VARIANT={variant}",
                f"NUM_CORES={cores}"]
     with open(folder / "flow.log", "w") as log:

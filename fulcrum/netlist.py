@@ -190,6 +190,8 @@ def full_bit(netlist, bits, carry, true, sum_cell):
 def top_bit(netlist, bits, carry, true):
     """The highest column drops its carry out, so it is an XOR of its bits and the carry."""
     variant = netlist.variant
+    if not bits:
+        return positive(netlist, carry, true)
     terms = list(bits)
     while len(terms) > 1:
         both = netlist.net("x")

@@ -180,7 +180,9 @@ class Builder:
             if kind is None:
                 raise TreeError(f"column {column} inside the adder holds {len(bits)} bits and no carry")
             tree.adder.append(AdderBit(kind, column, list(bits), carry))
-            carry = f"fa_c{column}"
+
+            # a lone carry is the product bit itself and carries nothing on
+            carry = None if kind == "carry" else f"fa_c{column}"
 
     def build(self):
         tree = self.tree

@@ -88,3 +88,12 @@ def test_kit_models_need_pdk_root(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(products.ProductError, match="PDK_ROOT is not set"):
         products.check(path, tmp_path / "run")
+
+
+@pytest.mark.parametrize("variant", ["fmx12t", "hd_fa", "hd_mux"])
+@pytest.mark.parametrize("size", [2, 3, 5, 6])
+def test_small_sizes_are_right(tmp_path, variant, size):
+    built, _ = netlist.build(variant, size=size)
+    path = tmp_path / f"mult{size}_{variant}.v"
+    path.write_text(built.text(f"mult{size}"))
+    assert products.check(path, tmp_path / "run") == 0
