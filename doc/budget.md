@@ -8,15 +8,17 @@ CI must finish within 60 minutes on a machine that may have only two cores, so e
 | layouts, LEF, extraction of own and kit cells | 4 | about 20 s wall (the core step less `make lib`), with the ten kit cells |
 | characterisation, all cells, two corners | 35 | 916 s wall, about 30.5 CPU min, for the five central cells; about 37 CPU min projected for the library |
 | Verilog, datasheets | 2 | under 1 s each |
-| three routed blocks | 15 | not built |
-| block checks and path simulations | 5 | not built |
-| unit tests | 3 | 56 s wall |
+| three routed blocks | 15 | 134 s wall for `make block` at 21d09df, about 4 CPU min, for the two hd blocks; the fmx12t block is not built |
+| block checks and path simulations | 5 | about 10 s wall of exhaustive runs within `make block`; no path simulation yet |
+| unit tests | 3 | 68 s wall at 21d09df |
 | sign-off run, with the kit benches and the faults | 23 | 283 s wall |
-| total | 90 | 1,440 s wall for `make check`, with 165 s for `make compare` |
+| total | 90 | 1,440 s wall for `make check` at 9243a4e, with 165 s for `make compare`; 1,435 s at 21d09df |
 
 ## The measuring run
 
 The figures come from `.ci/run` on a fresh clone of main at 9243a4e, with the five central cells (`muxtg2_1`, `muxi2t_1`, `xnx2_1`, `muxs2_1` and `cmp42_1`), the tap and the four fill cells, held to two cores with `taskset -c 0,1` on an eight-core machine, with an empty HOME. It was green, and `make check` took 1,440 s of wall time: 56 s of unit tests, 936 s for the core group, 283 s for the sign-off run and 165 s for `make compare`, against 15 s for the comparison at the previous landing, because of the compressor and its two-adder partner.
+
+The run at 21d09df was made the same way, with the tree generator and the block step added. Its `make check` took 1,435 s: 68 s of unit tests, 839 s for the core group, 134 s for `make block`, 246 s for the sign-off run and 149 s for `make compare`. `make block` writes the four netlists, runs all operand pairs through each, and routes the two hd blocks (162 and 257 cells) side by side with one core each before OpenSTA times them.
 
 The core group is almost all characterisation. `make lib` ran its 32 pieces in 916 s on the two cores, and the compressor's ten pieces (one for each input and corner) took about 1,800 s of the CPU time, about 180 s each. The sign-off run is longer than at the previous landing (51 s in its CI run) because its arcs check now re-simulates the compressor's arcs (204 more items) and its kit bench runs the compressor and two `fa_1` in series at both corners.
 
