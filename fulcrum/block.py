@@ -19,7 +19,6 @@ BLOCK = ROOT / "build" / "block"
 FLOW = ROOT / "flow"
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 HD = ("hd_fa", "hd_mux")
-PERIOD_NS = 10.0
 MODULE = "mult8"
 
 STA = """\
@@ -78,13 +77,10 @@ def flow(variant, cores):
     return kept(source.read_text(), (results(variant) / "6_final.v").read_text(), variant)
 
 
-CELL = re.compile(r"^\s*((?:sky130_fd_sc_hd|fmx12t)__\w+)\s+(\S+)\s*\(", re.M)
-
-
 def kept(source, final, variant):
     """The cells that the flow added, after checking that it kept every cell of the generator as written."""
-    written = {name: cell for cell, name in CELL.findall(source)}
-    routed = {name: cell for cell, name in CELL.findall(final)}
+    written = {name: cell for cell, name in netlists.CELL.findall(source)}
+    routed = {name: cell for cell, name in netlists.CELL.findall(final)}
     changed = sorted(name for name, cell in written.items() if routed.get(name) != cell)
     if changed:
         raise BlockError(f"the flow on {variant} removed or changed {len(changed)} cells, first {changed[0]}")
@@ -125,9 +121,18 @@ def unconnected(text):
     return {f"{name}/{pin}" for _, name, pins in netlists.instances(text) for pin, net in pins.items() if not net}
 
 
-def judge(path, source_text):
+def period(sdc=FLOW / "mult8.sdc"):
+    """The virtual clock's period in ns, against which OpenSTA's worst slack is taken."""
+    found = re.findall(r"^\s*create_clock\b.*-period\s+([\d.]+)", Path(sdc).read_text(), re.M)
+    if len(found) != 1:
+        raise BlockError(f"{sdc}: {len(found)} clock periods, not one")
+    return float(found[0])
+
+
+def judge(path, source_text, clock_ns=None):
     """The worst arrival, after checking the report against its own slack and the SPEF's coverage."""
-    if not math.isclose(PERIOD_NS - path["slack"], path["arrival"], abs_tol=2e-4):
+    clock_ns = period() if clock_ns is None else clock_ns
+    if not math.isclose(clock_ns - path["slack"], path["arrival"], abs_tol=2e-4):
         raise BlockError(f"arrival {path['arrival']} ns does not match the worst slack {path['slack']} ns")
     stray = sorted(set(path["unannotated"]) - unconnected(source_text))
     if stray or path["partial"]:

@@ -264,6 +264,7 @@ def choose_sums(tree, delays):
 
 
 # netlist reading, for the checks on a written netlist
+CELL = re.compile(r"^\s*((?:sky130_fd_sc_hd|fmx12t)__\w+)\s+(\S+)\s*\(", re.M)
 INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s*\((.*)\);\s*$")
 PIN = re.compile(r"\.(\w+)\(([^()]*)\)")
 

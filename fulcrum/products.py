@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import netlist as netlists
 from .rules import ROOT
 
 RUNS = ROOT / "build" / "block" / "sim"
@@ -64,7 +65,7 @@ def ports(text, path):
 
 def models(text, path, cells=ROOT / "cells", views=ROOT / "verilog"):
     """The model files of every cell that the netlist instantiates."""
-    names = sorted(set(re.findall(r"^\s*((?:fmx12t|sky130_fd_sc_hd)__\w+)\s+\w+\s*\(", text, re.M)))
+    names = sorted({cell for cell, _ in netlists.CELL.findall(text)})
     if not names:
         raise ProductError(f"{path}: instantiates no fmx12t or sky130_fd_sc_hd cell")
     files, kit = [], False

@@ -105,3 +105,14 @@ def test_kit_liberty_needs_pdk_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(block.BlockError, match="PDK_ROOT is not set"):
         block.kit_lib("tt_025C_1v80")
+
+
+def test_clock_period_from_the_constraints(tmp_path):
+    assert block.period() == 10.0
+    sdc = tmp_path / "two.sdc"
+    sdc.write_text("create_clock -name a -period 10\ncreate_clock -name b -period 5\n")
+    with pytest.raises(block.BlockError, match="2 clock periods"):
+        block.period(sdc)
+    sdc.write_text("set_load 0.005 [all_outputs]\n")
+    with pytest.raises(block.BlockError, match="0 clock periods"):
+        block.period(sdc)
