@@ -64,10 +64,13 @@ def described(folder=ROOT / "cells"):
 
 def make_description(cell, data, path):
     inputs, outputs, drive = data.get("inputs"), data.get("outputs"), data.get("drive")
-    if not (isinstance(inputs, list) and inputs and all(isinstance(pin, str) for pin in inputs)):
+    if not (isinstance(inputs, list) and all(isinstance(pin, str) for pin in inputs)):
         raise CharError(f"{path}: {cell} needs a list of inputs")
     if not (isinstance(outputs, dict) and outputs and all(isinstance(text, str) for text in outputs.values())):
         raise CharError(f"{path}: {cell} needs outputs with their functions")
+    # only a tie cell has no input, and then every output is a constant
+    if not inputs and not all(text.strip() in ("0", "1") for text in outputs.values()):
+        raise CharError(f"{path}: {cell} has no input, so each output must be 0 or 1")
     if isinstance(drive, bool) or not isinstance(drive, int) or drive < 1:
         raise CharError(f"{path}: {cell} needs a whole drive of 1 or more")
     settle = data.get("settle_ns", 1.0)
@@ -560,8 +563,9 @@ def _cell_lines(cell):
     leak = cell["leakage"]
     lines = [f"  cell (\"{cell['name']}\") {{", f"    area : {cell['area']:g};",
              f"    cell_leakage_power : {liberty.number(sum(leak.values()) / len(leak))};"]
-    for when, value in leak.items():
-        lines += ["    leakage_power () {", f"      when : \"{when}\";", f"      value : {liberty.number(value)};", "    }"]
+    if cell["inputs"]:
+        for when, value in leak.items():
+            lines += ["    leakage_power () {", f"      when : \"{when}\";", f"      value : {liberty.number(value)};", "    }"]
     for name, (kind, bias) in {"VPWR": ("primary_power", "VPB"), "VGND": ("primary_ground", "VNB"),
                                "VPB": ("nwell", None), "VNB": ("pwell", None)}.items():
         lines += [f"    pg_pin (\"{name}\") {{", f"      pg_type : {kind};", f"      voltage_name : \"{name}\";"]

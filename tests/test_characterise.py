@@ -249,6 +249,25 @@ def test_description_errors(tmp_path):
         char.description("demo_1", tmp_path / "cells")
 
 
+def test_a_cell_without_inputs_must_be_a_tie(tmp_path):
+    tie = char.make_description("demo_tie", {"drive": 1, "inputs": [], "outputs": {"HI": "1", "LO": "0"}}, "test")
+    assert tie["arcs"] == [] and char.movers(tie) == []
+    with pytest.raises(char.CharError, match="must be 0 or 1"):
+        char.make_description("demo_tie", {"drive": 1, "inputs": [], "outputs": {"HI": "1", "LO": "A"}}, "test")
+    with pytest.raises(char.CharError, match="list of inputs"):
+        char.make_description("demo_tie", {"drive": 1, "inputs": "A", "outputs": {"HI": "1"}}, "test")
+
+
+def test_a_tie_has_leakage_but_no_when(tmp_path):
+    tie = char.make_description("demo_tie", {"drive": 1, "inputs": [], "outputs": {"HI": "1", "LO": "0"}}, "test")
+    corner = {"name": "tt_025C_1v80", "vdd": 1.8, "temp": 25.0}
+    char.write_liberty(tmp_path / "tie.lib", corner, [{**tie, "area": 5.6, "tables": [], "capacitance": {},
+                                                      "leakage": {"1": 0.5}}], "test")
+    text = (tmp_path / "tie.lib").read_text()
+    assert "cell_leakage_power : 0.5" in text and "leakage_power ()" not in text
+    assert 'function : "1";' in text and 'function : "0";' in text
+
+
 # Complementary pairs
 
 MUXS = {"X": "(S&!S_N&A1) | (!S&S_N&A0)", "X_N": "!((S&!S_N&A1) | (!S&S_N&A0))"}
