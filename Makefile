@@ -7,7 +7,7 @@ TIMED = scripts/timed
 export PYTHONPATH := $(CURDIR)
 
 # group 1: the central cells built so far and the cells that the block needs
-CORE = muxtg2 muxi2t xnx2 muxs2 cmp42 tap fill
+CORE = muxtg2 muxi2t xnx2 muxs2 cmp42 inv buf and2 tie tap fill
 
 # kit partners of the comparison, hd by signoff extract and hs by our own Magic run
 KIT = mux2_1 mux2i_1 xor2_1 xnor2_1 fa_1

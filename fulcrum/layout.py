@@ -162,6 +162,16 @@ class Cell:
             bottom, top = min(bottom, reach), max(top, reach)
         return self.vli(x, bottom, top, net)
 
+    def column(self, x, widths, net):
+        """Contacts at x over both diffusions: to both rails for net "rail", else joined in li1 across the middle."""
+        if net == "rail":
+            self.contact("n", x, widths[0], "VGND", reach=0.0)
+            self.contact("p", x, widths[1], "VPWR", reach=self.height)
+            return None
+        low = self.contact("n", x, widths[0], net)
+        high = self.contact("p", x, widths[1], net)
+        return self.vli(x, low[1], high[3], net)
+
     def gate(self, x, y1, y2):
         half = self.t.gate_length / 2
         return self.box("poly", x - half, y1, x + half, y2)
