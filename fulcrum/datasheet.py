@@ -220,6 +220,9 @@ def _figures(cell, where):
             raise DatasheetError(f"{at}: no internal_power for the arcs from {', '.join(missing)}")
 
     states = [(value(group, "value", f"{where} leakage_power"), group.simple.get("when", "")) for group in cell.find("leakage_power")]
+    # a tie cell has one state, given only as cell_leakage_power
+    if not states and not any(about["direction"] == "input" for about in pins.values()):
+        states = [(value(cell, "cell_leakage_power", where), "")]
     if not states:
         raise DatasheetError(f"{where}: no leakage_power states")
     figures = {"pins": pins, "leakage": value(cell, "cell_leakage_power", where), "leaky": worst(states)}
@@ -443,9 +446,12 @@ def relative(path, root):
 
 
 def readme_of(cell, folder):
-    """The README under cells/ whose title is the cell's name, if there is one."""
-    found = [path for path in sorted(Path(folder).glob("*/README.md"))
-             if path.read_text().splitlines()[:1] == [f"# {cell}"]]
+    """The README under cells/ whose title names the cell, such as "# fmx12t__inv_1 and fmx12t__inv_4"."""
+    found = []
+    for path in sorted(Path(folder).glob("*/README.md")):
+        title = path.read_text().splitlines()[:1]
+        if title and title[0].startswith("# ") and cell in re.findall(r"\w+", title[0]):
+            found.append(path)
     if len(found) > 1:
         raise DatasheetError(f"{cell}: {len(found)} READMEs under {folder} carry its name")
     return found[0] if found else None
@@ -515,7 +521,8 @@ def logic_page(cell, abstract, described, corners, readme, sources, site_width):
               "| Mean of the states, `cell_leakage_power` (nW) | "
               + " | ".join(significant(figures["leakage"]) for _, figures in corners) + " |",
               "| Worst state (nW) | " + " | ".join(significant(figures["leaky"][0]) for _, figures in corners) + " |",
-              "| its inputs | " + " | ".join(f"`{cell_text(figures['leaky'][1])}`" for _, figures in corners) + " |"]
+              "| its inputs | " + " | ".join(f"`{cell_text(figures['leaky'][1])}`" if figures["leaky"][1] else "none"
+                                             for _, figures in corners) + " |"]
 
     lines += layout_section([cell])
     lines += sources_section(sources)

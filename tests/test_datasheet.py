@@ -297,3 +297,43 @@ def test_main_fails_on_a_missing_liberty(project, capsys):
     assert datasheet.main(["--config", str(config), "--out", out]) == 1
     assert "none.lib: no Liberty" in capsys.readouterr().err
     assert not (datasheet.ROOT / out).exists()
+
+
+def tie_library(leakage):
+    return f"""library ("demo") {{
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  leakage_power_unit : "1nW";
+  capacitive_load_unit (1, "pf");
+  cell ("{CELL}") {{
+    cell_leakage_power : {leakage:g};
+    pin ("HI") {{ direction : output; function : "1"; }}
+    pin ("LO") {{ direction : output; function : "0"; }}
+  }}
+}}
+"""
+
+
+def test_tie_page_takes_its_one_leakage(project):
+    (project / "cells" / "demo" / "cell.toml").write_text(f'[{CELL}]\ndrive = 1\ninputs = []\noutputs = {{ HI = "1", LO = "0" }}\n')
+    (project / "build" / "lib" / "tt.lib").write_text(tie_library(0.25))
+    (project / "build" / "lib" / "ss.lib").write_text(tie_library(2.5))
+    page = pages(project)[f"{CELL}.md"]
+    assert "The cell has no timing arcs." in page
+    assert row(page, "Worst state (nW)") == ["0.2500", "2.500"]
+    assert row(page, "its inputs") == ["none", "none"]
+    assert f"{CELL}_delay.svg" not in pages(project)
+
+
+def test_logic_cell_without_leakage_states(project):
+    path = project / "build" / "lib" / "tt.lib"
+    path.write_text(re.sub(r"leakage_power \(\) \{[^}]*\}", "", path.read_text()))
+    with pytest.raises(DatasheetError, match="no leakage_power states"):
+        pages(project)
+
+
+def test_readme_title_may_name_two_drives(project):
+    (project / "cells" / "demo" / "README.md").write_text(f"# fmx12t__demo_4 and {CELL}\n\nTwo drives.\n")
+    assert "](../../cells/demo/README.md)" in pages(project)[f"{CELL}.md"]
+    (project / "cells" / "demo" / "README.md").write_text(f"# {CELL}x\n\nAnother cell.\n")
+    assert "README.md" not in pages(project)[f"{CELL}.md"]
