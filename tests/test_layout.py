@@ -146,3 +146,22 @@ def test_mux2_a0_takes_the_usual_landing():
     spec.loader.exec_module(module)
     cell = module.draw()
     assert cell.landing_clearance("A0") >= cell.r["m1.2"]
+
+
+def support_cells():
+    import importlib.util
+    from fulcrum.rules import ROOT
+    drawn = []
+    for folder, sizes in (("inv", [(1, 3), (4, 5)]), ("buf", [(1, 4), (4, 7)]), ("and2", [(1, 5), (2, 6)]), ("tie", [()])):
+        spec = importlib.util.spec_from_file_location(f"{folder}_layout", ROOT / "cells" / folder / "layout.py")
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        drawn += [module.draw(*size) for size in sizes]
+    return drawn
+
+
+@pytest.mark.parametrize("via", ["L1M1_PR", "L1M1_PR_M"])
+def test_support_cell_pins_take_either_landing(via):
+    short = [(cell.name, net, cell.landing_clearance(net, via)) for cell in support_cells() for net in cell.pins
+             if cell.landing_clearance(net, via) < cell.r["m1.2"]]
+    assert short == []

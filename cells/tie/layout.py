@@ -27,7 +27,7 @@ def draw():
     cell.contact("n", left, W_DIODE[0], "ph", reach=row1)
     cell.contact("p", left, W_HI, "HI")
     cell.column(rails, (min(W_DIODE[0], W_LO), min(W_HI, W_DIODE[1])), "rail")
-    cell.contact("n", right, W_LO, "LO")
+    lo_low = cell.contact("n", right, W_LO, "LO")
     cell.contact("p", right, W_DIODE[1], "nl", reach=row3)
 
     low, _ = cell.gate_span("n", W_LO)
@@ -42,10 +42,11 @@ def draw():
     cell.poly_contact(gate_nl, row3, "nl")
     cell.li(gate_nl - half_li, row3 - end, right + half_li, row3 + end, "nl")
 
-    # pins on short tabs to the tracks
-    hi_pin, lo_pin = (t.x_track(0), t.y_track(9)), (t.x_track(2), t.y_track(1))
+    # Pins on short tabs to the tracks. LO's pin is a track above its contacts, because a router's via on the
+    # lowest track (L1M1_PR_M) would come within m1.2 of the VGND rail.
+    hi_pin, lo_pin = (t.x_track(0), t.y_track(9)), (t.x_track(2), t.y_track(2))
     cell.li(hi_pin[0] - half_ct, hi_pin[1] - half_ct, left + half_li, hi_pin[1] + half_ct, "HI")
-    cell.li(right - half_li, lo_pin[1] - half_ct, lo_pin[0] + half_ct, lo_pin[1] + half_ct, "LO")
+    cell.li(right - half_li, lo_low[1], lo_pin[0] + half_ct, lo_pin[1] + half_ct, "LO")
     cell.pin("HI", *hi_pin, "OUTPUT")
     cell.pin("LO", *lo_pin, "OUTPUT")
     return cell
