@@ -100,8 +100,10 @@ def tidy(name, netlist, out):
     body = [line for line in netlist.splitlines() if line and not line.startswith("*")]
     if not any(re.match(rf"\.subckt\s+{re.escape(name)}\s", line) for line in body):
         raise ExtractError(f"{name}: Magic's netlist has no .subckt {name}")
-    if not any(re.search(r"\bsky130_fd_pr__nfet", line) for line in body) or not any(re.search(r"\bsky130_fd_pr__pfet", line) for line in body):
-        raise ExtractError(f"{name}: Magic's netlist lacks an nfet or a pfet")
+    kinds = {kind for line in body for kind in re.findall(r"\bsky130_fd_pr__(nfet|pfet|res)", line)}
+    # the kit's tie cell (conb_1) holds its outputs with poly resistors and has no transistor
+    if kinds != {"res"} and not {"nfet", "pfet"} <= kinds:
+        raise ExtractError(f"{name}: Magic's netlist lacks an nfet or a pfet, and it is no tie of resistors alone")
     lines = [f"* {name}, extracted by Magic (python3 -m fulcrum.kitextract)"] + [line.replace("#", "") for line in body]
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"{name}.spice"

@@ -80,23 +80,24 @@ def light_include(process, names, folder):
     if not parameters.is_file():
         raise ModelError(f"no {parameters.name} in {continuous} for process {process!r}")
 
-    # Subcircuits of the model file
-    blocks, name = {}, None
-    for line in (continuous / "models_fet.spice").read_text().split("\n"):
-        start = re.match(r"\.subckt\s+(\S+)", line, re.I)
-        if start:
-            name = start.group(1).lower()
-            blocks[name] = []
-        if name:
-            blocks[name].append(line)
-        if re.match(r"\.ends\b", line, re.I):
-            name = None
+    blocks = subcircuits(continuous / "models_fet.spice")
+    resistors = subcircuits(continuous / "models_resistors.spice")
 
     # Wanted devices and what they instantiate
     wanted = {device.lower() for device in names}
-    missing = wanted - set(blocks)
+    missing = wanted - set(blocks) - set(resistors)
     if missing:
-        raise ModelError(f"no model in {continuous.name}/models_fet.spice for {', '.join(sorted(missing))}")
+        raise ModelError(f"no model in {continuous.name}/models_fet.spice or models_resistors.spice for "
+                         f"{', '.join(sorted(missing))}")
+
+    # The resistor file is small and its subcircuits need its own parameters, so it goes in whole when a poly
+    # resistor (the kit's tie cell) is wanted.
+    whole = sorted(wanted & set(resistors))
+    for device in whole:
+        inner = devices("\n".join(resistors[device]))
+        if inner:
+            raise ModelError(f"{device} instantiates {', '.join(inner)}, which {continuous.name}/models_resistors.spice lacks")
+    wanted -= set(whole)
     taken, pending = set(), sorted(wanted)
     while pending:
         device = pending.pop()
@@ -107,13 +108,31 @@ def light_include(process, names, folder):
             if inner not in taken and inner not in pending:
                 pending.append(inner)
     body = [line for device, lines in blocks.items() if device in taken for line in lines]
-    head = [f"* {', '.join(sorted(wanted))} at {process}, cut from {kit}",
+    head = [f"* {', '.join(sorted([*wanted, *whole]))} at {process}, cut from {kit}",
             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
             ".param process_mc_factor=1", ".param mismatch_factor=1",
             f".include {parameters}",
             f".include {continuous / 'parameters_res_nom.spice'}",
             f".include {continuous / 'parameters_cap_nom.spice'}",
             f".include {continuous / 'models_global.spice'}"]
-    path = Path(folder) / f"models_{process}_{'_'.join(sorted(n.replace('sky130_fd_pr__', '') for n in wanted))}.spice"
+    if whole:
+        head.append(f".include {continuous / 'models_resistors.spice'}")
+    short = sorted(name.replace("sky130_fd_pr__", "") for name in [*wanted, *whole])
+    path = Path(folder) / f"models_{process}_{'_'.join(short)}.spice"
     path.write_text("\n".join(head + body) + "\n")
     return path
+
+
+def subcircuits(path):
+    """The lines of each subcircuit of a model file, by lower-case name."""
+    blocks, name = {}, None
+    for line in Path(path).read_text().split("\n"):
+        start = re.match(r"\.subckt\s+(\S+)", line, re.I)
+        if start:
+            name = start.group(1).lower()
+            blocks[name] = []
+        if name:
+            blocks[name].append(line)
+        if re.match(r"\.ends\b", line, re.I):
+            name = None
+    return blocks

@@ -30,6 +30,22 @@ def test_a_garbled_magic_netlist(tmp_path, netlist, message):
         kitextract.tidy("sky130_fd_sc_hs__inv_1", netlist, tmp_path)
 
 
+TIE = ".subckt sky130_fd_sc_hs__conb_1 VNB VPB VPWR VGND LO HI\n{devices}.ends\n"
+RESISTORS = "X0 VPWR HI sky130_fd_pr__res_generic_po w=0.51 l=0.045\nX1 LO VGND sky130_fd_pr__res_generic_po w=0.51 l=0.045\n"
+
+
+def test_a_tie_of_resistors_alone(tmp_path):
+    path = kitextract.tidy("sky130_fd_sc_hs__conb_1", TIE.format(devices=RESISTORS), tmp_path)
+    assert char.ports(path.read_text(), "sky130_fd_sc_hs__conb_1") == "VNB VPB VPWR VGND LO HI".split()
+
+
+@pytest.mark.parametrize("devices", ["", "C0 HI LO 0.05f\n",
+                                     RESISTORS + "X2 HI LO VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"])
+def test_a_tie_without_its_resistors_or_with_one_kind_of_transistor(tmp_path, devices):
+    with pytest.raises(kitextract.ExtractError, match="lacks an nfet or a pfet"):
+        kitextract.tidy("sky130_fd_sc_hs__conb_1", TIE.format(devices=devices), tmp_path)
+
+
 def test_a_missing_library(tmp_path, monkeypatch):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path))
     with pytest.raises(kitextract.ExtractError, match="no sky130_fd_sc_hs GDS"):

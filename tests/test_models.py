@@ -90,6 +90,19 @@ def test_light_include_unknown_device(tmp_path):
         light_include("tt", PAIR + ["sky130_fd_pr__nfet_01v8_xyz"], tmp_path)
 
 
+def test_light_include_takes_the_resistor_file_whole(tmp_path):
+    text = light_include("tt", PAIR + ["sky130_fd_pr__res_generic_po"], tmp_path).read_text()
+    assert sorted(re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)) == PAIR
+    assert re.search(r"^\.include \S+/continuous/models_resistors\.spice$", text, re.M)
+    assert "models_resistors" not in light_include("tt", PAIR, tmp_path).read_text()
+
+
+def test_light_include_refuses_a_resistor_that_needs_another_file(tmp_path):
+    # its end caps are subcircuits of the capacitor models
+    with pytest.raises(ModelError, match="res_xhigh_po instantiates sky130_fd_pr__model__parasitic__cap_p2ps"):
+        light_include("tt", ["sky130_fd_pr__res_xhigh_po"], tmp_path)
+
+
 def test_light_include_unknown_process(tmp_path):
     with pytest.raises(ModelError, match="typical"):
         light_include("typical", PAIR, tmp_path)
