@@ -291,11 +291,17 @@ def pair(name, corner, model_file, work, netlist=None, netlists=BUILD / "extract
 
 # Command bench for signoff run
 
+def bench_cell(name):
+    """The fmx12t cell of a bench. A pair without a bench (the support cells) is never reached this way."""
+    benches = {given["bench"]: cell for cell, given in PAIRS.items() if given.get("bench")}
+    if not name or name not in benches:
+        raise CompareError(f"no bench {name or repr(name)} (known: {', '.join(benches)})")
+    return benches[name]
+
+
 def bench(name, jobs):
     """Prints delay_ratio and energy_ratio of the cell whose bench this is, at the corner that signoff sets."""
-    cell = next((cell for cell, given in PAIRS.items() if given["bench"] == name), None)
-    if cell is None:
-        raise CompareError(f"no bench {name} (known: {', '.join(given['bench'] for given in PAIRS.values())})")
+    cell = bench_cell(name)
     keys = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
             "SIGNOFF_DIR")
     missing = [key for key in keys if not os.environ.get(key)]
@@ -413,7 +419,7 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
     try:
-        if args.bench:
+        if args.bench is not None:
             bench(args.bench, max(1, min(args.jobs, 2)))
             return 0
         names = args.cells or list(PAIRS)

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -102,6 +103,22 @@ def test_the_bench_needs_signoff(monkeypatch):
         compare.bench("kit_muxtg2", 1)
     with pytest.raises(compare.CompareError, match="no bench kit_nokit"):
         compare.bench("kit_nokit", 1)
+
+
+def test_every_compare_bench_of_signoff_resolves_to_its_cell():
+    config = tomllib.loads((ROOT / "signoff" / "fmx12t.toml").read_text())
+    benches = {entry["name"]: entry["cell"] for entry in config["bench"] if "fulcrum.compare" in entry.get("command", "")}
+    assert sorted(benches) == ["kit_cmp42", "kit_muxi2t", "kit_muxs2", "kit_muxtg2", "kit_xnx2"]
+    for name, cell in benches.items():
+        assert compare.bench_cell(name) == cell
+
+
+@pytest.mark.parametrize("name", [None, "", "fmx12t__nobench_1"])
+def test_a_pair_without_a_bench_is_no_bench(monkeypatch, name):
+    monkeypatch.setitem(compare.PAIRS, "fmx12t__nobench_1", {"partner": "mux2_1"})
+    with pytest.raises(compare.CompareError, match="no bench"):
+        compare.bench_cell(name)
+    assert compare.main(["--bench", name or ""]) == 1
 
 
 def test_the_makefile_extracts_every_partner():
