@@ -2,7 +2,9 @@
 
 import argparse
 import datetime
+import math
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -19,6 +21,9 @@ HD, HS = "sky130_fd_sc_hd", "sky130_fd_sc_hs"
 
 # input slew in ns (20% to 80% of a straight ramp) and the load on every output in pF
 SLEW, LOAD = 0.05, 0.005
+
+# current in A drawn out of a tie cell's HI and pushed into its LO
+HOLD = 10e-6
 
 # pins and functions of the kit partners, the same in hd and hs
 KIT = {
@@ -233,6 +238,74 @@ def figures(cell, pieces, leak, outputs=None):
             "energy": worst(every, "energy"), "energy_mean": sum(item["energy"] for item in every) / len(every),
             "leakage": worst(states, "leakage"), "leakage_mean": sum(leak.values()) / len(leak), "leakage_states": dict(leak),
             "capacitance": {pin: capacitance[pin] for pin in cell["inputs"]}}
+
+
+def hold(cell, corner, netlist, folder, model_file, current=HOLD):
+    """Hold resistance in ohms of each output of a tie cell: its DC droop from the rail under the current, over
+    the current."""
+    check_ports(cell, netlist)
+    levels = {output: text.strip() for output, text in cell["outputs"].items()}
+    if cell["inputs"] or not all(level in ("0", "1") for level in levels.values()):
+        raise CompareError(f"{cell['name']}: only a cell whose every output is a constant has a hold resistance")
+    where = f"{cell['name']} {corner['name']} hold"
+    try:
+        lines = char.bench(cell, corner, netlist, model_file, where)
+    except char.CharError as error:
+        raise CompareError(f"{netlist}: {error}") from None
+    for output, level in levels.items():
+        node = output.lower()
+        lines.append(f"Ihold_{node} {node} 0 {current:g}" if level == "1" else f"Ihold_{node} 0 {node} {current:g}")
+    lines += [".control", "op"]
+    for output, level in levels.items():
+        node = output.lower()
+        # the droop is taken inside ngspice, because echo gives only six digits of the node voltage
+        droop = f"v(vpwr) - v({node})" if level == "1" else f"v({node}) - v(vgnd)"
+        lines += [f"let droop_{node} = {droop}", f"echo \"fulcrum hold {output} $&droop_{node}\""]
+    lines += [".endc", ".end", ""]
+    try:
+        text = char.simulate(folder, "\n".join(lines), lambda number: where)
+    except char.CharError as error:
+        raise CompareError(str(error)) from None
+    return resistances(droops(text, levels, f"{where}; see {Path(folder) / 'run.log'}"), corner["vdd"], current, where)
+
+
+def droops(text, outputs, where):
+    """The droop in V of each output from the lines that the hold deck echoes."""
+    found = {}
+    for output in outputs:
+        lines = re.findall(rf"^fulcrum hold {re.escape(output)} (\S+)$", text, re.M)
+        if len(lines) != 1:
+            raise CompareError(f"{where}: {len(lines)} droops of {output} in the ngspice log, not one")
+        try:
+            found[output] = float(lines[0])
+        except ValueError:
+            raise CompareError(f"{where}: the droop of {output} is {lines[0]!r}, not a number") from None
+        if not math.isfinite(found[output]):
+            raise CompareError(f"{where}: the droop of {output} is {lines[0]}")
+    return found
+
+
+def resistances(found, vdd, current, where):
+    """Ohms from droops. An output that moves past its rail or by half the supply has no hold to speak of."""
+    ohms = {}
+    for output, droop in found.items():
+        if not 0 < droop < vdd / 2:
+            raise CompareError(f"{where}: {output} moves {droop:.4g} V from its rail under {current * 1e6:g} uA, "
+                               f"outside 0 to {vdd / 2:g} V, so it does not hold")
+        ohms[output] = droop / current
+    return ohms
+
+
+def tie_figures(cell, corner, netlist, folder, model_file):
+    """Leakage of the one state and hold resistance of each output of a tie cell."""
+    ohms = hold(cell, corner, netlist, Path(folder) / "hold", model_file)
+    try:
+        leak = char.leakage(cell, corner, netlist, Path(folder) / "leakage", model_file)
+    except char.CharError as error:
+        raise CompareError(str(error)) from None
+    if len(leak) != 1:
+        raise CompareError(f"{cell['name']}: {len(leak)} leakage states, not the one of a tie cell")
+    return {"cell": cell["name"], "leakage": next(iter(leak.values())), "hold": ohms}
 
 
 def ratios(mine, theirs):

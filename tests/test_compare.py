@@ -399,3 +399,69 @@ def test_composite_sum_delay_against_its_two_stages(tmp_path):
     stages = max(into[edge] + out_of[edge] for edge in ("rise", "fall"))
     whole = max(worst_by_edge(found, "X1", "SUM", 1).values())
     assert whole == pytest.approx(stages, rel=0.25)
+
+
+# Support cells
+
+def tie(name):
+    return char.make_description(name, {"drive": 1, "inputs": [], "outputs": {"HI": "1", "LO": "0"}}, "tests")
+
+
+def resistor_tie(folder, swap=None):
+    """The 1 kohm tie, or a copy under folder with one line of it replaced: swap = (old line, new line)."""
+    netlist = CASES / "compare" / "tie_1k.spice"
+    if swap is None:
+        return netlist
+    text = netlist.read_text()
+    assert swap[0] in text
+    path = folder / "tie.spice"
+    path.write_text(text.replace(swap[0], swap[1]))
+    return path
+
+
+def test_hold_of_a_known_resistor(tmp_path):
+    # 10 uA through 1 kohm droops 10 mV from each rail
+    netlist = resistor_tie(tmp_path)
+    found = compare.hold(tie("test_tie_1k"), TT, netlist, tmp_path / "work", model_file(tmp_path, netlist))
+    assert found == {"HI": pytest.approx(1000, rel=0.01), "LO": pytest.approx(1000, rel=0.01)}
+
+
+@pytest.mark.parametrize("swap, output, ohms", [
+    (("R0 VPWR HI 1k", "R0 VPWR HI 89k"), "HI", 89e3),
+    (("R0 VPWR HI 1k", "R0 VPWR HI 91k"), "HI", None),
+    (("R1 LO VGND 1k", "R1 LO VGND 91k"), "LO", None),
+    (("R0 VPWR HI 1k", "R0 VPWR HI 1"), "HI", 1.0),
+    (("R0 VPWR HI 1k", "V0 HI VPWR 1m"), "HI", None),
+])
+def test_hold_needs_a_droop_between_zero_and_half_the_supply(tmp_path, swap, output, ohms):
+    # half of 1.8 V is 0.9 V, which 10 uA reaches through 90 kohm
+    netlist = resistor_tie(tmp_path, swap)
+    measure = lambda: compare.hold(tie("test_tie_1k"), TT, netlist, tmp_path / "work", model_file(tmp_path, netlist))
+    if ohms is None:
+        with pytest.raises(compare.CompareError, match=f"{output} moves .* so it does not hold"):
+            measure()
+    else:
+        assert measure()[output] == pytest.approx(ohms, rel=0.01)
+
+
+def test_hold_of_a_missing_or_garbled_netlist(tmp_path):
+    with pytest.raises(compare.CompareError, match="no extracted netlist"):
+        compare.hold(tie("test_tie_1k"), TT, tmp_path / "none.spice", tmp_path / "work", "unused.spice")
+    with pytest.raises(compare.CompareError, match="no extracted netlist"):
+        compare.tie_figures(tie("test_tie_1k"), TT, tmp_path / "none.spice", tmp_path / "work", "unused.spice")
+    netlist = resistor_tie(tmp_path, ("R1 LO VGND 1k", "R1 LO"))
+    with pytest.raises(compare.CompareError, match="ngspice failed"):
+        compare.hold(tie("test_tie_1k"), TT, netlist, tmp_path / "work", model_file(tmp_path, netlist))
+    with pytest.raises(compare.CompareError, match="every output is a constant"):
+        compare.hold(inverter("test_inv_cap"), TT, CASES / "char" / "inv_cap.spice", tmp_path / "work", "unused.spice")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("fulcrum hold HI 0.01\n", "0 droops of LO"),
+    ("fulcrum hold HI 0.01\nfulcrum hold HI 0.02\nfulcrum hold LO 0.01\n", "2 droops of HI"),
+    ("fulcrum hold HI 0.01\nfulcrum hold LO 0.0x1\n", "not a number"),
+    ("fulcrum hold HI 0.01\nfulcrum hold LO nan\n", "is nan"),
+])
+def test_a_garbled_hold_log(text, message):
+    with pytest.raises(compare.CompareError, match=message):
+        compare.droops(text, {"HI": "1", "LO": "0"}, "test")
