@@ -25,13 +25,20 @@ SLEW, LOAD = 0.05, 0.005
 # current in A drawn out of a tie cell's HI and pushed into its LO
 HOLD = 10e-6
 
-# pins and functions of the kit partners, the same in hd and hs
+# pins, functions and drives of the kit partners, the same in hd and hs; the drive sets the time step
 KIT = {
     "mux2_1": {"inputs": ["A0", "A1", "S"], "outputs": {"X": "(A0&!S) | (A1&S)"}},
     "mux2i_1": {"inputs": ["A0", "A1", "S"], "outputs": {"Y": "!((A0&!S) | (A1&S))"}},
     "xor2_1": {"inputs": ["A", "B"], "outputs": {"X": "A^B"}},
     "xnor2_1": {"inputs": ["A", "B"], "outputs": {"Y": "!(A^B)"}},
     "fa_1": {"inputs": ["A", "B", "CIN"], "outputs": {"COUT": "(A&B) | (A&CIN) | (B&CIN)", "SUM": "A^B^CIN"}},
+    "inv_1": {"inputs": ["A"], "outputs": {"Y": "!A"}},
+    "inv_4": {"drive": 4, "inputs": ["A"], "outputs": {"Y": "!A"}},
+    "buf_1": {"inputs": ["A"], "outputs": {"X": "A"}},
+    "buf_4": {"drive": 4, "inputs": ["A"], "outputs": {"X": "A"}},
+    "and2_1": {"inputs": ["A", "B"], "outputs": {"X": "A&B"}},
+    "and2_2": {"drive": 2, "inputs": ["A", "B"], "outputs": {"X": "A&B"}},
+    "conb_1": {"inputs": [], "outputs": {"HI": "1", "LO": "0"}},
 }
 
 # Partners wired from kit cells, in a netlist of our own under build/. Each member is a kit cell and the
@@ -52,7 +59,8 @@ COMPOSITES = {
 
 # The partner judges the ratios. A kit cell under "beside" is measured for one output only, for information.
 # A select pair driven by a cell's two outputs moves with that cell's skew: (cell, true output, complement).
-# "outputs" and "partner_outputs" limit the delay of the cell and of its partner to those outputs.
+# "outputs" and "partner_outputs" limit the delay of the cell and of its partner to those outputs. "bench" names
+# the signoff bench that prints the pair's ratios, and the support cells have none.
 PAIRS = {
     "fmx12t__muxtg2_1": {"bench": "kit_muxtg2", "partner": "mux2_1"},
     "fmx12t__muxi2t_1": {"bench": "kit_muxi2t", "partner": "mux2i_1"},
@@ -60,6 +68,13 @@ PAIRS = {
     "fmx12t__muxs2_1": {"bench": "kit_muxs2", "partner": "mux2_1", "skew": ("fmx12t__xnx2_1", "X", "X_N")},
     "fmx12t__cmp42_1": {"bench": "kit_cmp42", "partner": "fa_1_series", "outputs": ("SUM", "CARRY"),
                         "partner_outputs": ("SUM",)},
+    "fmx12t__inv_1": {"partner": "inv_1"},
+    "fmx12t__inv_4": {"partner": "inv_4"},
+    "fmx12t__buf_1": {"partner": "buf_1"},
+    "fmx12t__buf_4": {"partner": "buf_4"},
+    "fmx12t__and2_1": {"partner": "and2_1"},
+    "fmx12t__and2_2": {"partner": "and2_2"},
+    "fmx12t__tie_1": {"partner": "conb_1"},
 }
 
 
@@ -318,6 +333,7 @@ def ratios(mine, theirs):
 def pair(name, corner, model_file, work, netlist=None, netlists=BUILD / "extracted", jobs=1, information=True,
          point=(SLEW, LOAD), kit_runs=None):
     """The fmx12t cell, its hd partner and, with information, the hs cells and the cells beside single outputs.
+    A cell of drive 2 or more and its hd partner are also timed at the load times the drive.
 
     kit_runs keeps the kit cells' figures by name and corner, so that a partner shared by two cells runs once."""
     kit_runs = {} if kit_runs is None else kit_runs
@@ -327,6 +343,8 @@ def pair(name, corner, model_file, work, netlist=None, netlists=BUILD / "extract
     mine = char.description(name)
     netlist = Path(netlist or Path(netlists) / f"{name}.spice")
     work = Path(work) / name / corner["name"]
+    if not mine["inputs"]:
+        return tie_pair(name, given, mine, corner, model_file, work, netlist, netlists, information, kit_runs)
     skew = None
     if "skew" in given:
         source, true, complement = given["skew"]
@@ -335,6 +353,16 @@ def pair(name, corner, model_file, work, netlist=None, netlists=BUILD / "extract
                               model_file, true, complement, point)
         except char.CharError as error:
             raise CompareError(str(error)) from None
+
+    def kit_run(library, short, counted, at, folder):
+        kit = kit_cell(library, short)
+        key = (kit["name"], corner["name"], tuple(at), counted)
+        if key not in kit_runs:
+            kit_work = work / folder(kit["name"])
+            kit_runs[key] = measure(kit, corner, partner_netlist(library, short, netlists, kit_work / "netlist"),
+                                    kit_work, model_file, at, None, jobs, counted)
+        return kit_runs[key]
+
     found = {"corner": corner["name"], "skew": skew, "cells": [],
              "composite": given["partner"] if given["partner"] in COMPOSITES else None}
     mine_figures = measure(mine, corner, netlist, work / "fmx12t", model_file, point, skew, jobs, given.get("outputs"))
@@ -346,19 +374,46 @@ def pair(name, corner, model_file, work, netlist=None, netlists=BUILD / "extract
         if information:
             partners += [(short, output) for output, short in given.get("beside", {}).items()]
         for short, output in partners:
-            kit = kit_cell(library, short)
             counted = given.get("partner_outputs") if output is None else None
-            key = (kit["name"], corner["name"], tuple(point), counted)
-            if key not in kit_runs:
-                kit_work = work / kit["name"]
-                kit_runs[key] = measure(kit, corner, partner_netlist(library, short, netlists, kit_work / "netlist"),
-                                        kit_work, model_file, point, None, jobs, counted)
-            figures_found = kit_runs[key]
+            figures_found = kit_run(library, short, counted, point, lambda kit: kit)
             role = "partner" if output is None and library == HD else "information"
             found["cells"].append({**figures_found, "library": library, "role": role, "beside": output,
                                    "area": kit_area(library, short)})
     partner = next(cell for cell in found["cells"] if cell["role"] == "partner")
     found["ratios"] = ratios(mine_figures, partner)
+
+    # heavier load for strong cells
+    if mine["drive"] > 1:
+        heavy = (point[0], point[1] * mine["drive"])
+        label = f"{heavy[1] * 1e3:g}fF"
+        mine_heavy = measure(mine, corner, netlist, work / f"fmx12t_{label}", model_file, heavy, skew, jobs,
+                             given.get("outputs"))
+        partner_heavy = kit_run(HD, given["partner"], given.get("partner_outputs"), heavy,
+                                lambda kit: f"{kit}_{label}")
+        found["scaled"] = {"load": heavy[1], "cell": mine_heavy["delay"], "partner": partner_heavy["delay"],
+                           "delay_ratio": mine_heavy["delay"]["delay"] / partner_heavy["delay"]["delay"]}
+    return found
+
+
+def tie_pair(name, given, mine, corner, model_file, work, netlist, netlists, information, kit_runs):
+    """Leakage and hold resistance of a tie cell, its hd partner and, with information, the hs cell."""
+    found = {"corner": corner["name"], "tie": True, "skew": None, "composite": None, "cells": []}
+    mine_figures = tie_figures(mine, corner, netlist, work / "fmx12t", model_file)
+    found["cells"].append({**mine_figures, "library": "fmx12t", "role": "cell",
+                           "area": lef_area(BUILD / "lef" / f"{name}.lef", name)})
+    short = given["partner"]
+    for library in (HD, HS) if information else (HD,):
+        kit = kit_cell(library, short)
+        if kit["inputs"]:
+            raise CompareError(f"{name} is a tie cell, and its partner {kit['name']} has inputs")
+        key = (kit["name"], corner["name"], "tie")
+        if key not in kit_runs:
+            kit_work = work / kit["name"]
+            kit_runs[key] = tie_figures(kit, corner, partner_netlist(library, short, netlists, kit_work / "netlist"),
+                                        kit_work, model_file)
+        found["cells"].append({**kit_runs[key], "library": library, "role": "partner" if library == HD else "information",
+                               "area": kit_area(library, short)})
+    found["ratios"] = {"area_ratio": found["cells"][0]["area"] / found["cells"][1]["area"]}
     return found
 
 
@@ -415,8 +470,26 @@ def _composite_lines(found):
     return lines + [""]
 
 
+def _support_lines(found):
+    lines = []
+    if any(entry.get("scaled") for entry in found):
+        lines += ["The support cells (inverters, buffers and AND2) are set beside the kit cells of the same function and "
+                  f"drive. A load of {LOAD * 1e3:g} fF is light for a cell of drive 2 or 4, so the worst delay of each such "
+                  f"cell and of its hd partner is also given at {LOAD * 1e3:g} fF times the drive ({LOAD * 2e3:g} fF for drive 2 "
+                  f"and {LOAD * 4e3:g} fF for drive 4), in a table of its own. Every other figure and ratio stays at "
+                  f"{LOAD * 1e3:g} fF.", ""]
+    if any(entry.get("tie") for entry in found):
+        lines += ["The tie cell has no input, so it has no delay or energy and gets a table of its own. Its leakage is "
+                  f"that of its one state. The hold resistance of each output is its DC droop from the rail while "
+                  f"{HOLD * 1e6:g} uA is drawn out of HI and pushed into LO, divided by {HOLD * 1e6:g} uA. The kit's "
+                  "`conb_1` connects HI and LO to the rails through short poly resistors, while the fmx12t tie holds "
+                  "each output with a transistor, so the kit's resistance reads far lower.", ""]
+    return lines
+
+
 def report(found, run):
-    """The comparison as Markdown: a table of figures and a table of ratios for each corner."""
+    """The comparison as Markdown: a table of figures and a table of ratios for each corner, and tables of their
+    own for the delays at the drive's load and for the tie cells."""
     lines = ["<!-- Written by make compare (python3 -m fulcrum.compare); do not edit. -->", "", "# Kit comparison", "",
              "Each fmx12t cell is measured beside its nearest `sky130_fd_sc_hd` cell with the same deck at each corner. "
              f"Every input is driven by a straight ramp of {SLEW * 1e3:g} ps from 20% to 80% of the supply, and every "
@@ -435,42 +508,67 @@ def report(found, run):
              "the MUX* drive two outputs, each with its own load, so their energy pays for both against one output of "
              "the kit cell.", "",
              *_composite_lines(found),
+             *_support_lines(found),
              "Our runs of the hd `mux2_1` read somewhat slower than the kit's own tt tables at their nearest grid point "
              "(`tests/test_compare.py` holds every arc within 20%), so ratios taken from the kit's Liberty rather than "
              "from the same deck would be somewhat higher.", "", f"Figures from {run}.", ""]
     for corner in sorted({entry["corner"] for entry in found}, key=lambda name: [e["corner"] for e in found].index(name)):
-        rows = [entry for entry in found if entry["corner"] == corner]
-        lines += [f"## {corner}", "",
-                  "| Cell | Area (um2) | Worst delay (ps) | Its arc and side state | Worst slew (ps) | Energy worst / mean (fJ) "
-                  "| Leakage worst / mean (nW) | Input capacitance (fF) |",
-                  "| --- | --- | --- | --- | --- | --- | --- | --- |"]
-        for entry in rows:
-            for cell in entry["cells"]:
-                delay, slew = cell["delay"], cell["slew"]
-                name = f"`{cell['cell']}`" + (f" (beside {cell['beside']})" if cell.get("beside") else "")
-                if cell["role"] == "information":
-                    name += ", information"
-                caps = ", ".join(f"{pin} {value * 1e3:.2f}" for pin, value in cell["capacitance"].items())
-                lines.append(f"| {name} | {cell['area']:.3f} | {delay['delay'] * 1e3:.1f} | {delay['arc']}{_state(delay)} "
-                             f"| {slew['slew'] * 1e3:.1f} | {cell['energy']['energy'] * 1e3:.2f} / {cell['energy_mean'] * 1e3:.2f} "
-                             f"| {cell['leakage']['leakage']:.3g} / {cell['leakage_mean']:.3g} | {caps} |")
-        for entry in rows:
-            if entry["skew"]:
-                lines += ["", f"In the runs of `{entry['cells'][0]['cell']}`, " + " and ".join(
-                    f"S_N moved {abs(lag) * 1e12:.1f} ps {'after' if lag >= 0 else 'before'} S as S {'rose' if edge == 'rise' else 'fell'}"
-                    for edge, lag in entry["skew"].items()) + ", as the outputs of the XOR-XNOR do at this slew and load. "
-                          "Each S delay runs from the later of the two rails."]
-        lines += ["", "| fmx12t cell | hd partner | Delay ratio | Energy ratio | Area ratio | Delay ratio to hs | Energy ratio to hs |",
-                  "| --- | --- | --- | --- | --- | --- | --- |"]
-        for entry in rows:
-            mine = entry["cells"][0]
-            partner = next(cell for cell in entry["cells"] if cell["role"] == "partner")
-            fast = next((cell for cell in entry["cells"] if cell["library"] == HS and not cell.get("beside")), None)
-            other = ratios(mine, fast) if fast else None
-            lines.append(f"| `{mine['cell']}` | `{partner['cell']}` | {entry['ratios']['delay_ratio']:.3f} "
-                         f"| {entry['ratios']['energy_ratio']:.3f} | {mine['area'] / partner['area']:.3f} "
-                         + (f"| {other['delay_ratio']:.3f} | {other['energy_ratio']:.3f} |" if other else "| | |"))
-        lines.append("")
+        rows = [entry for entry in found if entry["corner"] == corner and not entry.get("tie")]
+        ties = [entry for entry in found if entry["corner"] == corner and entry.get("tie")]
+        lines += [f"## {corner}", ""]
+        if rows:
+            lines += ["| Cell | Area (um2) | Worst delay (ps) | Its arc and side state | Worst slew (ps) | Energy worst / mean (fJ) "
+                      "| Leakage worst / mean (nW) | Input capacitance (fF) |",
+                      "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+            for entry in rows:
+                for cell in entry["cells"]:
+                    delay, slew = cell["delay"], cell["slew"]
+                    name = f"`{cell['cell']}`" + (f" (beside {cell['beside']})" if cell.get("beside") else "")
+                    if cell["role"] == "information":
+                        name += ", information"
+                    caps = ", ".join(f"{pin} {value * 1e3:.2f}" for pin, value in cell["capacitance"].items())
+                    lines.append(f"| {name} | {cell['area']:.3f} | {delay['delay'] * 1e3:.1f} | {delay['arc']}{_state(delay)} "
+                                 f"| {slew['slew'] * 1e3:.1f} | {cell['energy']['energy'] * 1e3:.2f} / {cell['energy_mean'] * 1e3:.2f} "
+                                 f"| {cell['leakage']['leakage']:.3g} / {cell['leakage_mean']:.3g} | {caps} |")
+            for entry in rows:
+                if entry["skew"]:
+                    lines += ["", f"In the runs of `{entry['cells'][0]['cell']}`, " + " and ".join(
+                        f"S_N moved {abs(lag) * 1e12:.1f} ps {'after' if lag >= 0 else 'before'} S as S {'rose' if edge == 'rise' else 'fell'}"
+                        for edge, lag in entry["skew"].items()) + ", as the outputs of the XOR-XNOR do at this slew and load. "
+                              "Each S delay runs from the later of the two rails."]
+            lines += ["", "| fmx12t cell | hd partner | Delay ratio | Energy ratio | Area ratio | Delay ratio to hs | Energy ratio to hs |",
+                      "| --- | --- | --- | --- | --- | --- | --- |"]
+            for entry in rows:
+                mine = entry["cells"][0]
+                partner = next(cell for cell in entry["cells"] if cell["role"] == "partner")
+                fast = next((cell for cell in entry["cells"] if cell["library"] == HS and not cell.get("beside")), None)
+                other = ratios(mine, fast) if fast else None
+                lines.append(f"| `{mine['cell']}` | `{partner['cell']}` | {entry['ratios']['delay_ratio']:.3f} "
+                             f"| {entry['ratios']['energy_ratio']:.3f} | {mine['area'] / partner['area']:.3f} "
+                             + (f"| {other['delay_ratio']:.3f} | {other['energy_ratio']:.3f} |" if other else "| | |"))
+            lines.append("")
+        scaled = [entry for entry in rows if entry.get("scaled")]
+        if scaled:
+            lines += ["| fmx12t cell | Load (fF) | Worst delay (ps) | Its arc and side state | hd partner "
+                      "| Partner's worst delay (ps) | Delay ratio |", "| --- | --- | --- | --- | --- | --- | --- |"]
+            for entry in scaled:
+                heavy = entry["scaled"]
+                partner = next(cell for cell in entry["cells"] if cell["role"] == "partner")
+                lines.append(f"| `{entry['cells'][0]['cell']}` | {heavy['load'] * 1e3:g} | {heavy['cell']['delay'] * 1e3:.1f} "
+                             f"| {heavy['cell']['arc']}{_state(heavy['cell'])} | `{partner['cell']}` "
+                             f"| {heavy['partner']['delay'] * 1e3:.1f} | {heavy['delay_ratio']:.3f} |")
+            lines.append("")
+        if ties:
+            lines += ["| Tie cell | Area (um2) | Leakage (nW) | HI hold (ohm) | LO hold (ohm) | Area ratio to hd |",
+                      "| --- | --- | --- | --- | --- | --- |"]
+            for entry in ties:
+                for cell in entry["cells"]:
+                    name = f"`{cell['cell']}`" + (", information" if cell["role"] == "information" else "")
+                    ratio = f"{entry['ratios']['area_ratio']:.3f}" if cell["role"] == "cell" else ""
+                    # ngspice echoes the zero supply current of a resistor tie as -0, and adding 0.0 prints it as 0
+                    lines.append(f"| {name} | {cell['area']:.3f} | {cell['leakage'] + 0.0:.3g} | {cell['hold']['HI']:.4g} "
+                                 f"| {cell['hold']['LO']:.4g} | {ratio} |")
+            lines.append("")
     return "\n".join(lines)
 
 
@@ -514,8 +612,8 @@ def main(argv=None):
                 for name in names:
                     found.append(pair(name, corner, model_file, BUILD / "compare", jobs=max(1, args.jobs),
                                       kit_runs=kit_runs))
-                    print(f"compare: {name} {corner_name}: delay ratio {found[-1]['ratios']['delay_ratio']:.3f}, "
-                          f"energy ratio {found[-1]['ratios']['energy_ratio']:.3f}", file=sys.stderr)
+                    print(f"compare: {name} {corner_name}: " + ", ".join(
+                        f"{key.replace('_', ' ')} {value:.3f}" for key, value in found[-1]["ratios"].items()), file=sys.stderr)
         text = report(found, describe_run())
         (BUILD / "comparison.md").write_text(text + "\n")
         if args.write:

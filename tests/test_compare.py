@@ -465,3 +465,65 @@ def test_hold_of_a_missing_or_garbled_netlist(tmp_path):
 def test_a_garbled_hold_log(text, message):
     with pytest.raises(compare.CompareError, match=message):
         compare.droops(text, {"HI": "1", "LO": "0"}, "test")
+
+
+def test_the_tie_pair_against_the_kit_tie(tmp_path, monkeypatch):
+    # the schematic stands in for the layout that is not drawn yet
+    kit = extracted("sky130_fd_sc_hd__conb_1", tmp_path)
+    schematic = ROOT / "cells" / "tie" / "fmx12t__tie_1.cdl"
+    kit_area = compare.lef_area
+    monkeypatch.setattr(compare, "lef_area", lambda path, cell: 5.0 if cell.startswith("fmx12t") else kit_area(path, cell))
+    found = compare.pair("fmx12t__tie_1", TT, model_file(tmp_path, kit, schematic), tmp_path / "work", netlist=schematic,
+                         netlists=kit.parent, information=False)
+    mine, partner = found["cells"]
+    assert (mine["cell"], partner["cell"], partner["role"]) == ("fmx12t__tie_1", "sky130_fd_sc_hd__conb_1", "partner")
+    assert found["ratios"] == {"area_ratio": pytest.approx(5.0 / partner["area"])}
+    for output in ("HI", "LO"):
+        assert 0 < partner["hold"][output] < 50 < 500 < mine["hold"][output] < 50e3
+    text = compare.report([found], "a test")
+    assert "| `fmx12t__tie_1` | 5.000 |" in text.split("| Tie cell |")[1]
+    assert "| fmx12t cell | hd partner |" not in text and "The tie cell has no input" in text
+
+
+def test_a_tie_beside_a_cell_with_inputs_fails(monkeypatch):
+    monkeypatch.setitem(compare.PAIRS, "fmx12t__tie_1", {"partner": "inv_1"})
+    monkeypatch.setattr(compare, "tie_figures", lambda *args: {"leakage": 0.0, "hold": {"HI": 1.0, "LO": 1.0}})
+    monkeypatch.setattr(compare, "lef_area", lambda path, cell: 1.0)
+    with pytest.raises(compare.CompareError, match="has inputs"):
+        compare.pair("fmx12t__tie_1", TT, "unused.spice", "unused", information=False)
+
+
+@pytest.mark.parametrize("order", [(0.1, 0.3), (0.3, 0.1)])
+def test_a_strong_cell_also_runs_at_its_scaled_load(monkeypatch, order):
+    # each input's arcs take their own delay, and only the run at 10 fF sets the scaled figures
+    delays = {("fmx12t__and2_2", 0.005): (0.05, 0.05), ("sky130_fd_sc_hd__and2_2", 0.005): (0.05, 0.05),
+              ("fmx12t__and2_2", 0.01): order, ("sky130_fd_sc_hd__and2_2", 0.01): (0.2, 0.2)}
+    calls = []
+
+    def measure(cell, corner, netlist, folder, model_file, point, skew, jobs, outputs=None):
+        calls.append((cell["name"], cell["drive"], point))
+        first, second = delays[(cell["name"], point[1])]
+        pieces = [fake_pieces(cell, {"X": first})[0], fake_pieces(cell, {"X": second})[1]]
+        return compare.figures(cell, pieces, {"": 1.0}, outputs)
+
+    monkeypatch.setattr(compare, "measure", measure)
+    monkeypatch.setattr(compare, "partner_netlist", lambda *args: "unused.spice")
+    monkeypatch.setattr(compare, "lef_area", lambda path, cell: 1.0)
+    found = compare.pair("fmx12t__and2_2", TT, "unused.spice", "unused", information=False)
+    assert [call[:2] for call in calls] == [("fmx12t__and2_2", 2), ("sky130_fd_sc_hd__and2_2", 2)] * 2
+    assert [call[2][1] for call in calls] == pytest.approx([0.005, 0.005, 0.01, 0.01])
+    scaled = found["scaled"]
+    assert scaled["load"] == pytest.approx(0.01)
+    assert scaled["cell"]["delay"] == 0.3
+    assert scaled["cell"]["arc"].startswith("A" if order[0] > order[1] else "B")
+    assert scaled["delay_ratio"] == pytest.approx(1.5)
+    assert found["ratios"]["delay_ratio"] == pytest.approx(1.0)
+
+    text = compare.report([found], "a test")
+    assert (f"| `fmx12t__and2_2` | 10 | 300.0 | {scaled['cell']['arc']}, {scaled['cell']['state']} "
+            "| `sky130_fd_sc_hd__and2_2` | 200.0 | 1.500 |") in text
+
+    calls.clear()
+    delays.update({("fmx12t__and2_1", 0.005): order, ("sky130_fd_sc_hd__and2_1", 0.005): (0.2, 0.2)})
+    found = compare.pair("fmx12t__and2_1", TT, "unused.spice", "unused", information=False)
+    assert "scaled" not in found and len(calls) == 2
