@@ -111,6 +111,11 @@ def test_every_compare_bench_of_signoff_resolves_to_its_cell():
     assert sorted(benches) == ["kit_cmp42", "kit_muxi2t", "kit_muxs2", "kit_muxtg2", "kit_xnx2"]
     for name, cell in benches.items():
         assert compare.bench_cell(name) == cell
+    support = [cell for cell, given in compare.PAIRS.items() if "bench" not in given]
+    assert len(support) == 7
+    for cell in support:
+        with pytest.raises(compare.CompareError, match="no bench"):
+            compare.bench_cell(cell)
 
 
 @pytest.mark.parametrize("name", [None, "", "fmx12t__nobench_1"])
