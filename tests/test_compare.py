@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -102,6 +103,27 @@ def test_the_bench_needs_signoff(monkeypatch):
         compare.bench("kit_muxtg2", 1)
     with pytest.raises(compare.CompareError, match="no bench kit_nokit"):
         compare.bench("kit_nokit", 1)
+
+
+def test_every_compare_bench_of_signoff_resolves_to_its_cell():
+    config = tomllib.loads((ROOT / "signoff" / "fmx12t.toml").read_text())
+    benches = {entry["name"]: entry["cell"] for entry in config["bench"] if "fulcrum.compare" in entry.get("command", "")}
+    assert sorted(benches) == ["kit_cmp42", "kit_muxi2t", "kit_muxs2", "kit_muxtg2", "kit_xnx2"]
+    for name, cell in benches.items():
+        assert compare.bench_cell(name) == cell
+    support = [cell for cell, given in compare.PAIRS.items() if "bench" not in given]
+    assert len(support) == 7
+    for cell in support:
+        with pytest.raises(compare.CompareError, match="no bench"):
+            compare.bench_cell(cell)
+
+
+@pytest.mark.parametrize("name", [None, "", "fmx12t__nobench_1"])
+def test_a_pair_without_a_bench_is_no_bench(monkeypatch, name):
+    monkeypatch.setitem(compare.PAIRS, "fmx12t__nobench_1", {"partner": "mux2_1"})
+    with pytest.raises(compare.CompareError, match="no bench"):
+        compare.bench_cell(name)
+    assert compare.main(["--bench", name or ""]) == 1
 
 
 def test_the_makefile_extracts_every_partner():
@@ -382,3 +404,131 @@ def test_composite_sum_delay_against_its_two_stages(tmp_path):
     stages = max(into[edge] + out_of[edge] for edge in ("rise", "fall"))
     whole = max(worst_by_edge(found, "X1", "SUM", 1).values())
     assert whole == pytest.approx(stages, rel=0.25)
+
+
+# Support cells
+
+def tie(name):
+    return char.make_description(name, {"drive": 1, "inputs": [], "outputs": {"HI": "1", "LO": "0"}}, "tests")
+
+
+def resistor_tie(folder, swap=None):
+    """The 1 kohm tie, or a copy under folder with one line of it replaced: swap = (old line, new line)."""
+    netlist = CASES / "compare" / "tie_1k.spice"
+    if swap is None:
+        return netlist
+    text = netlist.read_text()
+    assert swap[0] in text
+    path = folder / "tie.spice"
+    path.write_text(text.replace(swap[0], swap[1]))
+    return path
+
+
+def test_hold_of_a_known_resistor(tmp_path):
+    # 10 uA through 1 kohm droops 10 mV from each rail
+    netlist = resistor_tie(tmp_path)
+    found = compare.hold(tie("test_tie_1k"), TT, netlist, tmp_path / "work", model_file(tmp_path, netlist))
+    assert found == {"HI": pytest.approx(1000, rel=0.01), "LO": pytest.approx(1000, rel=0.01)}
+
+
+@pytest.mark.parametrize("swap, output, ohms", [
+    (("R0 VPWR HI 1k", "R0 VPWR HI 89k"), "HI", 89e3),
+    (("R0 VPWR HI 1k", "R0 VPWR HI 91k"), "HI", None),
+    (("R1 LO VGND 1k", "R1 LO VGND 91k"), "LO", None),
+    (("R0 VPWR HI 1k", "R0 VPWR HI 1"), "HI", 1.0),
+    (("R0 VPWR HI 1k", "V0 HI VPWR 1m"), "HI", None),
+])
+def test_hold_needs_a_droop_between_zero_and_half_the_supply(tmp_path, swap, output, ohms):
+    # half of 1.8 V is 0.9 V, which 10 uA reaches through 90 kohm
+    netlist = resistor_tie(tmp_path, swap)
+    measure = lambda: compare.hold(tie("test_tie_1k"), TT, netlist, tmp_path / "work", model_file(tmp_path, netlist))
+    if ohms is None:
+        with pytest.raises(compare.CompareError, match=f"{output} moves .* so it does not hold"):
+            measure()
+    else:
+        assert measure()[output] == pytest.approx(ohms, rel=0.01)
+
+
+def test_hold_of_a_missing_or_garbled_netlist(tmp_path):
+    with pytest.raises(compare.CompareError, match="no extracted netlist"):
+        compare.hold(tie("test_tie_1k"), TT, tmp_path / "none.spice", tmp_path / "work", "unused.spice")
+    with pytest.raises(compare.CompareError, match="no extracted netlist"):
+        compare.tie_figures(tie("test_tie_1k"), TT, tmp_path / "none.spice", tmp_path / "work", "unused.spice")
+    netlist = resistor_tie(tmp_path, ("R1 LO VGND 1k", "R1 LO"))
+    with pytest.raises(compare.CompareError, match="ngspice failed"):
+        compare.hold(tie("test_tie_1k"), TT, netlist, tmp_path / "work", model_file(tmp_path, netlist))
+    with pytest.raises(compare.CompareError, match="every output is a constant"):
+        compare.hold(inverter("test_inv_cap"), TT, CASES / "char" / "inv_cap.spice", tmp_path / "work", "unused.spice")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("fulcrum hold HI 0.01\n", "0 droops of LO"),
+    ("fulcrum hold HI 0.01\nfulcrum hold HI 0.02\nfulcrum hold LO 0.01\n", "2 droops of HI"),
+    ("fulcrum hold HI 0.01\nfulcrum hold LO 0.0x1\n", "not a number"),
+    ("fulcrum hold HI 0.01\nfulcrum hold LO nan\n", "is nan"),
+])
+def test_a_garbled_hold_log(text, message):
+    with pytest.raises(compare.CompareError, match=message):
+        compare.droops(text, {"HI": "1", "LO": "0"}, "test")
+
+
+def test_the_tie_pair_against_the_kit_tie(tmp_path, monkeypatch):
+    # the schematic stands in for the layout that is not drawn yet
+    kit = extracted("sky130_fd_sc_hd__conb_1", tmp_path)
+    schematic = ROOT / "cells" / "tie" / "fmx12t__tie_1.cdl"
+    kit_area = compare.lef_area
+    monkeypatch.setattr(compare, "lef_area", lambda path, cell: 5.0 if cell.startswith("fmx12t") else kit_area(path, cell))
+    found = compare.pair("fmx12t__tie_1", TT, model_file(tmp_path, kit, schematic), tmp_path / "work", netlist=schematic,
+                         netlists=kit.parent, information=False)
+    mine, partner = found["cells"]
+    assert (mine["cell"], partner["cell"], partner["role"]) == ("fmx12t__tie_1", "sky130_fd_sc_hd__conb_1", "partner")
+    assert found["ratios"] == {"area_ratio": pytest.approx(5.0 / partner["area"])}
+    for output in ("HI", "LO"):
+        assert 0 < partner["hold"][output] < 50 < 500 < mine["hold"][output] < 50e3
+    text = compare.report([found], "a test")
+    assert "| `fmx12t__tie_1` | 5.000 |" in text.split("| Tie cell |")[1]
+    assert "| fmx12t cell | hd partner |" not in text and "The tie cell has no input" in text
+
+
+def test_a_tie_beside_a_cell_with_inputs_fails(monkeypatch):
+    monkeypatch.setitem(compare.PAIRS, "fmx12t__tie_1", {"partner": "inv_1"})
+    monkeypatch.setattr(compare, "tie_figures", lambda *args: {"leakage": 0.0, "hold": {"HI": 1.0, "LO": 1.0}})
+    monkeypatch.setattr(compare, "lef_area", lambda path, cell: 1.0)
+    with pytest.raises(compare.CompareError, match="has inputs"):
+        compare.pair("fmx12t__tie_1", TT, "unused.spice", "unused", information=False)
+
+
+@pytest.mark.parametrize("order", [(0.1, 0.3), (0.3, 0.1)])
+def test_a_strong_cell_also_runs_at_its_scaled_load(monkeypatch, order):
+    # each input's arcs take their own delay, and only the run at 10 fF sets the scaled figures
+    delays = {("fmx12t__and2_2", 0.005): (0.05, 0.05), ("sky130_fd_sc_hd__and2_2", 0.005): (0.05, 0.05),
+              ("fmx12t__and2_2", 0.01): order, ("sky130_fd_sc_hd__and2_2", 0.01): (0.2, 0.2)}
+    calls = []
+
+    def measure(cell, corner, netlist, folder, model_file, point, skew, jobs, outputs=None):
+        calls.append((cell["name"], cell["drive"], point))
+        first, second = delays[(cell["name"], point[1])]
+        pieces = [fake_pieces(cell, {"X": first})[0], fake_pieces(cell, {"X": second})[1]]
+        return compare.figures(cell, pieces, {"": 1.0}, outputs)
+
+    monkeypatch.setattr(compare, "measure", measure)
+    monkeypatch.setattr(compare, "partner_netlist", lambda *args: "unused.spice")
+    monkeypatch.setattr(compare, "lef_area", lambda path, cell: 1.0)
+    found = compare.pair("fmx12t__and2_2", TT, "unused.spice", "unused", information=False)
+    assert [call[:2] for call in calls] == [("fmx12t__and2_2", 2), ("sky130_fd_sc_hd__and2_2", 2)] * 2
+    assert [call[2][1] for call in calls] == pytest.approx([0.005, 0.005, 0.01, 0.01])
+    scaled = found["scaled"]
+    assert scaled["load"] == pytest.approx(0.01)
+    assert scaled["cell"]["delay"] == 0.3
+    assert scaled["cell"]["arc"].startswith("A" if order[0] > order[1] else "B")
+    assert scaled["delay_ratio"] == pytest.approx(1.5)
+    assert found["ratios"]["delay_ratio"] == pytest.approx(1.0)
+
+    text = compare.report([found], "a test")
+    assert (f"| `fmx12t__and2_2` | 10 | 300.0 | {scaled['cell']['arc']}, {scaled['cell']['state']} "
+            "| `sky130_fd_sc_hd__and2_2` | 200.0 | 1.500 |") in text
+
+    calls.clear()
+    delays.update({("fmx12t__and2_1", 0.005): order, ("sky130_fd_sc_hd__and2_1", 0.005): (0.2, 0.2)})
+    found = compare.pair("fmx12t__and2_1", TT, "unused.spice", "unused", information=False)
+    assert "scaled" not in found and len(calls) == 2
