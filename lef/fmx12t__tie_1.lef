@@ -65,7 +65,7 @@ MACRO fmx12t__tie_1
     PORT
       LAYER li1 ;
         RECT 1.035 0.300 1.205 0.630 ;
-        RECT 1.035 0.425 1.235 0.595 ;
+        RECT 1.035 0.300 1.235 0.935 ;
     END
   END LO
   OBS

@@ -4,6 +4,8 @@ We characterise every cell on the netlist that `signoff extract` writes for it (
 
 A cell is described in `cells/FUNCTION/cell.toml` by its inputs, the function of each output in Liberty syntax, and its drive. The arcs follow from the functions. For example the MUX2 gets one positive-unate arc from each data input, and two arcs from S, one for each sense, with `when` conditions `!A0&A1` and `A0&!A1`.
 
+The tie cell is the one cell without an input. Its outputs have the functions 1 and 0, and its Liberty entry holds the pins, the area and `cell_leakage_power` from its one state, with no arc and no `leakage_power` group, as the kit's `conb_1` has it. Every device of the tie has zero volts across it, so that leakage is ngspice's noise floor (about 1e-7 nW, of either sign).
+
 ## Conventions
 
 The Liberty files keep the kit's conventions, so that the comparison with `sky130_fd_sc_hd` is made on equal terms.
