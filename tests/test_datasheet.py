@@ -28,6 +28,13 @@ TABLES = {
 LEAKAGE = [("!A&!B", 0.2), ("A&B", 0.9), ("A&!B", 0.4)]
 
 
+LIBRARY_HEAD = """library ("demo") {
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  leakage_power_unit : "1nW";
+  capacitive_load_unit (1, "pf");"""
+
+
 def table(kind, rows, scale):
     body = ", ".join('"' + ", ".join(f"{value * scale:.6g}" for value in row) + '"' for row in rows)
     return f'{kind} ("t") {{ index_1 ("0.04, 0.06"); index_2 ("0.002, 0.008"); values ({body}); }}'
@@ -44,11 +51,7 @@ def library(scale=1.0, order="AB", function="!(A&B)", energy="AB"):
             powers.append(f'internal_power () {{ related_pin : "{pin}"; '
                           + " ".join(table(kind, tables[kind], scale) for kind in ("rise_power", "fall_power")) + " }")
     leakage = " ".join(f'leakage_power () {{ when : "{when}"; value : {value * scale:g}; }}' for when, value in LEAKAGE)
-    return f"""library ("demo") {{
-  time_unit : "1ns";
-  voltage_unit : "1V";
-  leakage_power_unit : "1nW";
-  capacitive_load_unit (1, "pf");
+    return f"""{LIBRARY_HEAD}
   cell ("{CELL}") {{
     cell_leakage_power : {0.5 * scale:g};
     {leakage}
@@ -300,11 +303,7 @@ def test_main_fails_on_a_missing_liberty(project, capsys):
 
 
 def tie_library(leakage):
-    return f"""library ("demo") {{
-  time_unit : "1ns";
-  voltage_unit : "1V";
-  leakage_power_unit : "1nW";
-  capacitive_load_unit (1, "pf");
+    return f"""{LIBRARY_HEAD}
   cell ("{CELL}") {{
     cell_leakage_power : {leakage:g};
     pin ("HI") {{ direction : output; function : "1"; }}

@@ -10,9 +10,13 @@ The ratios are fmx12t over hd, worst arc against worst arc, as the specification
 
 The compressor's partner `sky130_fd_sc_hd__fa_1_series` is not a kit cell. It is the conventional 4:2 compressor of Energy Efficient Implementation of Modified 4:2 Compressor in High Speed Multipliers (Section III, Fig. 2), two extracted `fa_1` in series in a netlist that we wire under `build/compare`. The first adder takes X1, X2 and X3 and gives COUT, and the second adds its sum to X4 and CIN and gives SUM and CARRY. Its delay is its worst arc to SUM, and the compressor's is its worst arc to SUM or CARRY, so COUT counts on neither side. Energy still covers every input edge of the whole cell with 5 fF on each of its three outputs, and the area is that of the two adders. The hs pair is wired the same way from the hs `fa_1`.
 
+The support cells (inverters, buffers and AND2) are set beside the kit cells of the same function and drive. A load of 5 fF is light for a cell of drive 2 or 4, so the worst delay of each such cell and of its hd partner is also given at 5 fF times the drive (10 fF for drive 2 and 20 fF for drive 4), in a table of its own. Every other figure and ratio stays at 5 fF.
+
+The tie cell has no input, so it has no delay or energy and gets a table of its own. Its leakage is that of its one state. The hold resistance of each output is its DC droop from the rail while 10 uA is drawn out of HI and pushed into LO, divided by 10 uA. The kit's `conb_1` connects HI and LO to the rails through short poly resistors, while the fmx12t tie holds each output with a transistor, so the kit's resistance reads far lower.
+
 Our runs of the hd `mux2_1` read somewhat slower than the kit's own tt tables at their nearest grid point (`tests/test_compare.py` holds every arc within 20%), so ratios taken from the kit's Liberty rather than from the same deck would be somewhat higher.
 
-Figures from `make compare` at 0028cc0 on 2026-12-20.
+Figures from `make compare` at 4ef7d7d on 2026-12-20.
 
 ## tt_025C_1v80
 
@@ -35,6 +39,24 @@ Figures from `make compare` at 0028cc0 on 2026-12-20.
 | `fmx12t__cmp42_1` | 95.717 | 485.9 | X2 fall to SUM rise, !CIN&X1&X3&X4 | 64.3 | 186.20 / 120.08 | 7.03 / 5.87 | CIN 3.03, X1 5.20, X2 3.00, X3 6.42, X4 3.01 |
 | `sky130_fd_sc_hd__fa_1_series` | 40.038 | 1153.9 | X1 fall to SUM rise, CIN&!X2&!X3&!X4 | 97.0 | 98.34 / 62.27 | 0.0828 / 0.074 | CIN 4.88, X1 7.36, X2 6.38, X3 4.88, X4 6.39 |
 | `sky130_fd_sc_hs__fa_1_series`, information | 57.542 | 552.5 | X1 fall to SUM rise, CIN&!X2&!X3&!X4 | 57.5 | 122.82 / 76.92 | 3.14 / 2.41 | CIN 6.92, X1 10.03, X2 9.49, X3 6.92, X4 9.49 |
+| `fmx12t__inv_1` | 5.630 | 54.2 | A fall to Y rise | 46.7 | 23.35 / 11.25 | 0.53 / 0.267 | A 2.46 |
+| `sky130_fd_sc_hd__inv_1` | 3.754 | 76.8 | A fall to Y rise | 67.6 | 23.39 / 11.23 | 0.00595 / 0.0047 | A 2.42 |
+| `sky130_fd_sc_hs__inv_1`, information | 4.795 | 56.6 | A fall to Y rise | 48.7 | 23.56 / 11.03 | 0.527 / 0.267 | A 2.91 |
+| `fmx12t__inv_4` | 9.384 | 31.8 | A fall to Y rise | 23.2 | 39.88 / 15.36 | 2.12 / 1.07 | A 9.17 |
+| `sky130_fd_sc_hd__inv_4` | 6.256 | 45.6 | A fall to Y rise | 26.2 | 40.54 / 16.83 | 0.0238 / 0.0188 | A 9.60 |
+| `sky130_fd_sc_hs__inv_4`, information | 7.992 | 34.6 | A fall to Y rise | 23.8 | 43.68 / 17.34 | 2.11 / 1.07 | A 10.88 |
+| `fmx12t__buf_1` | 7.507 | 89.7 | A fall to X fall | 47.8 | 22.47 / 18.63 | 0.535 / 0.535 | A 2.66 |
+| `sky130_fd_sc_hd__buf_1` | 3.754 | 112.0 | A rise to X rise | 83.0 | 21.85 / 17.00 | 0.00923 / 0.00923 | A 2.23 |
+| `sky130_fd_sc_hs__buf_1`, information | 6.394 | 85.1 | A fall to X fall | 48.6 | 23.28 / 18.20 | 0.532 / 0.461 | A 2.47 |
+| `fmx12t__buf_4` | 13.138 | 107.3 | A fall to X fall | 27.8 | 39.55 / 33.99 | 2.12 / 1.34 | A 2.66 |
+| `sky130_fd_sc_hd__buf_4` | 7.507 | 141.2 | A fall to X fall | 29.9 | 39.66 / 35.22 | 0.0272 / 0.0235 | A 2.58 |
+| `sky130_fd_sc_hs__buf_4`, information | 11.189 | 81.6 | A fall to X fall | 23.0 | 39.91 / 38.56 | 2.11 / 1.45 | A 3.65 |
+| `fmx12t__and2_1` | 9.384 | 104.9 | B fall to X fall, A | 48.2 | 23.56 / 20.62 | 1.06 / 0.669 | A 3.08, B 3.18 |
+| `sky130_fd_sc_hd__and2_1` | 6.256 | 170.0 | B fall to X fall, A | 74.5 | 23.50 / 18.66 | 0.018 / 0.0127 | A 1.63, B 1.61 |
+| `sky130_fd_sc_hs__and2_1`, information | 7.992 | 95.6 | B fall to X fall, A | 50.4 | 24.21 / 20.02 | 0.773 / 0.594 | A 2.52, B 2.38 |
+| `fmx12t__and2_2` | 11.261 | 103.6 | B fall to X fall, A | 29.9 | 28.40 / 25.33 | 1.07 / 1.07 | A 3.09, B 3.18 |
+| `sky130_fd_sc_hd__and2_2` | 7.507 | 200.2 | B fall to X fall, A | 50.1 | 28.80 / 23.45 | 0.0215 / 0.018 | A 1.65, B 1.61 |
+| `sky130_fd_sc_hs__and2_2`, information | 7.992 | 97.1 | B fall to X fall, A | 32.3 | 29.56 / 26.15 | 1.07 / 1.05 | A 2.71, B 2.87 |
 
 In the runs of `fmx12t__muxs2_1`, S_N moved 85.2 ps before S as S rose and S_N moved 37.4 ps after S as S fell, as the outputs of the XOR-XNOR do at this slew and load. Each S delay runs from the later of the two rails.
 
@@ -45,6 +67,24 @@ In the runs of `fmx12t__muxs2_1`, S_N moved 85.2 ps before S as S rose and S_N m
 | `fmx12t__xnx2_1` | `sky130_fd_sc_hd__xor2_1` | 0.730 | 1.904 | 2.786 | 1.011 | 1.913 |
 | `fmx12t__muxs2_1` | `sky130_fd_sc_hd__mux2_1` | 0.499 | 1.520 | 2.333 | 0.872 | 1.236 |
 | `fmx12t__cmp42_1` | `sky130_fd_sc_hd__fa_1_series` | 0.421 | 1.893 | 2.391 | 0.879 | 1.516 |
+| `fmx12t__inv_1` | `sky130_fd_sc_hd__inv_1` | 0.706 | 0.998 | 1.500 | 0.958 | 0.991 |
+| `fmx12t__inv_4` | `sky130_fd_sc_hd__inv_4` | 0.699 | 0.984 | 1.500 | 0.921 | 0.913 |
+| `fmx12t__buf_1` | `sky130_fd_sc_hd__buf_1` | 0.801 | 1.029 | 2.000 | 1.055 | 0.965 |
+| `fmx12t__buf_4` | `sky130_fd_sc_hd__buf_4` | 0.760 | 0.997 | 1.750 | 1.315 | 0.991 |
+| `fmx12t__and2_1` | `sky130_fd_sc_hd__and2_1` | 0.617 | 1.003 | 1.500 | 1.098 | 0.973 |
+| `fmx12t__and2_2` | `sky130_fd_sc_hd__and2_2` | 0.518 | 0.986 | 1.500 | 1.067 | 0.961 |
+
+| fmx12t cell | Load (fF) | Worst delay (ps) | Its arc and side state | hd partner | Partner's worst delay (ps) | Delay ratio |
+| --- | --- | --- | --- | --- | --- | --- |
+| `fmx12t__inv_4` | 20 | 52.1 | A fall to Y rise | `sky130_fd_sc_hd__inv_4` | 74.1 | 0.703 |
+| `fmx12t__buf_4` | 20 | 132.6 | A fall to X fall | `sky130_fd_sc_hd__buf_4` | 165.0 | 0.803 |
+| `fmx12t__and2_2` | 10 | 117.8 | B fall to X fall, A | `sky130_fd_sc_hd__and2_2` | 216.8 | 0.543 |
+
+| Tie cell | Area (um2) | Leakage (nW) | HI hold (ohm) | LO hold (ohm) | Area ratio to hd |
+| --- | --- | --- | --- | --- | --- |
+| `fmx12t__tie_1` | 5.630 | -7.49e-08 | 3175 | 2105 | 1.500 |
+| `sky130_fd_sc_hd__conb_1` | 3.754 | 0 | 5.106 | 5.106 |  |
+| `sky130_fd_sc_hs__conb_1`, information | 4.795 | 0 | 4.769 | 4.769 |  |
 
 ## ss_100C_1v60
 
@@ -67,6 +107,24 @@ In the runs of `fmx12t__muxs2_1`, S_N moved 85.2 ps before S as S rose and S_N m
 | `fmx12t__cmp42_1` | 95.717 | 750.2 | X4 fall to SUM rise, !CIN&!X1&!X2&X3 | 84.1 | 149.18 / 96.06 | 38.6 / 32.2 | CIN 2.99, X1 5.13, X2 2.96, X3 6.36, X4 2.96 |
 | `sky130_fd_sc_hd__fa_1_series` | 40.038 | 2011.2 | X1 fall to SUM rise, CIN&!X2&!X3&!X4 | 151.8 | 78.42 / 49.23 | 0.0868 / 0.0782 | CIN 4.79, X1 7.18, X2 6.24, X3 4.79, X4 6.24 |
 | `sky130_fd_sc_hs__fa_1_series`, information | 57.542 | 800.9 | X1 fall to SUM rise, !CIN&!X2&!X3&X4 | 80.4 | 98.28 / 61.69 | 17.1 / 14.3 | CIN 6.83, X1 9.91, X2 9.37, X3 6.83, X4 9.37 |
+| `fmx12t__inv_1` | 5.630 | 72.9 | A rise to Y fall | 60.8 | 17.99 / 8.49 | 2.83 / 1.42 | A 2.43 |
+| `sky130_fd_sc_hd__inv_1` | 3.754 | 100.8 | A fall to Y rise | 93.6 | 17.94 / 8.66 | 0.00911 / 0.00773 | A 2.37 |
+| `sky130_fd_sc_hs__inv_1`, information | 4.795 | 68.9 | A fall to Y rise | 61.8 | 19.66 / 9.32 | 2.83 / 1.43 | A 2.87 |
+| `fmx12t__inv_4` | 9.384 | 41.4 | A rise to Y fall | 25.2 | 32.42 / 13.08 | 11.3 / 5.69 | A 9.05 |
+| `sky130_fd_sc_hd__inv_4` | 6.256 | 57.0 | A fall to Y rise | 33.6 | 31.54 / 13.48 | 0.0311 / 0.0238 | A 9.40 |
+| `sky130_fd_sc_hs__inv_4`, information | 7.992 | 41.5 | A fall to Y rise | 26.4 | 34.85 / 14.40 | 11.3 / 5.72 | A 10.72 |
+| `fmx12t__buf_1` | 7.507 | 127.1 | A fall to X fall | 65.8 | 17.50 / 14.63 | 2.85 / 2.85 | A 2.63 |
+| `sky130_fd_sc_hd__buf_1` | 3.754 | 160.8 | A rise to X rise | 116.9 | 17.69 / 13.92 | 0.0119 / 0.0119 | A 2.19 |
+| `sky130_fd_sc_hs__buf_1`, information | 6.394 | 115.9 | A fall to X fall | 63.6 | 18.08 / 15.01 | 2.85 / 2.56 | A 2.44 |
+| `fmx12t__buf_4` | 13.138 | 147.7 | A fall to X fall | 41.6 | 31.80 / 26.85 | 11.3 / 7.11 | A 2.63 |
+| `sky130_fd_sc_hd__buf_4` | 7.507 | 199.6 | A fall to X fall | 43.7 | 31.42 / 28.60 | 0.0374 / 0.0315 | A 2.53 |
+| `sky130_fd_sc_hs__buf_4`, information | 11.189 | 109.9 | A fall to X fall | 32.5 | 32.05 / 30.29 | 11.4 / 7.96 | A 3.61 |
+| `fmx12t__and2_1` | 9.384 | 147.8 | B fall to X fall, A | 67.3 | 19.10 / 16.73 | 5.68 / 3.57 | A 3.04, B 3.14 |
+| `sky130_fd_sc_hd__and2_1` | 6.256 | 267.3 | B fall to X fall, A | 106.8 | 18.98 / 14.58 | 0.0174 / 0.0142 | A 1.58, B 1.56 |
+| `sky130_fd_sc_hs__and2_1`, information | 7.992 | 134.7 | B rise to X rise, A | 67.6 | 19.41 / 16.04 | 4.49 / 3.26 | A 2.48, B 2.35 |
+| `fmx12t__and2_2` | 11.261 | 143.2 | B fall to X fall, A | 43.8 | 22.86 / 20.41 | 5.7 / 5.69 | A 3.04, B 3.13 |
+| `sky130_fd_sc_hd__and2_2` | 7.507 | 319.0 | B fall to X fall, A | 75.9 | 23.10 / 18.70 | 0.0244 / 0.0171 | A 1.60, B 1.56 |
+| `sky130_fd_sc_hs__and2_2`, information | 7.992 | 130.6 | B fall to X fall, A | 45.3 | 23.91 / 21.62 | 5.7 / 5.69 | A 2.67, B 2.83 |
 
 In the runs of `fmx12t__muxs2_1`, S_N moved 109.6 ps before S as S rose and S_N moved 48.3 ps after S as S fell, as the outputs of the XOR-XNOR do at this slew and load. Each S delay runs from the later of the two rails.
 
@@ -77,4 +135,22 @@ In the runs of `fmx12t__muxs2_1`, S_N moved 109.6 ps before S as S rose and S_N 
 | `fmx12t__xnx2_1` | `sky130_fd_sc_hd__xor2_1` | 0.694 | 2.008 | 2.786 | 0.982 | 1.923 |
 | `fmx12t__muxs2_1` | `sky130_fd_sc_hd__mux2_1` | 0.405 | 1.599 | 2.333 | 0.831 | 1.253 |
 | `fmx12t__cmp42_1` | `sky130_fd_sc_hd__fa_1_series` | 0.373 | 1.902 | 2.391 | 0.937 | 1.518 |
+| `fmx12t__inv_1` | `sky130_fd_sc_hd__inv_1` | 0.723 | 1.003 | 1.500 | 1.059 | 0.915 |
+| `fmx12t__inv_4` | `sky130_fd_sc_hd__inv_4` | 0.726 | 1.028 | 1.500 | 0.997 | 0.930 |
+| `fmx12t__buf_1` | `sky130_fd_sc_hd__buf_1` | 0.790 | 0.989 | 2.000 | 1.097 | 0.968 |
+| `fmx12t__buf_4` | `sky130_fd_sc_hd__buf_4` | 0.740 | 1.012 | 1.750 | 1.344 | 0.992 |
+| `fmx12t__and2_1` | `sky130_fd_sc_hd__and2_1` | 0.553 | 1.006 | 1.500 | 1.098 | 0.984 |
+| `fmx12t__and2_2` | `sky130_fd_sc_hd__and2_2` | 0.449 | 0.990 | 1.500 | 1.096 | 0.956 |
+
+| fmx12t cell | Load (fF) | Worst delay (ps) | Its arc and side state | hd partner | Partner's worst delay (ps) | Delay ratio |
+| --- | --- | --- | --- | --- | --- | --- |
+| `fmx12t__inv_4` | 20 | 69.4 | A rise to Y fall | `sky130_fd_sc_hd__inv_4` | 96.9 | 0.717 |
+| `fmx12t__buf_4` | 20 | 185.2 | A fall to X fall | `sky130_fd_sc_hd__buf_4` | 233.8 | 0.792 |
+| `fmx12t__and2_2` | 10 | 164.7 | B fall to X fall, A | `sky130_fd_sc_hd__and2_2` | 344.2 | 0.479 |
+
+| Tie cell | Area (um2) | Leakage (nW) | HI hold (ohm) | LO hold (ohm) | Area ratio to hd |
+| --- | --- | --- | --- | --- | --- |
+| `fmx12t__tie_1` | 5.630 | 4.16e-08 | 4133 | 3655 | 1.500 |
+| `sky130_fd_sc_hd__conb_1` | 3.754 | 0 | 5.771 | 5.771 |  |
+| `sky130_fd_sc_hs__conb_1`, information | 4.795 | 0 | 5.37 | 5.37 |  |
 

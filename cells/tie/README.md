@@ -17,4 +17,9 @@ The two diodes' drains meet their gate contacts in one li1 block each, ph at the
 
 ## Figures
 
-FIGURES
+| Figure | tt_025C_1v80 | ss_100C_1v60 |
+| --- | --- | --- |
+| HI hold resistance (ohm) | 3,175 | 4,133 |
+| LO hold resistance (ohm) | 2,105 | 3,655 |
+
+The cell's area is 5.630 um2. The hold resistance is the droop of each output from its rail while 10 uA is drawn out of HI and pushed into LO, over 10 uA, from `make compare` at 4ef7d7d (`doc/comparison.md`). The kit's `conb_1` reads about 5 ohm, because its outputs reach the rails through short poly resistors. A tied input draws no DC current, so a few kilohms is plenty. Its leakage is at ngspice's noise floor, because every device has zero volts across it.
