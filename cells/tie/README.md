@@ -23,3 +23,7 @@ The two diodes' drains meet their gate contacts in one li1 block each, ph at the
 | LO hold resistance (ohm) | 2,105 | 3,655 |
 
 The cell's area is 5.630 um2. The hold resistance is the droop of each output from its rail while 10 uA is drawn out of HI and pushed into LO, over 10 uA, from `make compare` at 4ef7d7d (`doc/comparison.md`). The kit's `conb_1` reads about 5 ohm, because its outputs reach the rails through short poly resistors. A tied input draws no DC current, so a few kilohms is plenty. Its leakage is at ngspice's noise floor, because every device has zero volts across it.
+
+## Planted fault
+
+`tests/faults/tie_swap_outputs.patch` swaps HI and LO in the schematic and the layout together. LVS still matches, because both views change, and `signoff run` must see logic fail, because HI then reads 0 against the Verilog model. It is the one fault on a cell whose outputs are constants.
