@@ -5,20 +5,22 @@ CI must finish within 60 minutes on a machine that may have only two cores, so e
 | Step | Budget (CPU min) | Measured |
 | --- | --- | --- |
 | installs and tool checks | 3 | 2.3 s wall |
-| layouts, LEF, extraction of own and kit cells | 4 | about 20 s wall (the core step less `make lib`), with the ten kit cells |
-| characterisation, all cells, two corners | 35 | 916 s wall, about 30.5 CPU min, for the five central cells; about 37 CPU min projected for the library |
+| layouts, LEF, extraction of own and kit cells | 4 | about 30 s wall (the core step less `make lib`) at 3e0a681, with 24 kit cells |
+| characterisation, all cells, two corners | 35 | 804 s wall at 3e0a681 for the five central cells and the seven first support cells; about 37 CPU min projected for the library |
 | Verilog, datasheets | 2 | under 1 s each |
-| three routed blocks | 15 | 134 s wall for `make block` at 21d09df, about 4 CPU min, for the two hd blocks; the fmx12t block is not built |
+| three routed blocks | 15 | 113 s wall for `make block` at 3e0a681, about 4 CPU min, for the two hd blocks; the fmx12t block is not built |
 | block checks and path simulations | 5 | about 10 s wall of exhaustive runs within `make block`; no path simulation yet |
-| unit tests | 3 | 68 s wall at 21d09df |
-| sign-off run, with the kit benches and the faults | 23 | 283 s wall |
-| total | 90 | 1,440 s wall for `make check` at 9243a4e, with 165 s for `make compare`; 1,435 s at 21d09df |
+| unit tests | 3 | 76 s wall at 3e0a681 |
+| sign-off run, with the kit benches and the faults | 23 | 337 s wall at 3e0a681, with five faults |
+| total | 90 | 1,501 s wall for `make check` at 3e0a681, with 142 s for `make compare` |
 
 ## The measuring run
 
 The figures come from `.ci/run` on a fresh clone of main at 9243a4e, with the five central cells (`muxtg2_1`, `muxi2t_1`, `xnx2_1`, `muxs2_1` and `cmp42_1`), the tap and the four fill cells, held to two cores with `taskset -c 0,1` on an eight-core machine, with an empty HOME. It was green, and `make check` took 1,440 s of wall time: 56 s of unit tests, 936 s for the core group, 283 s for the sign-off run and 165 s for `make compare`, against 15 s for the comparison at the previous landing, because of the compressor and its two-adder partner.
 
 The run at 21d09df was made the same way, with the tree generator and the block step added. Its `make check` took 1,435 s: 68 s of unit tests, 839 s for the core group, 134 s for `make block`, 246 s for the sign-off run and 149 s for `make compare`. `make block` writes the four netlists, runs all operand pairs through each, and routes the two hd blocks (162 and 257 cells) side by side with one core each before OpenSTA times them.
+
+The run at 3e0a681 was made the same way, after the first support cells (`inv_1`, `inv_4`, `buf_1`, `buf_4`, `and2_1`, `and2_2` and `tie_1`) were added. Its `make check` took 1,501 s: 76 s of unit tests, 832 s for the core group, 113 s for `make block`, 337 s for the sign-off run and 142 s for `make compare`. The support cells' 16 pieces (25 points each) took under a second apiece and finished within 7 s of each other at the end of `make lib`, and the tie cell has leakage only. The sign-off run grew by the fifth fault and by the arcs of the new cells.
 
 The core group is almost all characterisation. `make lib` ran its 32 pieces in 916 s on the two cores, and the compressor's ten pieces (one for each input and corner) took about 1,800 s of the CPU time, about 180 s each. The sign-off run is longer than at the previous landing (51 s in its CI run) because its arcs check now re-simulates the compressor's arcs (204 more items) and its kit bench runs the compressor and two `fa_1` in series at both corners.
 
@@ -37,14 +39,15 @@ Each arc of the compressor has eight side states, so the characteriser runs all 
 
 ## Projection for the library
 
-The projection counts the points of each planned cell from its function, with the side-state rule of the characteriser, and prices each point by the measured runs. The five central cells are measured.
+The projection counts the points of each planned cell from its function, with the side-state rule of the characteriser, and prices each point by the measured runs. The five central cells and the first support cells are measured.
 
 | Cells | Points per corner | CPU per corner |
 | --- | --- | --- |
 | `muxtg2_1`, `muxi2t_1`, `xnx2_1`, `muxs2_1` (measured) | 550 | 63 s |
 | `cmp42_1` (measured) | 1,550 | 784 s at ss, 945 s at tt |
 | `fa_1`, `fa_2` | 600 | 138 s |
-| `ha_1`, `inv`, `buf`, `and2` and `ebufn` at both drives | 500 | 40 s |
-| total | 3,200 | 1,025 s at ss, 1,186 s at tt |
+| `inv`, `buf` and `and2` at both drives (measured) | 200 | under 10 s |
+| `ha_1` and `ebufn` at both drives | 300 | 25 s |
+| total | 3,200 | about 1,020 s at ss, about 1,180 s at tt |
 
 At two corners this comes to about 37 CPU minutes on this host, against the budget of 35, and the compressor is more than three quarters of it. On the host of the run at aec3b66, which was about 1.6 times slower, it would be about 59. So the compressor's characterisation is the step that must change. Its second stage should run a state over the whole grid only where that state is the slowest of its arc at a sampled point by more than the arcs check's tolerance, rather than every state that is slowest at any point for any output edge. The other levers, in order, are a settling allowance fitted to each cell and a budget for characterisation taken from the routed blocks' share if they come in under 15. The fast corner is not added until one of these makes room for it.

@@ -22,4 +22,4 @@ The output stage is on the left and shares a rail contact with the NAND2. The ga
 | `fmx12t__and2_1` | 9.384 | 104.9 (B falling to X falling) | 147.8 (B falling to X falling) |
 | `fmx12t__and2_2` | 11.261 | 103.6 (B falling to X falling) | 143.2 (B falling to X falling) |
 
-The delays are at a 50 ps input slew and a 5 fF load, from `python3 -m fulcrum.characterise --point 0.05 0.005` on the extracted netlists at 3c297a6. As expected from the stack order, A is faster than B on every edge (93.5 ps against 104.1 ps for a falling X in and2_1 at tt, committed Liberty).
+The delays are at a 50 ps input slew and a 5 fF load, from `python3 -m fulcrum.characterise --point 0.05 0.005` on the extracted netlists at 3c297a6. As expected from the stack order, A is faster than B on every edge (93.5 ps against 104.1 ps for a falling X in and2_1 at tt, read at the same point from the Liberty of `make lib` at 3c297a6).

@@ -19,4 +19,4 @@ The input stage's drain an is the leftmost column. A enters at the upper pad row
 | `fmx12t__buf_1` | 7.507 | 89.7 (A falling to X falling) | 127.1 (A falling to X falling) |
 | `fmx12t__buf_4` | 13.138 | 107.3 (A falling to X falling) | 147.7 (A falling to X falling) |
 
-The delays are at a 50 ps input slew and a 5 fF load, from `python3 -m fulcrum.characterise --point 0.05 0.005` on the extracted netlists at 3c297a6. At so small a load buf_4 is the slower cell, because its first stage drives four times the gate of buf_1's. It pays off at the loads of its own tables, which are four times as large. Both cells take 2.66 fF at A (tt, committed Liberty).
+The delays are at a 50 ps input slew and a 5 fF load, from `python3 -m fulcrum.characterise --point 0.05 0.005` on the extracted netlists at 3c297a6. At so small a load buf_4 is the slower cell, because its first stage drives four times the gate of buf_1's. buf_4 is meant for the loads of its own tables, which are four times as large, and at 20 fF it takes 132.6 ps (`make compare` at 4ef7d7d, `doc/comparison.md`). Both cells take 2.66 fF at A at tt (Liberty of `make lib` at 3c297a6).

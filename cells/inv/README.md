@@ -18,4 +18,4 @@ The poly of every gate meets in a bar as tall as a poly contact at the lower pad
 | `fmx12t__inv_1` | 5.630 | 54.2 (A falling to Y rising) | 72.9 (A rising to Y falling) |
 | `fmx12t__inv_4` | 9.384 | 31.8 (A falling to Y rising) | 41.4 (A rising to Y falling) |
 
-The delays are at a 50 ps input slew and a 5 fF load, from `python3 -m fulcrum.characterise --point 0.05 0.005` on the extracted netlists at 3c297a6. Read from the committed Liberty at the same point, inv_1's rising output takes 53.4 ps and its falling output 48.1 ps at tt, so the two edges lie within 11% of each other. At ss the falling edge is the slower one (72.5 ps against 64.9 ps).
+The delays are at a 50 ps input slew and a 5 fF load, from `python3 -m fulcrum.characterise --point 0.05 0.005` on the extracted netlists at 3c297a6. Read at the same point from the Liberty of `make lib` at 3c297a6, inv_1's rising output takes 53.4 ps and its falling output 48.1 ps at tt, so the two edges lie within 11% of each other. At ss the falling edge is the slower one (72.5 ps against 64.9 ps).
