@@ -330,6 +330,13 @@ def ratios(mine, theirs):
 
 # Pairs
 
+def once(runs, key, run):
+    """The kit figures under key, measured by run() the first time only."""
+    if key not in runs:
+        runs[key] = run()
+    return runs[key]
+
+
 def pair(name, corner, model_file, work, netlist=None, netlists=BUILD / "extracted", jobs=1, information=True,
          point=(SLEW, LOAD), kit_runs=None):
     """The fmx12t cell, its hd partner and, with information, the hs cells and the cells beside single outputs.
@@ -356,12 +363,10 @@ def pair(name, corner, model_file, work, netlist=None, netlists=BUILD / "extract
 
     def kit_run(library, short, counted, at, folder):
         kit = kit_cell(library, short)
-        key = (kit["name"], corner["name"], tuple(at), counted)
-        if key not in kit_runs:
-            kit_work = work / folder(kit["name"])
-            kit_runs[key] = measure(kit, corner, partner_netlist(library, short, netlists, kit_work / "netlist"),
-                                    kit_work, model_file, at, None, jobs, counted)
-        return kit_runs[key]
+        kit_work = work / folder(kit["name"])
+        return once(kit_runs, (kit["name"], corner["name"], tuple(at), counted), lambda: measure(
+            kit, corner, partner_netlist(library, short, netlists, kit_work / "netlist"), kit_work, model_file, at, None,
+            jobs, counted))
 
     found = {"corner": corner["name"], "skew": skew, "cells": [],
              "composite": given["partner"] if given["partner"] in COMPOSITES else None}
@@ -406,12 +411,10 @@ def tie_pair(name, given, mine, corner, model_file, work, netlist, netlists, inf
         kit = kit_cell(library, short)
         if kit["inputs"]:
             raise CompareError(f"{name} is a tie cell, and its partner {kit['name']} has inputs")
-        key = (kit["name"], corner["name"], "tie")
-        if key not in kit_runs:
-            kit_work = work / kit["name"]
-            kit_runs[key] = tie_figures(kit, corner, partner_netlist(library, short, netlists, kit_work / "netlist"),
-                                        kit_work, model_file)
-        found["cells"].append({**kit_runs[key], "library": library, "role": "partner" if library == HD else "information",
+        kit_work = work / kit["name"]
+        figures_found = once(kit_runs, (kit["name"], corner["name"], "tie"), lambda: tie_figures(
+            kit, corner, partner_netlist(library, short, netlists, kit_work / "netlist"), kit_work, model_file))
+        found["cells"].append({**figures_found, "library": library, "role": "partner" if library == HD else "information",
                                "area": kit_area(library, short)})
     found["ratios"] = {"area_ratio": found["cells"][0]["area"] / found["cells"][1]["area"]}
     return found

@@ -1,8 +1,11 @@
 """Drawing checks on small made-up cells."""
 
+import importlib.util
+
 import pytest
 
 from fulcrum.layout import Cell, LayoutError
+from fulcrum.rules import ROOT
 
 
 def strip(widths, pitch, sites=6):
@@ -138,25 +141,23 @@ def test_landing_clearance_needs_a_pin_a_via_and_other_metal():
         bare.landing_clearance("A")
 
 
-def test_mux2_a0_takes_the_usual_landing():
-    import importlib.util
-    from fulcrum.rules import ROOT
-    spec = importlib.util.spec_from_file_location("muxtg2_layout", ROOT / "cells" / "muxtg2" / "layout.py")
+def layout_script(folder):
+    spec = importlib.util.spec_from_file_location(f"{folder}_layout", ROOT / "cells" / folder / "layout.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    cell = module.draw()
+    return module
+
+
+def test_mux2_a0_takes_the_usual_landing():
+    cell = layout_script("muxtg2").draw()
     assert cell.landing_clearance("A0") >= cell.r["m1.2"]
 
 
 def support_cells():
-    import importlib.util
-    from fulcrum.rules import ROOT
-    drawn = []
-    for folder, sizes in (("inv", [(1, 3), (4, 5)]), ("buf", [(1, 4), (4, 7)]), ("and2", [(1, 5), (2, 6)]), ("tie", [()])):
-        spec = importlib.util.spec_from_file_location(f"{folder}_layout", ROOT / "cells" / folder / "layout.py")
-        module = importlib.util.module_from_spec(spec)
-        spec.loader.exec_module(module)
-        drawn += [module.draw(*size) for size in sizes]
+    drawn = [layout_script("tie").draw()]
+    for folder in ("inv", "buf", "and2"):
+        module = layout_script(folder)
+        drawn += [module.draw(*size) for size in module.SIZES]
     return drawn
 
 

@@ -17,6 +17,9 @@ NEAR = 0.215
 # gate to gate across the shared rail, where the NMOS widths change and poly.7 needs more than two NEAR
 ACROSS = 0.475
 
+# fingers of the output stage and sites of each drive
+SIZES = ((1, 5), (2, 6))
+
 
 def draw(fingers, sites):
     cell = Cell(f"fmx12t__and2_{fingers}", sites=sites, npc=True)
@@ -82,7 +85,7 @@ def draw(fingers, sites):
 
 
 def main():
-    for fingers, sites in ((1, 5), (2, 6)):
+    for fingers, sites in SIZES:
         cell = draw(fingers, sites)
         cell.write(HERE / f"{cell.name}.cdl", "cells/and2/layout.py")
 

@@ -14,6 +14,9 @@ WIDTHS = (0.42, 1.14)
 PAD_SPACING = 0.345
 NEAR = 0.215
 
+# fingers of the output stage and sites of each drive
+SIZES = ((1, 4), (4, 7))
+
 
 def draw(fingers, sites):
     cell = Cell(f"fmx12t__buf_{fingers}", sites=sites, npc=True)
@@ -68,7 +71,7 @@ def draw(fingers, sites):
 
 
 def main():
-    for fingers, sites in ((1, 4), (4, 7)):
+    for fingers, sites in SIZES:
         cell = draw(fingers, sites)
         cell.write(HERE / f"{cell.name}.cdl", "cells/buf/layout.py")
 

@@ -12,6 +12,9 @@ WIDTHS = (0.42, 1.14)
 # contact pitch: a contact, a gate and a contact at the least spacing of licon.11
 PITCH = 0.43
 
+# fingers of the output stage and sites of each drive
+SIZES = ((1, 3), (4, 5))
+
 
 def draw(fingers, sites):
     cell = Cell(f"fmx12t__inv_{fingers}", sites=sites, npc=True)
@@ -37,7 +40,7 @@ def draw(fingers, sites):
 
     # The A pad sits over a rail column, whose li1 stays in the diffusion, and a poly bar as tall as the pad
     # joins it to every gate. The pad's poly fills the whole gap between its two gates, to avoid notches.
-    pad_x = t.x_track(0) + 0.03 if fingers == 1 else t.x_track(2)
+    pad_x = contacts[0] if fingers == 1 else t.x_track(2)
     end = half_ct + r["licon.8a"]
     left = min(pad_x - half_ct - r["licon.8"], gates[0] - t.gate_length / 2)
     cell.box("poly", left, row1 - end, gates[-1] + t.gate_length / 2, row1 + end)
@@ -57,7 +60,7 @@ def draw(fingers, sites):
 
 
 def main():
-    for fingers, sites in ((1, 3), (4, 5)):
+    for fingers, sites in SIZES:
         cell = draw(fingers, sites)
         cell.write(HERE / f"{cell.name}.cdl", "cells/inv/layout.py")
 
