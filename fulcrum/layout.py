@@ -97,6 +97,16 @@ class Cell:
 
     # Devices
 
+    @property
+    def near(self):
+        """The least spacing of a contact column's centre from a gate's centre (licon.11)."""
+        return self.r.snap(self.r["licon.1"] / 2 + self.r["licon.11"] + self.t.gate_length / 2)
+
+    @property
+    def first(self):
+        """The leftmost contact column whose diffusion keeps difftap.3 / 2 from the cell's side."""
+        return self.r.snap(self.r["difftap.3"] / 2 + self.edge())
+
     def span(self, kind, width):
         """The diffusion's bottom and top for a transistor of this width."""
         if width < self.r["difftap.2"] - 1e-9:

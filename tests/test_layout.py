@@ -166,3 +166,10 @@ def test_support_cell_pins_take_either_landing(via):
     short = [(cell.name, net, cell.landing_clearance(net, via)) for cell in support_cells() for net in cell.pins
              if cell.landing_clearance(net, via) < cell.r["m1.2"]]
     assert short == []
+
+
+def test_least_spacings_from_the_rules():
+    cell = Cell("fmx12t__spacing_1", 3)
+    # licon.1 / 2 + licon.11 + half the gate, and difftap.3 / 2 + licon.1 / 2 + licon.5a
+    assert cell.near == 0.215
+    assert cell.first == 0.26

@@ -3,6 +3,7 @@
 from pathlib import Path
 
 from fulcrum.layout import Cell
+from fulcrum.strips import GATE_SPACING
 
 HERE = Path(__file__).resolve().parent
 
@@ -10,10 +11,6 @@ HERE = Path(__file__).resolve().parent
 W_NAND = (0.84, 1.14)
 W_OUT = (0.42, 1.14)
 
-# A gate with a pad sits this far from a contact whose li1 crosses its pad row; elsewhere contacts and gates
-# are at the least spacing of licon.11.
-PAD_SPACING = 0.345
-NEAR = 0.215
 # gate to gate across the shared rail, where the NMOS widths change and poly.7 needs more than two NEAR
 ACROSS = 0.475
 
@@ -28,21 +25,23 @@ def draw(fingers, sites):
     row1, _, row3 = t.contact_rows
 
     # Columns, left to right: the output fingers, a shared rail, then B, the PMOS drain y over the NMOS series
-    # node, A, and the NMOS drain y under a PMOS rail contact.
+    # node, A, and the NMOS drain y under a PMOS rail contact. A gate with a pad keeps GATE_SPACING from a contact
+    # whose li1 crosses its pad row, and the others are at licon.11.
+    near = cell.near
     if fingers == 1:
-        x_column = 0.26
-        output_gates = [x_column + PAD_SPACING]
+        x_column = cell.first
+        output_gates = [x_column + GATE_SPACING]
         contacts = [x_column]
     else:
-        outer = 0.26
-        x_column = outer + 2 * NEAR
-        output_gates = [outer + NEAR, x_column + PAD_SPACING]
+        outer = cell.first
+        x_column = outer + 2 * near
+        output_gates = [outer + near, x_column + GATE_SPACING]
         contacts = [outer, x_column]
-    rail = output_gates[-1] + NEAR
+    rail = output_gates[-1] + near
     gate_b = output_gates[-1] + ACROSS
-    middle = gate_b + PAD_SPACING
-    gate_a = middle + PAD_SPACING
-    drain = gate_a + NEAR
+    middle = gate_b + GATE_SPACING
+    gate_a = middle + GATE_SPACING
+    drain = gate_a + near
     contacts += [rail, middle, drain]
     gates = output_gates + [gate_b, gate_a]
     for k, kind in enumerate("np"):

@@ -3,16 +3,13 @@
 from pathlib import Path
 
 from fulcrum.layout import Cell
+from fulcrum.strips import GATE_SPACING
 
 HERE = Path(__file__).resolve().parent
 
 # widths of every device, um, NMOS and PMOS
 WIDTHS = (0.42, 1.14)
 
-# A gate with a pad sits this far from a contact whose li1 crosses the middle, to keep li.3 between the two;
-# elsewhere contacts and gates are at the least spacing of licon.11.
-PAD_SPACING = 0.345
-NEAR = 0.215
 
 # fingers of the output stage and sites of each drive
 SIZES = ((1, 4), (4, 7))
@@ -24,15 +21,16 @@ def draw(fingers, sites):
     half_li, half_ct, half_gate = r["li.1"] / 2, r["ct.1"] / 2, t.gate_length / 2
     row1, _, row3 = t.contact_rows
 
-    # Columns: an, the input gate, a shared rail, then the output fingers with X and rail contacts in turn
-    first = 0.26
-    input_gate = first + PAD_SPACING
-    rail = input_gate + NEAR
+    # Columns: an, the input gate, a shared rail, then the output fingers with X and rail contacts in turn. A gate
+    # with a pad keeps GATE_SPACING from a contact whose li1 crosses the middle, and the others are at licon.11.
+    first = cell.first
+    input_gate = first + GATE_SPACING
+    rail = input_gate + cell.near
     contacts, gates = [first, rail], [input_gate]
     x = rail
     for n in range(fingers):
-        gates.append(x + NEAR)
-        x = gates[-1] + (PAD_SPACING if n == 0 else NEAR)
+        gates.append(x + cell.near)
+        x = gates[-1] + (GATE_SPACING if n == 0 else cell.near)
         contacts.append(x)
     for kind, width in zip("np", WIDTHS):
         cell.diffusion(kind, contacts, gates, [width] * len(gates))

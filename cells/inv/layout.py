@@ -9,9 +9,6 @@ HERE = Path(__file__).resolve().parent
 # widths of every finger, um, NMOS and PMOS
 WIDTHS = (0.42, 1.14)
 
-# contact pitch: a contact, a gate and a contact at the least spacing of licon.11
-PITCH = 0.43
-
 # fingers of the output stage and sites of each drive
 SIZES = ((1, 3), (4, 5))
 
@@ -23,8 +20,8 @@ def draw(fingers, sites):
     row1 = t.contact_rows[0]
 
     # Rails at the even columns and Y at the odd ones, so that the folded fingers share every contact
-    contacts = [0.26 + n * PITCH for n in range(fingers + 1)]
-    gates = [x + PITCH / 2 for x in contacts[:-1]]
+    contacts = [cell.first + 2 * n * cell.near for n in range(fingers + 1)]
+    gates = [x + cell.near for x in contacts[:-1]]
     for kind, width in zip("np", WIDTHS):
         cell.diffusion(kind, contacts, gates, [width] * fingers)
     outputs = []

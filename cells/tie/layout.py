@@ -21,7 +21,7 @@ def draw():
     row1, _, row3 = t.contact_rows
 
     # Columns: ph over HI, the ph gate, both rails, the nl gate, LO under nl
-    left, gate_ph, rails, gate_nl, right = 0.26, 0.475, 0.69, 0.905, 1.12
+    left, gate_ph, rails, gate_nl, right = (cell.first + n * cell.near for n in range(5))
     cell.diffusion("n", [left, rails, right], [gate_ph, gate_nl], [W_DIODE[0], W_LO])
     cell.diffusion("p", [left, rails, right], [gate_ph, gate_nl], [W_HI, W_DIODE[1]])
     cell.contact("n", left, W_DIODE[0], "ph", reach=row1)
