@@ -36,6 +36,11 @@ SETTLE = 0.02
 # Arcs with more side states than this are first run at the corners and the centre of the grid only.
 ALL_POINTS_STATES = 4
 
+# A three-state output is held through a switch of this resistance, and its driver counts as off once its current
+# into a mid-rail output falls to this share of the current before the disabling edge.
+PULL_OHMS = 1.0
+CUTOFF = 0.1
+
 
 class CharError(Exception):
     pass
@@ -77,12 +82,15 @@ def make_description(cell, data, path):
     if isinstance(settle, bool) or not isinstance(settle, (int, float)) or not settle > 0:
         raise CharError(f"{path}: {cell} has settle_ns = {settle!r}, not a time above zero")
     legal, complement, skew = data.get("legal"), data.get("complement", {}), data.get("skew")
+    three_state = data.get("three_state", {})
+    if not (isinstance(three_state, dict) and all(isinstance(text, str) for text in three_state.values())):
+        raise CharError(f"{path}: {cell} has three_state = {three_state!r}, not a table of output = condition")
     if legal is not None and not (isinstance(legal, str) and legal.strip()):
         raise CharError(f"{path}: {cell} has legal = {legal!r}, not a condition")
     if not (isinstance(complement, dict) and all(isinstance(pin, str) for pin in (*complement, *complement.values()))):
         raise CharError(f"{path}: {cell} has complement = {complement!r}, not a table of follower = leader")
     try:
-        arcs = logic.arcs(inputs, outputs, complement, legal)
+        arcs = logic.arcs(inputs, outputs, complement, legal, three_state)
         allowed = logic.Function(legal) if legal else None
     except logic.FunctionError as error:
         raise CharError(f"{path}: {cell}: {error}") from None
@@ -94,7 +102,7 @@ def make_description(cell, data, path):
         if len(complement) != 1 or not isinstance(skew, dict) or set(skew) != keys or not all(isinstance(value, str) for value in skew.values()):
             raise CharError(f"{path}: {cell}: skew needs one complement pair and the keys {', '.join(sorted(keys))}")
     return {"name": cell, "inputs": inputs, "outputs": outputs, "drive": drive, "arcs": arcs, "settle_ns": float(settle),
-            "legal": legal, "complement": dict(complement), "skew": skew,
+            "legal": legal, "complement": dict(complement), "skew": skew, "three_state": dict(three_state),
             "slews": SLEWS, "loads": tuple(load * drive for load in LOADS)}
 
 
@@ -280,10 +288,17 @@ class Piece:
             lines.append(f"Vfollow {self.follower.lower()} 0 pwl({pwl(first, vdd, 'rise', complement=True)})")
         lines += [f"Vside_{name.lower()} {name.lower()} 0 0" for name in self.side]
         lines += [f"Cload_{name.lower()} {name.lower()} 0 1f" for name in outputs]
+        floating = list(cell.get("three_state", {}))
+        if floating:
+            lines.append(f".model fulcrum_pull sw vt=0.5 vh=0.1 ron={PULL_OHMS:g} roff=1e12")
+        for name in (name.lower() for name in floating):
+            lines += [f"Vpull_{name} pull_{name} 0 0", f"Vgrip_{name} grip_{name} 0 pwl(0 0 1 0)",
+                      f"Spull_{name} {name} pull_{name} grip_{name} 0 fulcrum_pull"]
         # ngspice's default charge tolerance of 10 fC ignores the error on femtofarad nodes
         lines += [".option chgtol=1e-16 trtol=0.3", ".control", "set wr_singlescale", "set wr_vecnames"]
         vectors = " ".join([f"v({self.pin.lower()})"] + [f"v({name.lower()})" for name in outputs]
-                           + ["i(vsupply_vpwr)", "i(vsupply_vpb)", "i(vmove)"] + (["i(vfollow)"] if self.follower else []))
+                           + ["i(vsupply_vpwr)", "i(vsupply_vpb)", "i(vmove)"] + (["i(vfollow)"] if self.follower else [])
+                           + [f"i(vpull_{name.lower()})" for name in floating])
         for number, (state, (i, j)) in enumerate(runs):
             edges = timing(cell["slews"][i], cell["loads"][j], cell["drive"], cell["settle_ns"], self.lead)
             lines.append(f"echo \"fulcrum run {number}\"")
@@ -295,10 +310,37 @@ class Piece:
                 lines.append(f"alter @vmove[pwl] = [ {pwl(edges, vdd, edge)} ]")
                 if self.follower:
                     lines.append(f"alter @vfollow[pwl] = [ {pwl(edges, vdd, edge, self.skew[edge], complement=True)} ]")
+                for name in floating:
+                    level, grip = self._pull(name, state, edge, edges, vdd)
+                    lines += [f"alter vpull_{name.lower()} dc={level:g}", f"alter @vgrip_{name.lower()}[pwl] = [ {grip} ]"]
                 lines.append(f"tran {edges['step']:.10g} {edges['stop']:.10g} 0 {edges['step']:.10g}")
                 lines.append(f"wrdata run{number}_{edge}.txt {vectors}")
         lines += ["echo \"fulcrum done\"", ".endc", ".end", ""]
         return "\n".join(lines)
+
+    def _states(self, state, edge):
+        """The input states before and after the moving pin's edge."""
+        before = {**state, self.pin: edge == "fall"}
+        after = {**state, self.pin: edge == "rise"}
+        if self.follower:
+            before[self.follower], after[self.follower] = not before[self.pin], not after[self.pin]
+        return before, after
+
+    def _pull(self, output, state, edge, edges, vdd):
+        """The level and the switch drive of a three-state output's pull for one edge.
+
+        An output that the edge enables is held at the rail it leaves until the edge starts. One that the edge
+        disables is held at mid-rail through the whole run, so that the current of its driver shows when the
+        driver lets go. The pull is open otherwise."""
+        off = logic.Function(self.cell["three_state"][output])
+        before, after = self._states(state, edge)
+        if off(before) and not off(after):
+            level = 0.0 if logic.Function(self.cell["outputs"][output])(after) else vdd
+            release = edges["start"] - 1e-12
+            return level, f"0 1 {release - 1e-12:.10g} 1 {release:.10g} 0"
+        if off(after) and not off(before):
+            return vdd / 2, "0 1 1 1"
+        return 0.0, "0 0 1 0"
 
     def _measure(self, folder, number, state, point, vdd):
         """Delay, slew and internal energy of every output edge, the supply energy of each edge (pJ, less leakage,
@@ -323,22 +365,32 @@ class Piece:
             stimulus = columns[f"v({self.pin.lower()})"]
             supply = [-(a + b) for a, b in zip(columns["i(vsupply_vpwr)"], columns["i(vsupply_vpb)"])]
             start, stop = edges["start"] + min(0.0, skew[edge]), min(edges["stop"], times[-1])
-            before = {**state, self.pin: edge == "fall"}
-            after = {**state, self.pin: edge == "rise"}
-            if self.follower:
-                before[self.follower], after[self.follower] = not before[self.pin], not after[self.pin]
+            before, after = self._states(state, edge)
             later = max(0.0, skew[edge])
             measured, rising = {}, []
             for output, text in cell["outputs"].items():
                 wave = columns[f"v({output.lower()})"]
                 function = logic.Function(text)
+                off = logic.Function(cell["three_state"][output]) if output in cell.get("three_state", {}) else None
+                off_before, off_after = (bool(off and off(levels)) for levels in (before, after))
+                if off_after and not off_before:
+                    found = waves.cutoff(times, stimulus, columns[f"i(vpull_{output.lower()})"], vdd, edge == "rise",
+                                         start, stop, CUTOFF)
+                    if found is None:
+                        raise CharError(f"{self.where(state, point, edge, output)}: the driver of {output} still gives "
+                                        f"{CUTOFF:.0%} of its current at the end of the window")
+                    measured[output] = (found - later, 0.0)
+                    continue
+                if off_after:
+                    continue
                 start_level, end_level = function(before), function(after)
-                for at, level, what in ((start, start_level, "before"), (stop, end_level, "after")):
+                checks = [(stop, end_level, "after")] if off_before else [(start, start_level, "before"), (stop, end_level, "after")]
+                for at, level, what in checks:
                     value = waves.value_at(times, wave, at)
                     if abs(value - (vdd if level else 0.0)) > SETTLE * vdd:
                         raise CharError(f"{self.where(state, point, edge, output)}: {output} is at {value:.3f} V "
                                         f"{what} the edge, not within {SETTLE:.0%} of {'VDD' if level else 'ground'}")
-                if start_level == end_level:
+                if start_level == end_level and not off_before:
                     continue
                 found = waves.edge(times, stimulus, wave, vdd, edge == "rise", end_level, start, stop, LOW, HIGH, MIDDLE)
                 if found is None:
@@ -476,16 +528,65 @@ def leakage(cell, corner, netlist, folder, model_file):
     return found
 
 
+def off_capacitance(cell, corner, netlist, folder, model_file, ramp=0.1e-9, settle=0.5e-9):
+    """Rise and fall capacitance in pF of each three-state output while it floats: the charge that a source
+    draws as it ramps the output from rail to rail, over the swing, averaged over every floating input state."""
+    floating = cell.get("three_state", {})
+    if not floating:
+        return {}
+    inputs, vdd = cell["inputs"], corner["vdd"]
+    where = f"{cell['name']} {corner['name']} capacitance of {', '.join(floating)} off"
+    lines = bench(cell, corner, netlist, model_file, where)
+    lines += [f"Vin_{name.lower()} {name.lower()} 0 0" for name in inputs]
+    up, down = 0.1e-9, 0.1e-9 + ramp + settle
+    stop = down + ramp + settle
+    drive = " ".join(f"{value:.10g}" for value in (0, 0, up, 0, up + ramp, vdd, down, vdd, down + ramp, 0))
+    outputs = list(floating)
+    lines += [f"Vdrive_{name.lower()} {name.lower()} 0 pwl({drive})" for name in outputs]
+    lines += [".option chgtol=1e-16", ".control", "set wr_singlescale", "set wr_vecnames"]
+    runs = []
+    for output in outputs:
+        off = logic.Function(floating[output])
+        for state in (state for state in logic.states(inputs) if off(state)):
+            number = len(runs)
+            runs.append((output, state))
+            lines.append(f"echo \"fulcrum run {number}\"")
+            lines += [f"alter vin_{name.lower()} dc={vdd if state[name] else 0:g}" for name in inputs]
+            lines += [f"tran {ramp / 50:.10g} {stop:.10g}", f"wrdata off{number}.txt i(vdrive_{output.lower()})"]
+    lines += [".endc", ".end", ""]
+    simulate(folder, "\n".join(lines), lambda number: f"{where}, {logic.condition(runs[number][1])}" if number is not None else where)
+    found = {}
+    for number, (output, state) in enumerate(runs):
+        try:
+            columns = read_data(Path(folder) / f"off{number}.txt")
+            times, current = columns["time"], columns[f"i(vdrive_{output.lower()})"]
+            rise = abs(waves.integral(times, current, up, down)) / vdd
+            fall = abs(waves.integral(times, current, down, stop)) / vdd
+        except (CharError, KeyError, waves.WaveError) as error:
+            raise CharError(f"{where}, {logic.condition(state)}: {error}") from None
+        found.setdefault(output, []).append((rise * 1e12, fall * 1e12))
+    return {output: tuple(sum(run[k] for run in values) / len(values) for k in (0, 1)) for output, values in found.items()}
+
+
 # Tables
 
 FLIP = {"rise": "fall", "fall": "rise"}
 
 
 def cause(arc, output_edge):
-    """The edge of the arc's related pin that moves its output that way."""
+    """The edge of the arc's related pin that moves its output that way.
+
+    An enable or disable arc has one moving edge for both output edges, which depend on the side state."""
     if arc["sense"] not in ("positive_unate", "negative_unate"):
         raise CharError(f"an arc from {arc['pin']} is {arc['sense']}, so no one input edge moves it")
+    if arc.get("kind", "combinational") != "combinational":
+        return "rise" if arc["sense"] == "positive_unate" else "fall"
     return output_edge if arc["sense"] == "positive_unate" else FLIP[output_edge]
+
+
+def edge_states(arc, output_edge):
+    """The side states that make the arc's output edge."""
+    return arc["edge_states"][output_edge] if "edge_states" in arc else arc["states"]
 
 
 def tables(cell, pieces):
@@ -507,8 +608,8 @@ def tables(cell, pieces):
             for i in range(len(cell["slews"])):
                 row = []
                 for j in range(len(cell["loads"])):
-                    runs = [(piece.results[(_key(state), (i, j))][moved][arc["output"]], state) for state in arc["states"]
-                            if (_key(state), (i, j)) in piece.results]
+                    runs = [(piece.results[(_key(state), (i, j))][moved][arc["output"]], state)
+                            for state in edge_states(arc, output_edge) if (_key(state), (i, j)) in piece.results]
                     if not runs:
                         raise CharError(f"{piece.where(None, (i, j), moved, arc['output'])}: no side state was run")
                     slowest = pick(runs)
@@ -580,20 +681,33 @@ def _cell_lines(cell):
                   "      related_power_pin : \"VPWR\";", "      related_ground_pin : \"VGND\";", "    }"]
     slews, loads = cell["slews"], cell["loads"]
     for output, text in cell["outputs"].items():
-        lines += [f"    pin (\"{output}\") {{", "      direction : output;", f"      function : \"{text}\";",
-                  f"      max_capacitance : {loads[-1]:g};",
+        lines += [f"    pin (\"{output}\") {{", "      direction : output;", f"      function : \"{text}\";"]
+        if output in cell.get("three_state", {}):
+            rise, fall = cell["output_capacitance"][output]
+            lines += [f"      three_state : \"{cell['three_state'][output]}\";",
+                      f"      capacitance : {liberty.number((rise + fall) / 2)};",
+                      f"      rise_capacitance : {liberty.number(rise)};", f"      fall_capacitance : {liberty.number(fall)};"]
+        lines += [f"      max_capacitance : {loads[-1]:g};",
                   "      related_power_pin : \"VPWR\";", "      related_ground_pin : \"VGND\";"]
         for arc in (arc for arc in cell["tables"] if arc["output"] == output):
             head = [f"        related_pin : \"{arc['pin']}\";"]
             if arc["when"]:
                 head.append(f"        when : \"{arc['when']}\";")
+            kind = arc.get("kind", "combinational")
             lines += ["      timing () {", *head, f"        timing_sense : {arc['sense']};",
-                      "        timing_type : combinational;"]
+                      f"        timing_type : {kind};"]
             for edge in ("rise", "fall"):
                 grid = arc[edge]
                 lines += liberty.table(f"cell_{edge}", "delay_5x5", slews, loads, [[entry[0] for entry in row] for row in grid], 8)
-                lines += liberty.table(f"{edge}_transition", "delay_5x5", slews, loads, [[entry[1] for entry in row] for row in grid], 8)
-            lines += ["      }", "      internal_power () {", *head]
+                if kind == "three_state_disable":
+                    # a floating output has no slew, so the transition is a scalar zero as in the kit's libraries
+                    lines += [f"        {edge}_transition (\"scalar\") {{", "          values (\"0\");", "        }"]
+                else:
+                    lines += liberty.table(f"{edge}_transition", "delay_5x5", slews, loads, [[entry[1] for entry in row] for row in grid], 8)
+            lines.append("      }")
+            if kind == "three_state_disable":
+                continue
+            lines += ["      internal_power () {", *head]
             for edge in ("rise", "fall"):
                 lines += liberty.table(f"{edge}_power", "energy_5x5", slews, loads, [[entry[2] for entry in row] for row in arc[edge]], 8)
             lines.append("      }")
@@ -660,6 +774,8 @@ def characterise(names, corner_names, jobs, netlists=BUILD / "extracted", out=BU
             futures = {pool.submit(piece.run, model_files[piece.corner["name"]]): piece for piece in pieces}
             leak_futures = {pool.submit(leakage, cell, corner, netlist, folder, model_files[corner["name"]]): (cell, corner)
                             for cell, corner, netlist, folder in leaks}
+            off_futures = {pool.submit(off_capacitance, cell, corner, netlist, folder.parent / "off", model_files[corner["name"]]):
+                           (cell, corner) for cell, corner, netlist, folder in leaks if cell.get("three_state")}
             done = 0
             for future in as_completed(futures):
                 try:
@@ -671,6 +787,7 @@ def characterise(names, corner_names, jobs, netlists=BUILD / "extracted", out=BU
                 log(f"char: {piece.where()}: {piece.transients} transients ({done} of {len(pieces)}, "
                     f"{time.monotonic() - started:.1f} s)")
             leak_values = {(cell["name"], corner["name"]): future.result() for future, (cell, corner) in leak_futures.items()}
+            off_values = {(cell["name"], corner["name"]): future.result() for future, (cell, corner) in off_futures.items()}
     if point:
         return {(cell["name"], name): tables(cell, [piece for piece in pieces if piece.cell is cell and piece.corner["name"] == name])[0]
                 for name in corner_names for cell in cells}
@@ -682,7 +799,8 @@ def characterise(names, corner_names, jobs, netlists=BUILD / "extracted", out=BU
             mine = [piece for piece in pieces if piece.cell is cell and piece.corner is corner]
             arcs, capacitance = tables(cell, mine)
             finished.append({**cell, "tables": arcs, "capacitance": capacitance,
-                             "leakage": leak_values[(cell["name"], name)]})
+                             "leakage": leak_values[(cell["name"], name)],
+                             "output_capacitance": off_values.get((cell["name"], name), {})})
         path = Path(out) / f"fmx12t__{name}.lib"
         write_liberty(path, corner, finished, generator)
         written.append(path)
@@ -707,9 +825,13 @@ def side_state_report(cell, corner, picks):
 
 
 def slowest(arcs):
-    """The slowest output edge of a cell's arcs at a one-point grid: delay and slew in ns, and what moved."""
+    """The slowest output edge of a cell's arcs at a one-point grid: delay and slew in ns, and what moved.
+
+    Disable arcs are left out, because their delay is a cut-off time and not an output edge."""
     found = []
     for arc in arcs:
+        if arc.get("kind") == "three_state_disable":
+            continue
         for output_edge in ("rise", "fall"):
             delay, slew, _ = arc[output_edge][0][0]
             found.append((delay, slew, f"{arc['pin']} {cause(arc, output_edge)} to {arc['output']} {output_edge}"

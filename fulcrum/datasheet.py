@@ -152,7 +152,11 @@ def input_edge(sense, edge):
     return None
 
 
-def arc_name(related, sense, output, edge, when):
+def arc_name(related, sense, output, edge, when, kind="combinational"):
+    if kind == "three_state_enable":
+        return f"{related} {'rise' if sense == 'positive_unate' else 'fall'} to {output} {edge} (enable)"
+    if kind == "three_state_disable":
+        return f"{related} {'rise' if sense == 'positive_unate' else 'fall'} to {output} {'0' if edge == 'rise' else '1'} to Z (disable)"
     moved = input_edge(sense, edge)
     text = f"{related} {moved} to {output} {edge}" if moved else f"{related} to {output} {edge}"
     return text + (f" when {when}" if when else "")
@@ -173,7 +177,7 @@ def corner_figures(library, name, where):
 
 def _figures(cell, where):
     pins = {}
-    delays, slews, energies = [], [], []
+    delays, slews, energies, cutoffs = [], [], [], []
     plot = {"rise": [], "fall": []}
     loads = None
     for pin in cell.find("pin"):
@@ -188,16 +192,22 @@ def _figures(cell, where):
         if "function" not in pin.simple:
             raise DatasheetError(f"{at}: an output with no function")
         pins[pin_name] = {"direction": direction, "function": pin.simple["function"]}
+        if "three_state" in pin.simple:
+            pins[pin_name].update(three_state=pin.simple["three_state"], capacitance=value(pin, "capacitance", at))
 
         senses = {}
         for timing in pin.find("timing"):
             related, when = timing.simple.get("related_pin"), timing.simple.get("when")
-            sense = timing.simple.get("timing_sense")
+            sense, kind = timing.simple.get("timing_sense"), timing.simple.get("timing_type", "combinational")
             if not related or sense not in ("positive_unate", "negative_unate", "non_unate"):
                 raise DatasheetError(f"{at}: timing group at line {timing.line} has no related pin or sense")
-            senses[(related, when)] = sense
+            if kind == "three_state_disable":
+                cutoffs += [(interpolate(timing.table(f"cell_{edge}"), SLEW, LOAD, at), arc_name(related, sense, pin_name, edge, when, kind))
+                            for edge in ("rise", "fall")]
+                continue
+            senses[(related, when)] = (sense, kind)
             for edge in ("rise", "fall"):
-                name = arc_name(related, sense, pin_name, edge, when)
+                name = arc_name(related, sense, pin_name, edge, when, kind)
                 delay = timing.table(f"cell_{edge}")
                 delays.append((interpolate(delay, SLEW, LOAD, at), name))
                 slews.append((interpolate(timing.table(f"{edge}_transition"), SLEW, LOAD, at), name))
@@ -213,8 +223,9 @@ def _figures(cell, where):
                 raise DatasheetError(f"{at}: internal_power at line {power.line} has no timing group of its arc")
             powered.add((related, when))
             for edge in ("rise", "fall"):
-                name = arc_name(related, senses[(related, when)], pin_name, edge, when)
-                energies.append((interpolate(power.table(f"{edge}_power"), SLEW, LOAD, at), name))
+                sense, kind = senses[(related, when)]
+                energies.append((interpolate(power.table(f"{edge}_power"), SLEW, LOAD, at),
+                                 arc_name(related, sense, pin_name, edge, when, kind)))
         if powered != set(senses):
             missing = sorted(f"{related}" + (f" when {when}" if when else "") for related, when in set(senses) - powered)
             raise DatasheetError(f"{at}: no internal_power for the arcs from {', '.join(missing)}")
@@ -226,6 +237,8 @@ def _figures(cell, where):
     if not states:
         raise DatasheetError(f"{where}: no leakage_power states")
     figures = {"pins": pins, "leakage": value(cell, "cell_leakage_power", where), "leaky": worst(states)}
+    if cutoffs:
+        figures["cutoff"] = worst(cutoffs)
     if delays:
         figures.update(delay=worst(delays), slew=worst(slews), energy=worst(energies), loads=loads,
                        plot={edge: [max(row[column] for row in rows) for column in range(len(loads))] for edge, rows in plot.items()})
@@ -487,7 +500,9 @@ def logic_page(cell, abstract, described, corners, readme, sources, site_width):
     first = corners[0][1]["pins"]
     for pin, about in first.items():
         function = f"`{cell_text(about['function'])}`" if about["direction"] == "output" else ""
-        capacitance = [f"{figures['pins'][pin]['capacitance'] * 1000:.2f}" if about["direction"] == "input" else ""
+        if "three_state" in about:
+            function += f", high impedance while `{cell_text(about['three_state'])}`"
+        capacitance = [f"{figures['pins'][pin]['capacitance'] * 1000:.2f}" if "capacitance" in figures["pins"][pin] else ""
                        for _, figures in corners]
         lines.append(f"| {pin} | {about['direction']} | {function} | " + " | ".join(capacitance) + " |")
     lines += supplies(abstract)
@@ -508,6 +523,11 @@ def logic_page(cell, abstract, described, corners, readme, sources, site_width):
         rows = (("delay", "Worst delay (ps)", lambda value: f"{value * 1000:.1f}"),
                 ("slew", "Worst output slew, 20% to 80% (ps)", lambda value: f"{value * 1000:.1f}"),
                 ("energy", "Worst internal energy (pJ)", significant))
+        if "cutoff" in corners[0][1]:
+            rows += (("cutoff", "Worst disable time (ps)", lambda value: f"{value * 1000:.1f}"),)
+            lines[-2:-2] = ["A disable time runs from the enable pin's 50% crossing until the output's driver, held at "
+                            "mid-rail, gives a tenth of its former current. It is not an output edge, so it stays out of "
+                            "the worst delay and the plot.", ""]
         for key, title, form in rows:
             lines.append(f"| {title} | " + " | ".join(form(figures[key][0]) for _, figures in corners) + " |")
             lines.append("| its arc | " + " | ".join(cell_text(figures[key][1]) for _, figures in corners) + " |")

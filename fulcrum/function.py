@@ -133,13 +133,17 @@ def condition(state):
     return "&".join(name if value else f"!{name}" for name, value in state.items()) or "1"
 
 
-def arcs(inputs, outputs, complement=None, legal=None):
+def arcs(inputs, outputs, complement=None, legal=None, three_state=None):
     """The arcs of a cell.
 
-    Each arc is a dict with the related pin, the output, the sense and the side states that sensitise it. An
-    input that moves an output both ways gives two arcs, each with a `when` condition over its side states.
+    Each arc is a dict with the related pin, the output, the sense, its kind and the side states that sensitise
+    it. An input that moves an output both ways gives two arcs, each with a `when` condition over its side states.
     complement maps a follower pin to its leader: the two always move together as complements, so neither is
     a side input of the other's arcs. legal is a condition that every state before and after a move must meet.
+
+    three_state maps an output to the condition under which it floats. Data arcs then hold only where the output
+    is driven before and after the move, and a pin of the condition gets an enable and a disable arc, whose
+    "edge_states" give the side states of each output edge (for a disable arc, rise is 0 to Z and fall 1 to Z).
     """
     repeated = sorted({pin for pin in inputs if inputs.count(pin) > 1})
     if repeated:
@@ -155,24 +159,56 @@ def arcs(inputs, outputs, complement=None, legal=None):
         unknown = [pin for pin in allowed.inputs if pin not in inputs]
         if unknown:
             raise FunctionError(f"legal uses {', '.join(unknown)}, which is not an input")
+    offs = {}
+    for output, text in (three_state or {}).items():
+        if output not in functions:
+            raise FunctionError(f"three_state names {output}, which is not an output")
+        offs[output] = Function(text)
+        unknown = [pin for pin in offs[output].inputs if pin not in inputs]
+        if unknown:
+            raise FunctionError(f"the three_state of {output} uses {', '.join(unknown)}, which is not an input")
+        if not any(offs[output](state) for state in states(inputs)) or all(offs[output](state) for state in states(inputs)):
+            raise FunctionError(f"the three_state of {output} must float it in some states and drive it in others")
     found = []
     for output, function in functions.items():
+        off = offs.get(output)
         for pin in inputs:
             other = partner.get(pin)
             side = [name for name in inputs if name not in (pin, other)]
             by_sense = {"positive_unate": [], "negative_unate": []}
+            enabling = {True: [], False: []}
             for state in states(side):
                 low, high = ({**state, pin: level, **({other: not level} if other else {})} for level in (False, True))
                 if allowed and not (allowed(low) and allowed(high)):
                     continue
-                if function(low) != function(high):
+                if off and off(low) != off(high):
+                    enabling[not off(high)].append(state)
+                elif off and off(low):
+                    continue
+                elif function(low) != function(high):
                     by_sense["positive_unate" if function(high) else "negative_unate"].append(state)
             split = all(by_sense.values())
             for sense, chosen in by_sense.items():
                 if chosen:
                     when = " | ".join(condition(state) for state in chosen) if split else None
-                    found.append({"pin": pin, "output": output, "sense": sense, "states": chosen, "when": when})
+                    found.append({"pin": pin, "output": output, "sense": sense, "states": chosen, "when": when,
+                                  "kind": "combinational"})
+            for rising, chosen in enabling.items():
+                if not chosen:
+                    continue
+                driven = {True: [], False: []}
+                for state in chosen:
+                    on = {**state, pin: rising, **({other: not rising} if other else {})}
+                    driven[function(on)].append(state)
+                sense = "positive_unate" if rising else "negative_unate"
+                found.append({"pin": pin, "output": output, "sense": sense, "states": chosen, "when": None,
+                              "kind": "three_state_enable", "edge_states": {"rise": driven[True], "fall": driven[False]}})
+                found.append({"pin": pin, "output": output, "sense": OPPOSITE[sense], "states": chosen, "when": None,
+                              "kind": "three_state_disable", "edge_states": {"rise": driven[False], "fall": driven[True]}})
     return found
+
+
+OPPOSITE = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}
 
 
 def pairs(inputs, complement):

@@ -61,7 +61,11 @@ def paths(library, cell, name):
             sense, when = timing.simple.get("timing_sense"), timing.simple.get("when")
             related = timing.simple.get("related_pin", "").split()
             arc = timing.simple.get("timing_type", "combinational")
-            if arc != "combinational" or sense not in ("positive_unate", "negative_unate", "non_unate"):
+            # A disable arc's delay is the driver's cut-off, which a specify path cannot hold apart from the
+            # enable's, so the path takes the enable arc's delays.
+            if arc == "three_state_disable":
+                continue
+            if arc not in ("combinational", "three_state_enable") or sense not in ("positive_unate", "negative_unate", "non_unate"):
                 raise SpecifyError(f"{where}: timing_type {arc} with timing_sense {sense} cannot be a path")
             if not related or any(source not in inputs for source in related):
                 raise SpecifyError(f"{where}: related_pin {' '.join(related)!r} is not an input pin")

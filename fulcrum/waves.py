@@ -90,3 +90,17 @@ def edge(times, stimulus, response, vdd, rising_in, rising_out, start, stop, low
     if t_first is None or t_second is None:
         return None
     return t_out - t_in, t_second - t_first
+
+
+def cutoff(times, stimulus, current, vdd, rising_in, start, stop, share=0.1, middle=0.5):
+    """Time from the stimulus's middle crossing until the current's magnitude falls to share of its value at start.
+
+    Returns None when the current does not fall that far in the window."""
+    t_in = crossing(times, stimulus, middle * vdd, rising_in, start, stop)
+    if t_in is None:
+        raise WaveError(f"the stimulus makes no {'rising' if rising_in else 'falling'} edge between {start:g} and {stop:g} s")
+    initial = abs(value_at(times, current, start))
+    if initial == 0:
+        raise WaveError(f"no current flows at {start:g} s, so nothing is cut off")
+    t_off = crossing(times, [abs(value) for value in current], share * initial, False, start, stop)
+    return None if t_off is None else t_off - t_in

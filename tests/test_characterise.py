@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from fulcrum import characterise as char
-from fulcrum import function, models
+from fulcrum import function, liberty, models
 
 CASES = Path(__file__).parent / "cases" / "char"
 TT = models.corners()["tt_025C_1v80"]
@@ -491,3 +491,120 @@ def test_cause_follows_the_sense(sense, moved):
 def test_cause_refuses_a_non_unate_arc():
     with pytest.raises(char.CharError, match="non_unate"):
         char.cause({"pin": "A", "sense": "non_unate"}, "rise")
+
+
+# Three-state outputs
+
+def ebufn(**grid):
+    cell = char.make_description("test_ebufn", {"drive": 1, "inputs": ["A", "TE_B"], "outputs": {"Z": "A"},
+                                                "three_state": {"Z": "TE_B"}}, "test")
+    return {**cell, **grid} if grid else {**cell, "slews": (0.05,), "loads": (0.005,)}
+
+
+def test_enable_starts_at_the_other_rail_and_disable_is_a_cut_off(tmp_path, model_file):
+    cell = ebufn()
+    piece = char.Piece(cell, TT, "TE_B", CASES / "ebufn.spice", tmp_path).run(model_file)
+    edges = char.timing(0.05, 0.005, 1)
+    for number, (held, level) in enumerate(((state(A=0), 1.8), (state(A=1), 0.0))):
+        assert piece.first[number][0] == held
+        columns = char.read_data(tmp_path / "first" / f"run{number}_fall.txt")
+        assert char.waves.value_at(columns["time"], columns["v(z)"], edges["start"]) == pytest.approx(level, abs=0.02)
+        result = piece.results[(char._key(held), (0, 0))]
+        delay, slew, _ = result["fall"]["Z"]
+        assert 0.02 < delay < 0.3 and slew > 0
+        # while TE_B rises, Z is held at mid-rail and its driver's current falls off
+        cut, zero, _ = result["rise"]["Z"]
+        assert 0.0 < cut < 0.2 and zero == 0.0
+
+
+def test_three_state_tables_take_each_edge_from_its_own_states():
+    cell = ebufn()
+    low, high = state(A=0), state(A=1)
+    for delays in ((0.3, 0.1), (0.1, 0.3)):
+        piece = char.Piece(cell, TT, "TE_B", "unused.spice", "unused")
+        for held, delay in zip((low, high), delays):
+            run = {edge: {"Z": (delay, 0.01, 0.0)} for edge in ("rise", "fall")}
+            piece.results[(char._key(held), (0, 0))] = {**run, "cap_rise": 0.002, "cap_fall": 0.002}
+        others = char.Piece(cell, TT, "A", "unused.spice", "unused")
+        others.results[(char._key(state(TE_B=0)), (0, 0))] = {edge: {"Z": (0.1, 0.01, 0.0)} for edge in ("rise", "fall")} | {
+            "cap_rise": 0.001, "cap_fall": 0.001}
+        arcs, _ = char.tables(cell, [piece, others])
+        by_kind = {arc["kind"]: arc for arc in arcs}
+        # enable: Z rises where A is high; disable: 0 to Z (rise) where A was low
+        assert by_kind["three_state_enable"]["rise"][0][0][0] == delays[1]
+        assert by_kind["three_state_enable"]["fall"][0][0][0] == delays[0]
+        assert by_kind["three_state_disable"]["rise"][0][0][0] == delays[0]
+        assert by_kind["three_state_disable"]["fall"][0][0][0] == delays[1]
+
+
+def test_off_capacitance_against_a_known_capacitor(tmp_path, model_file):
+    cell = ebufn()
+    bare = char.off_capacitance(cell, TT, CASES / "ebufn.spice", tmp_path / "bare", model_file)["Z"]
+    more = char.off_capacitance(cell, TT, CASES / "ebufn_20f.spice", tmp_path / "more", model_file)["Z"]
+    for edge in (0, 1):
+        assert more[edge] - bare[edge] == pytest.approx(0.020, rel=0.01)
+        assert 0.0005 < bare[edge] < 0.01
+
+
+def test_off_capacitance_against_a_small_signal_run(tmp_path, model_file):
+    # a second method: the imaginary part of Z's admittance at mid-rail, with the driver off and A at each level
+    cell = ebufn()
+    charge = char.off_capacitance(cell, TT, CASES / "ebufn.spice", tmp_path / "charge", model_file)["Z"]
+    lines = char.bench(cell, TT, CASES / "ebufn.spice", model_file, "small-signal capacitance of Z")
+    lines += ["Vin_a a 0 0", "Vin_te_b te_b 0 1.8", "Vdrive_z z 0 dc 0.9 ac 1", ".control"]
+    for level in (0, 1.8):
+        lines += [f"alter vin_a dc={level}", "ac lin 1 1meg 1meg", "let farads = abs(imag(i(vdrive_z))) / (2 * pi * 1e6)",
+                  "echo \"fulcrum ac $&farads\""]
+    lines += [".endc", ".end", ""]
+    text = char.simulate(tmp_path / "ac", "\n".join(lines), lambda number: "ac")
+    values = [float(value) for value in re.findall(r"^fulcrum ac (\S+)$", text, re.M)]
+    assert len(values) == 2
+    small = sum(values) / 2 * 1e12
+    assert sum(charge) / 2 == pytest.approx(small, rel=0.25)
+
+
+def test_a_disable_that_never_lets_go_fails(tmp_path, model_file):
+    # without an enable, Z's driver stays on while TE_B rises
+    cell = ebufn()
+    stuck = tmp_path / "stuck.spice"
+    stuck.write_text((CASES / "ebufn.spice").read_text().replace("X6 p TE_B VPWR", "X6 p VGND VPWR").replace("X4 n te VGND", "X4 n VPWR VGND"))
+    with pytest.raises(char.CharError, match="still gives 10% of its current"):
+        char.Piece(cell, TT, "TE_B", stuck, tmp_path / "run").run(model_file)
+
+
+def test_three_state_liberty(tmp_path):
+    cell = ebufn()
+    low, high = state(A=0), state(A=1)
+    piece = char.Piece(cell, TT, "TE_B", "unused.spice", "unused")
+    for held in (low, high):
+        piece.results[(char._key(held), (0, 0))] = {edge: {"Z": (0.1, 0.02, 0.003)} for edge in ("rise", "fall")} | {
+            "cap_rise": 0.002, "cap_fall": 0.002}
+    others = char.Piece(cell, TT, "A", "unused.spice", "unused")
+    others.results[(char._key(state(TE_B=0)), (0, 0))] = {edge: {"Z": (0.1, 0.02, 0.003)} for edge in ("rise", "fall")} | {
+        "cap_rise": 0.001, "cap_fall": 0.001}
+    arcs, capacitance = char.tables(cell, [piece, others])
+    finished = {**cell, "area": 10.0, "tables": arcs, "capacitance": capacitance, "output_capacitance": {"Z": (0.0027, 0.0025)},
+                "leakage": {"!A&!TE_B": 1.0, "!A&TE_B": 1.0, "A&!TE_B": 1.0, "A&TE_B": 1.0}}
+    path = tmp_path / "three_state.lib"
+    char.write_liberty(path, TT, [finished], "test")
+    library = liberty.parse(path.read_text())
+    pin = library.one("cell", "test_ebufn").one("pin", "Z")
+    assert pin.simple["three_state"] == "TE_B" and float(pin.simple["capacitance"]) == pytest.approx(0.0026)
+    kinds = [(timing.simple["related_pin"], timing.simple["timing_type"], timing.simple["timing_sense"]) for timing in pin.find("timing")]
+    assert kinds == [("A", "combinational", "positive_unate"), ("TE_B", "three_state_enable", "negative_unate"),
+                     ("TE_B", "three_state_disable", "positive_unate")]
+    disable = pin.find("timing")[2]
+    assert [group.args for group in disable.find("rise_transition")] == [["scalar"]]
+    # the disable arc has no energy of its own
+    assert [power.simple["related_pin"] for power in pin.find("internal_power")] == ["A", "TE_B"]
+    result = subprocess.run(["sta", "-no_init", "-exit"], input=f"read_liberty {path}\n", capture_output=True, text=True)
+    assert result.returncode == 0 and "Warning" not in result.stdout + result.stderr
+
+
+def test_three_state_description_errors(tmp_path):
+    with pytest.raises(char.CharError, match="three_state"):
+        char.make_description("test_ebufn", {"drive": 1, "inputs": ["A", "TE_B"], "outputs": {"Z": "A"},
+                                             "three_state": "TE_B"}, tmp_path / "cell.toml")
+    with pytest.raises(char.CharError, match="not an output"):
+        char.make_description("test_ebufn", {"drive": 1, "inputs": ["A", "TE_B"], "outputs": {"Z": "A"},
+                                             "three_state": {"Y": "TE_B"}}, tmp_path / "cell.toml")

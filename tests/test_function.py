@@ -117,3 +117,42 @@ def test_bad_pairs(complement, message):
 def test_legal_with_unknown_pin():
     with pytest.raises(FunctionError, match="legal uses Q"):
         arcs(["A0", "A1", "S", "S_N"], MUXS, None, "S ^ Q")
+
+
+# Three-state outputs
+
+EBUFN = {"Z": "A"}
+
+
+def test_three_state_data_arc_only_where_driven():
+    found = [arc for arc in arcs(["A", "TE_B"], EBUFN, three_state={"Z": "TE_B"}) if arc["pin"] == "A"]
+    assert [(arc["kind"], arc["sense"], arc["states"]) for arc in found] == [("combinational", "positive_unate", [{"TE_B": False}])]
+
+
+def test_three_state_enable_and_disable_arcs():
+    found = [arc for arc in arcs(["A", "TE_B"], EBUFN, three_state={"Z": "TE_B"}) if arc["pin"] == "TE_B"]
+    assert [(arc["kind"], arc["sense"]) for arc in found] == [("three_state_enable", "negative_unate"),
+                                                              ("three_state_disable", "positive_unate")]
+    enable, disable = found
+    assert enable["edge_states"] == {"rise": [{"A": True}], "fall": [{"A": False}]}
+    # a disable arc's rise is 0 to Z, so it is made where the driven output was low
+    assert disable["edge_states"] == {"rise": [{"A": False}], "fall": [{"A": True}]}
+
+
+def test_three_state_with_an_active_high_enable():
+    found = [arc for arc in arcs(["A", "TE"], {"Z": "!A"}, three_state={"Z": "!TE"}) if arc["pin"] == "TE"]
+    assert [(arc["kind"], arc["sense"]) for arc in found] == [("three_state_enable", "positive_unate"),
+                                                              ("three_state_disable", "negative_unate")]
+    assert found[0]["edge_states"] == {"rise": [{"A": False}], "fall": [{"A": True}]}
+
+
+@pytest.mark.parametrize("three_state, message", [
+    ({"Y": "TE_B"}, "not an output"),
+    ({"Z": "EN"}, "not an input"),
+    ({"Z": "TE_B | !TE_B"}, "some states"),
+    ({"Z": "TE_B & !TE_B"}, "some states"),
+    ({"Z": "TE_B &"}, "operand"),
+])
+def test_three_state_errors(three_state, message):
+    with pytest.raises(FunctionError, match=message):
+        arcs(["A", "TE_B"], EBUFN, three_state=three_state)

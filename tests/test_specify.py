@@ -184,3 +184,13 @@ def test_garbled_liberty(tmp_path, change):
     text = library(timing("A", grid(0.1, SLEWS, LOADS), grid(1.1, SLEWS, LOADS)))
     with pytest.raises(SpecifyError):
         run(tmp_path, change(text))
+
+
+def test_three_state_enable_is_a_path_and_disable_is_not(tmp_path):
+    enable = timing("S", grid(0.1, SLEWS, LOADS), grid(1.1, SLEWS, LOADS), sense="negative_unate").replace(
+        "timing_sense", "timing_type : three_state_enable; timing_sense")
+    disable = timing("S", grid(0.05, SLEWS, LOADS), grid(0.06, SLEWS, LOADS)).replace(
+        "timing_sense", "timing_type : three_state_disable; timing_sense")
+    text = run(tmp_path, library(enable, disable))
+    assert "(S => X) = (0.320, 1.320);" in text
+    assert text.count("(S => X)") == 1

@@ -2,7 +2,7 @@
 
 import pytest
 
-from fulcrum.waves import WaveError, crossing, edge, integral, value_at
+from fulcrum.waves import WaveError, crossing, cutoff, edge, integral, value_at
 
 NS = 1e-9
 
@@ -113,3 +113,26 @@ def test_edge_after_a_glitch(bump):
     delay, slew = edge(times, stimulus, response, 1.8, True, True, 0.0, 2 * NS)
     assert delay == pytest.approx(1.7 * NS - 1.05 * NS)
     assert slew == pytest.approx(0.12 * NS)
+
+
+# Cut-off of a driver's current after a disabling edge
+
+CURRENT = [-1e-4, -1e-4, -1e-4, -0.2e-4]
+
+
+@pytest.mark.parametrize("share, expected", [(0.2, 1.5 * NS), (0.2 - 1e-6, None)])
+def test_cutoff_at_its_share(share, expected):
+    # the current falls to a fifth of its start value at 3 ns, 1.5 ns after the stimulus's middle crossing
+    found = cutoff(TIMES, RISE, CURRENT, 1.8, True, 0.0, 3 * NS, share=share)
+    assert found == (None if expected is None else pytest.approx(expected))
+
+
+def test_cutoff_that_never_comes():
+    assert cutoff(TIMES, RISE, [-1e-4] * 4, 1.8, True, 0.0, 3 * NS) is None
+
+
+def test_cutoff_needs_a_current_and_a_stimulus_edge():
+    with pytest.raises(WaveError, match="no current"):
+        cutoff(TIMES, RISE, [0.0] * 4, 1.8, True, 0.0, 3 * NS)
+    with pytest.raises(WaveError, match="no rising edge"):
+        cutoff(TIMES, FALL, CURRENT, 1.8, True, 0.0, 3 * NS)
