@@ -7,10 +7,10 @@ TIMED = scripts/timed
 export PYTHONPATH := $(CURDIR)
 
 # group 1: the central cells built so far and the cells that the block needs
-CORE = muxtg2 muxi2t xnx2 muxs2 cmp42 inv buf and2 tie tap fill
+CORE = muxtg2 muxi2t xnx2 muxs2 cmp42 inv buf and2 ebufn fa ha tie tap fill
 
 # kit partners of the comparison, hd by signoff extract and hs by our own Magic run
-KIT = mux2_1 mux2i_1 xor2_1 xnor2_1 fa_1 inv_1 inv_4 buf_1 buf_4 and2_1 and2_2 conb_1
+KIT = mux2_1 mux2i_1 xor2_1 xnor2_1 fa_1 fa_2 ha_1 ha_2 ebufn_1 ebufn_2 inv_1 inv_4 buf_1 buf_4 and2_1 and2_2 conb_1
 
 .PHONY: all core tree netlists products block sequential more cell site extract kit lib verilog sheets datasheets compare budget views test check signoff pending clean
 

@@ -32,6 +32,11 @@ KIT = {
     "xor2_1": {"inputs": ["A", "B"], "outputs": {"X": "A^B"}},
     "xnor2_1": {"inputs": ["A", "B"], "outputs": {"Y": "!(A^B)"}},
     "fa_1": {"inputs": ["A", "B", "CIN"], "outputs": {"COUT": "(A&B) | (A&CIN) | (B&CIN)", "SUM": "A^B^CIN"}},
+    "fa_2": {"drive": 2, "inputs": ["A", "B", "CIN"], "outputs": {"COUT": "(A&B) | (A&CIN) | (B&CIN)", "SUM": "A^B^CIN"}},
+    "ha_1": {"inputs": ["A", "B"], "outputs": {"COUT": "A&B", "SUM": "A^B"}},
+    "ha_2": {"drive": 2, "inputs": ["A", "B"], "outputs": {"COUT": "A&B", "SUM": "A^B"}},
+    "ebufn_1": {"inputs": ["A", "TE_B"], "outputs": {"Z": "A"}, "three_state": {"Z": "TE_B"}},
+    "ebufn_2": {"drive": 2, "inputs": ["A", "TE_B"], "outputs": {"Z": "A"}, "three_state": {"Z": "TE_B"}},
     "inv_1": {"inputs": ["A"], "outputs": {"Y": "!A"}},
     "inv_4": {"drive": 4, "inputs": ["A"], "outputs": {"Y": "!A"}},
     "buf_1": {"inputs": ["A"], "outputs": {"X": "A"}},
@@ -75,6 +80,12 @@ PAIRS = {
     "fmx12t__and2_1": {"partner": "and2_1"},
     "fmx12t__and2_2": {"partner": "and2_2"},
     "fmx12t__tie_1": {"partner": "conb_1"},
+    "fmx12t__ebufn_1": {"bench": "kit_ebufn", "partner": "ebufn_1"},
+    "fmx12t__ebufn_2": {"partner": "ebufn_2"},
+    "fmx12t__fa_1": {"bench": "kit_fa", "partner": "fa_1"},
+    "fmx12t__fa_2": {"partner": "fa_2"},
+    "fmx12t__ha_1": {"partner": "ha_1"},
+    "fmx12t__ha_2": {"partner": "ha_2"},
 }
 
 
@@ -202,11 +213,13 @@ def measure(cell, corner, netlist, folder, model_file, point=(SLEW, LOAD), skew=
 
 
 def records(cell, pieces, outputs=None):
-    """One record for each arc, output edge and side state, from the pieces' one-point runs."""
+    """One record for each arc, output edge and side state, from the pieces' one-point runs.
+
+    A disable arc gives none, because its time is the driver's cut-off and not an output edge."""
     by_pin = {piece.pin: piece for piece in pieces}
     found = []
     for arc in cell["arcs"]:
-        if outputs and arc["output"] not in outputs:
+        if (outputs and arc["output"] not in outputs) or arc.get("kind") == "three_state_disable":
             continue
         leader = char.leader_of(cell, arc["pin"])
         piece = by_pin.get(leader)
@@ -215,14 +228,15 @@ def records(cell, pieces, outputs=None):
         for output_edge in ("rise", "fall"):
             edge = char.cause(arc, output_edge)
             moved = edge if leader == arc["pin"] else char.FLIP[edge]
-            for state in arc["states"]:
+            for state in char.edge_states(arc, output_edge):
                 result = piece.results.get((char._key(state), (0, 0)))
                 if result is None or arc["output"] not in result[moved]:
                     raise CompareError(f"{piece.where(state, (0, 0), moved, arc['output'])}: no edge of "
                                        f"{arc['output']} was measured")
                 delay, slew, _ = result[moved][arc["output"]]
                 found.append({"delay": delay, "slew": slew, "energy": result[f"supply_{moved}"],
-                              "arc": f"{arc['pin']} {edge} to {arc['output']} {output_edge}",
+                              "arc": f"{arc['pin']} {edge} to {arc['output']} {output_edge}"
+                                     + (" (enable)" if arc.get("kind") == "three_state_enable" else ""),
                               "state": logic.condition(state) if state else "", "output": arc["output"]})
     if not found:
         raise CompareError(f"{cell['name']}: no arc to measure")
@@ -476,8 +490,8 @@ def _composite_lines(found):
 def _support_lines(found):
     lines = []
     if any(entry.get("scaled") for entry in found):
-        lines += ["The support cells (inverters, buffers and AND2) are set beside the kit cells of the same function and "
-                  f"drive. A load of {LOAD * 1e3:g} fF is light for a cell of drive 2 or 4, so the worst delay of each such "
+        lines += ["The support cells (inverters, buffers, AND2, three-state buffers and adders) are set beside the kit cells "
+                  f"of the same function and drive. A load of {LOAD * 1e3:g} fF is light for a cell of drive 2 or 4, so the worst delay of each such "
                   f"cell and of its hd partner is also given at {LOAD * 1e3:g} fF times the drive ({LOAD * 2e3:g} fF for drive 2 "
                   f"and {LOAD * 4e3:g} fF for drive 4), in a table of its own. Every other figure and ratio stays at "
                   f"{LOAD * 1e3:g} fF.", ""]
@@ -487,6 +501,10 @@ def _support_lines(found):
                   f"{HOLD * 1e6:g} uA is drawn out of HI and pushed into LO, divided by {HOLD * 1e6:g} uA. The kit's "
                   "`conb_1` connects HI and LO to the rails through short poly resistors, while the fmx12t tie holds "
                   "each output with a transistor, so the kit's resistance reads far lower.", ""]
+    if any(cell["cell"].startswith("fmx12t__ebufn") for entry in found for cell in entry["cells"]):
+        lines += ["A three-state buffer's delay covers its data arc and its enable arcs, in which the enable pin falls "
+                  "and the output leaves the rail opposite its data, where a pull held it until the edge. Its disable "
+                  "time is no output edge, so it is left out of the delay on both sides.", ""]
     return lines
 
 

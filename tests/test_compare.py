@@ -108,11 +108,11 @@ def test_the_bench_needs_signoff(monkeypatch):
 def test_every_compare_bench_of_signoff_resolves_to_its_cell():
     config = tomllib.loads((ROOT / "signoff" / "fmx12t.toml").read_text())
     benches = {entry["name"]: entry["cell"] for entry in config["bench"] if "fulcrum.compare" in entry.get("command", "")}
-    assert sorted(benches) == ["kit_cmp42", "kit_muxi2t", "kit_muxs2", "kit_muxtg2", "kit_xnx2"]
+    assert sorted(benches) == ["kit_cmp42", "kit_ebufn", "kit_fa", "kit_muxi2t", "kit_muxs2", "kit_muxtg2", "kit_xnx2"]
     for name, cell in benches.items():
         assert compare.bench_cell(name) == cell
     support = [cell for cell, given in compare.PAIRS.items() if "bench" not in given]
-    assert len(support) == 7
+    assert len(support) == 11
     for cell in support:
         with pytest.raises(compare.CompareError, match="no bench"):
             compare.bench_cell(cell)
@@ -532,3 +532,22 @@ def test_a_strong_cell_also_runs_at_its_scaled_load(monkeypatch, order):
     delays.update({("fmx12t__and2_1", 0.005): order, ("sky130_fd_sc_hd__and2_1", 0.005): (0.2, 0.2)})
     found = compare.pair("fmx12t__and2_1", TT, "unused.spice", "unused", information=False)
     assert "scaled" not in found and len(calls) == 2
+
+
+def test_three_state_records_take_each_enable_edge_from_its_own_state():
+    cell = compare.kit_cell(compare.HD, "ebufn_1")
+    one = dict(cell, slews=(compare.SLEW,), loads=(compare.LOAD,))
+    low, high = char._key({"A": False}), char._key({"A": True})
+    for delays in ((0.3, 0.1), (0.1, 0.3)):
+        enable = char.Piece(one, {"name": "tt_025C_1v80"}, "TE_B", "unused.spice", "unused")
+        for key, delay in zip((low, high), delays):
+            enable.results[(key, (0, 0))] = {"rise": {"Z": (0.9, 0.01, 0.0)}, "fall": {"Z": (delay, 0.02, 0.0)},
+                                             "supply_rise": 0.0, "supply_fall": 0.01}
+        data = char.Piece(one, {"name": "tt_025C_1v80"}, "A", "unused.spice", "unused")
+        data.results[(char._key({"TE_B": False}), (0, 0))] = {edge: {"Z": (0.05, 0.02, 0.0)} for edge in ("rise", "fall")} | {
+            "supply_rise": 0.01, "supply_fall": 0.01}
+        found = compare.records(one, [enable, data])
+        # the 0.9 ns disable cut-offs never count, and each enable edge is read from the state that makes it
+        enables = sorted((item["arc"], item["state"], item["delay"]) for item in found if "(enable)" in item["arc"])
+        assert enables == [("TE_B fall to Z fall (enable)", "!A", delays[0]), ("TE_B fall to Z rise (enable)", "A", delays[1])]
+        assert compare.worst(found, "delay")["delay"] == 0.3
