@@ -44,6 +44,17 @@ The architecture asks for the rails to move with the skew that `fmx12t__xnx2_1` 
 
 The MUX* does not set `skew`, for two reasons. An xnx2 gives its two outputs about one gate apart, because one of them is reached through its first-stage gate and the other directly, so with that skew the output often moves on the earlier rail and the delay from the later rail comes out short or even negative. The test `test_xnx2_skew_moves_the_select_arcs_beyond_the_arcs_tolerance` runs the two schematics at tt, 0.15 ns and 8 fF. There the xnx2's X_N leads a rising X by 73 ps and trails a falling one by 39 ps, and with that skew the S to X rise of the MUX* (A0 low, A1 high) drops from 151 ps to 71 ps. signoff's arcs check drives a legal pair on one edge, and it would fail any table that far from its own runs. STA still sees the skew, because each rail has its own arc and the later arrival of S and S_N wins. The skew part of case R3 stays open in `signoff/pending`.
 
+## Three-state outputs
+
+A three-state cell names the condition under which each output floats, for example `three_state = { Z = "TE_B" }` in the `cell.toml` of `fmx12t__ebufn_1`. The data arc from A is then taken only in the states where Z is driven before and after the edge (TE_B low), and TE_B gets an enable arc and a disable arc, as in the kit's Liberty.
+
+| Arc | Edge of TE_B | How it is measured |
+| --- | --- | --- |
+| `three_state_enable`, negative unate | fall | Z is held through a 1 ohm switch at the rail opposite A until 1 ps before the edge starts, then released. The delay and slew are those of Z leaving that rail, so `cell_rise` comes from A high and `cell_fall` from A low. The signoff arcs check also starts an enabled output at the other rail. |
+| `three_state_disable`, positive unate | rise | Z is held at mid-rail through the same switch for the whole run. The delay runs from TE_B's 50% crossing until the current that the driver gives into Z falls to a tenth of its value before the edge. `cell_rise` (0 to Z) comes from A low and `cell_fall` (1 to Z) from A high. The transitions are scalar zeros, as in the kit's libraries, and the arc has no internal energy. |
+
+The disable time can come out negative at slow input slews, because the enable device facing the pin turns off before TE_B reaches 50%. The kit's own tables for `ebufn_1` show the same. The capacitance of Z is measured with the driver off (TE_B high). A source ramps Z from rail to rail in 0.1 ns in each input state where Z floats, and the charge that it delivers over the swing gives `rise_capacitance` and `fall_capacitance`, averaged over those states. Two tests check it on a schematic of the buffer with drain areas (`tests/cases/char/ebufn.spice`). Adding 20 fF to Z adds 20 fF to the figure within 1%, and the figure lies within 25% of a second simulation, the small-signal capacitance of Z at mid-rail from an AC run. At tt the charge gives 2.65 fF and the AC run 3.08 fF (the mean of A low and A high), 14% apart, from the runs of those two tests. The specify block takes the enable arc's delays for the path from TE_B, and the disable arc has no path of its own.
+
 ## One point
 
 `python3 -m fulcrum.characterise --point 0.05 0.005 [CELL ...]` runs each cell at that one input slew (ns) and load (pF) at every corner, with the same side-state rule, and prints the slowest arc of each cell. It writes no Liberty. This is how the delays at 50 ps and 5 fF in the closing notes and the budget page are taken.
@@ -71,6 +82,5 @@ The specify block of each model has one path for each Liberty arc, with the `whe
 The following parts of the plan are not in the characteriser yet, and each has a row in `signoff/pending`.
 
 - The minimum-delay Liberty with the fastest side state at every point, which the hold check of the registered block reads (second review, case R4).
-- Three-state outputs, whose pin capacitance is measured with the driver off.
 
 Input pins carry no internal energy of their own yet, so a data input that toggles while its output holds (A1 of the MUX2 while S is low) adds no power in a power analysis.
