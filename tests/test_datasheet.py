@@ -336,3 +336,53 @@ def test_readme_title_may_name_two_drives(project):
     assert "](../../cells/demo/README.md)" in pages(project)[f"{CELL}.md"]
     (project / "cells" / "demo" / "README.md").write_text(f"# {CELL}x\n\nAnother cell.\n")
     assert "README.md" not in pages(project)[f"{CELL}.md"]
+
+
+# Three-state outputs
+
+def three_state_library(scale=1.0):
+    tables = TABLES["A"]
+    timed = " ".join(table(kind, tables[kind], scale) for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
+    enable = " ".join(table(kind, TABLES["B"][kind], scale) for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
+    # the disable arc's 0.5 ns and more would be the worst delay if it were counted as one
+    disable = (table("cell_rise", [[0.5, 0.5], [0.5, 0.5]], scale) + " " + table("cell_fall", [[0.7, 0.7], [0.7, 0.7]], scale)
+               + ' rise_transition ("scalar") { values ("0"); } fall_transition ("scalar") { values ("0"); }')
+    powers = " ".join(f'internal_power () {{ related_pin : "{pin}"; '
+                      + " ".join(table(kind, TABLES[pin][kind], scale) for kind in ("rise_power", "fall_power")) + " }"
+                      for pin in "AB")
+    leakage = " ".join(f'leakage_power () {{ when : "{when}"; value : {value * scale:g}; }}' for when, value in LEAKAGE)
+    return f"""{LIBRARY_HEAD}
+  cell ("{CELL}") {{
+    cell_leakage_power : {0.5 * scale:g};
+    {leakage}
+    pin ("A") {{ direction : input; capacitance : 0.002; }}
+    pin ("B") {{ direction : input; capacitance : 0.004; }}
+    pin ("X") {{
+      direction : output;
+      function : "A";
+      three_state : "B";
+      capacitance : 0.0026;
+      timing () {{ related_pin : "A"; timing_sense : positive_unate; timing_type : combinational; {timed} }}
+      timing () {{ related_pin : "B"; timing_sense : negative_unate; timing_type : three_state_enable; {enable} }}
+      timing () {{ related_pin : "B"; timing_sense : positive_unate; timing_type : three_state_disable; {disable} }}
+      {powers}
+    }}
+  }}
+}}
+"""
+
+
+def test_three_state_page(project):
+    (project / "cells" / "demo" / "cell.toml").write_text(
+        f'[{CELL}]\ndrive = 1\ninputs = ["A", "B"]\noutputs = {{ X = "A" }}\nthree_state = {{ X = "B" }}\n')
+    (project / "build" / "lib" / "tt.lib").write_text(three_state_library())
+    (project / "build" / "lib" / "ss.lib").write_text(three_state_library(1.5))
+    page = pages(project)[f"{CELL}.md"]
+    assert row(page, "X") == ["output", "`A`, high impedance while `B`", "2.60", "2.60"]
+    # the enable arc from B is the slowest edge: the mean of B's cell_rise entries, 0.2 ns
+    assert row(page, "Worst delay (ps)") == ["200.0", "300.0"]
+    assert row(page, "Worst disable time (ps)") == ["700.0", "1050.0"]
+    arcs = [line for line in page.splitlines() if line.startswith("| its arc |")]
+    assert arcs[0] == "| its arc | B fall to X rise (enable) | B fall to X rise (enable) |"
+    assert arcs[-1] == "| its arc | B rise to X 1 to Z (disable) | B rise to X 1 to Z (disable) |"
+    assert "B fall to X rise (enable)" in page
