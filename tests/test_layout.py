@@ -155,7 +155,7 @@ def test_mux2_a0_takes_the_usual_landing():
 
 def support_cells():
     drawn = [layout_script("tie").draw()]
-    for folder in ("inv", "buf", "and2"):
+    for folder in ("inv", "buf", "and2", "ebufn", "fa", "ha"):
         module = layout_script(folder)
         drawn += [module.draw(*size) for size in module.SIZES]
     return drawn
