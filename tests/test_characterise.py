@@ -608,3 +608,22 @@ def test_three_state_description_errors(tmp_path):
     with pytest.raises(char.CharError, match="not an output"):
         char.make_description("test_ebufn", {"drive": 1, "inputs": ["A", "TE_B"], "outputs": {"Z": "A"},
                                              "three_state": {"Y": "TE_B"}}, tmp_path / "cell.toml")
+
+
+@pytest.mark.parametrize("level, edge", [(0, "rise"), (1, "fall")])
+def test_disable_time_against_ngspice_measure(tmp_path, model_file, level, edge):
+    # a second method: an ideal source holds Z at mid-rail, and ngspice's own .meas finds where the current that
+    # the driver gives falls to a tenth; with A low the table entry is 0 to Z (rise), with A high 1 to Z (fall)
+    cell = ebufn()
+    piece = char.Piece(cell, TT, "TE_B", CASES / "ebufn.spice", tmp_path / "piece").run(model_file)
+    table = piece.results[(char._key(state(A=level)), (0, 0))]["rise"]["Z"][0]
+    edges = char.timing(0.05, 0.005, 1)
+    lines = char.bench(cell, TT, CASES / "ebufn.spice", model_file, "disable time by .meas")
+    lines += [f"Vin_a a 0 {1.8 * level:g}", f"Vin_te_b te_b 0 pwl({char.pwl(edges, 1.8, 'rise')})", "Vhold z 0 0.9",
+              ".control", f"tran 0.1p {edges['stop']:.10g}", "let drive = abs(i(vhold))",
+              f"meas tran before find drive at={edges['start']:.10g}", "let tenth = before / 10",
+              "meas tran middle when v(te_b)=0.9 rise=1", "meas tran cut when drive=$&tenth fall=1",
+              "let found = cut - middle", "echo \"fulcrum cut $&found\"", ".endc", ".end", ""]
+    text = char.simulate(tmp_path / "meas", "\n".join(lines), lambda number: "meas")
+    measured = float(re.search(r"^fulcrum cut (\S+)$", text, re.M).group(1)) * 1e9
+    assert table == pytest.approx(measured, rel=0.02)
