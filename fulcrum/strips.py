@@ -21,8 +21,9 @@ CROSS_Y = 1.87
 LOW_PAD = 1.36
 HIGH_PAD = 2.38
 
-# met1 of a router's usual landing on a pin (L1M1_PR), width by height
-LANDING = (0.29, 0.23)
+# met1 of a router's landing on a pin, width by height: the wider of the two li1 to met1 vias (L1M1_PR, 0.29 by
+# 0.23) and the taller (L1M1_PR_M, 0.23 by 0.29), so that either lands clear of the other nets
+LANDING = (0.29, 0.29)
 
 # placements tried before the track search gives up
 SEARCH_LIMIT = 200000
@@ -198,6 +199,9 @@ class Strips:
         options = {}
         for net, terms in wanted.items():
             common = set(range(1, self.t.tracks - 1))
+            # a landing on the tracks next to the rails comes within m1.2 of the rail's met1
+            if any(term.pin for term in terms):
+                common -= {1, self.t.tracks - 2}
             for term in terms:
                 common &= set(term.tracks)
             if fixed and net in fixed:
@@ -253,8 +257,8 @@ class Strips:
             for x in xs:
                 boxes.append(("m", (x - long, y - short, x + long, y + short)))
                 boxes.append(("c", (x - half_ct, y - half_ct, x + half_ct, y + half_ct)))
-        else:
-            boxes.append(("m", (xs[0] - LANDING[0] / 2, y - LANDING[1] / 2, xs[0] + LANDING[0] / 2, y + LANDING[1] / 2)))
+        for x in sorted({term.x for term in terms if term.pin}) if len(xs) > 1 else xs:
+            boxes.append(("m", (x - LANDING[0] / 2, y - LANDING[1] / 2, x + LANDING[0] / 2, y + LANDING[1] / 2)))
         return boxes
 
     def _clash(self, mine, theirs):

@@ -168,12 +168,8 @@ def test_support_cell_pins_take_either_landing(via):
     assert short == []
 
 
-@pytest.mark.parametrize("folder, via", [
-    pytest.param(folder, via, marks=pytest.mark.xfail(strict=True, reason="X3 and COUT of the compressor sit on tracks "
-                                                      "next to the rails, where the tall landing comes 0.125 um from the "
-                                                      "rail's met1 (signoff/pending, fulcrum:cell:cmp42_pin_landing)"))
-    if (folder, via) == ("cmp42", "L1M1_PR_M") else (folder, via)
-    for folder in ("muxtg2", "muxi2t", "xnx2", "muxs2", "cmp42") for via in ("L1M1_PR", "L1M1_PR_M")])
+@pytest.mark.parametrize("folder", ["muxtg2", "muxi2t", "xnx2", "muxs2", "cmp42"])
+@pytest.mark.parametrize("via", ["L1M1_PR", "L1M1_PR_M"])
 def test_central_cell_pins_take_either_landing(folder, via):
     cell = layout_script(folder).draw()
     assert [(net, cell.landing_clearance(net, via)) for net in cell.pins if cell.landing_clearance(net, via) < cell.r["m1.2"]] == []

@@ -114,3 +114,41 @@ def test_the_compressor_fits_its_width_and_every_pin_can_be_reached():
     assert sorted(pins) == ["CARRY", "CIN", "COUT", "SUM", "X1", "X2", "X3", "X4"]
     for pin in pins:
         assert cell.landing_clearance(pin) >= cell.r["m1.2"] - 1e-9, pin
+
+
+def pinned(fixed):
+    """An inverter whose input pin has a second gate column, beside a net that runs over the pin's column."""
+    rows = Strips(Cell("strips", sites=12, npc=True))
+    rows.strip(C("rail"), G("in", pin="INPUT"), C("a"), G("b"), C("rail"))
+    rows.strip(C("b"), G("in"), C("a"))
+    rows.place()
+    rows.draw()
+    return rows.route(fixed)
+
+
+@pytest.mark.parametrize("rail_side", [1, 10])
+def test_a_pin_keeps_off_the_tracks_beside_the_rails(rail_side):
+    with pytest.raises(LayoutError, match="no one track reaches"):
+        pinned({"in": rail_side})
+    assert pinned({"in": rail_side + (1 if rail_side == 1 else -1), "a": 7 if rail_side == 1 else 3})["in"] != rail_side
+
+
+def crossed(fixed):
+    """An input pin two columns from each contact of net a, whose met1 then runs over the pin's column."""
+    rows = Strips(Cell("strips", sites=12, npc=True))
+    rows.strip(C("a"), G("x"), C("rail"), G("in", pin="INPUT"), C("rail"), G("y"), C("a"))
+    rows.strip(C("x"), G("in"), C("y"))
+    rows.place()
+    rows.draw()
+    return rows.route(fixed)
+
+
+def test_a_tall_landing_on_a_pin_keeps_m1_2_from_the_next_track():
+    # on the next track a's met1 comes 0.155 um from the pin's mcon pad but 0.125 um from a 0.29 um tall landing
+    with pytest.raises(LayoutError, match="no track plan"):
+        crossed({"in": 5, "a": 6})
+    with pytest.raises(LayoutError, match="no track plan"):
+        crossed({"in": 6, "a": 5})
+    assert {net: track for net, track in crossed({"in": 5, "a": 7}).items() if net in ("in", "a")} == {"in": 5, "a": 7}
+    tracks = crossed(None)
+    assert abs(tracks["in"] - tracks["a"]) > 1 and tracks["in"] not in (1, 10)

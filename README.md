@@ -33,7 +33,7 @@ The GDS is built under `build/gds/` and never committed.
 
 ## Kit comparison
 
-`make core` also extracts the kit partners of the built cells: the `sky130_fd_sc_hd` cells with `signoff extract`, and the `sky130_fd_sc_hs` cells of the same names with `python3 -m fulcrum.kitextract`, which runs the same Magic extraction on the GDS of the flow's sky130hs platform (`signoff extract` has no hs schematic to work from). `make compare` measures each pair with one deck and prints the tables that `doc/comparison.md` keeps. The sign-off run calls the same module as the command benches `kit_muxtg2`, `kit_muxi2t`, `kit_xnx2`, `kit_muxs2` and `kit_cmp42`, whose delay and energy ratios the specification bounds. The compressor has no single kit partner, so it is measured beside two hd `fa_1` in series, the conventional 4:2 compressor, whose netlist the module wires under `build/compare` from the extracted `fa_1`. To refresh the page, run `python3 -m fulcrum.compare --write doc/comparison.md` after `make core`.
+`make core` also extracts the kit partners of the built cells: the `sky130_fd_sc_hd` cells with `signoff extract`, and the `sky130_fd_sc_hs` cells of the same names with `python3 -m fulcrum.kitextract`, which runs the same Magic extraction on the GDS of the flow's sky130hs platform (`signoff extract` has no hs schematic to work from). `make compare` measures each pair with one deck and prints the tables that `doc/comparison.md` keeps. The sign-off run calls the same module as the command benches `kit_muxtg2`, `kit_muxi2t`, `kit_xnx2`, `kit_muxs2`, `kit_cmp42`, `kit_fa` and `kit_ebufn`, whose delay and energy ratios the specification bounds. The compressor has no single kit partner, so it is measured beside two hd `fa_1` in series, the conventional 4:2 compressor, whose netlist the module wires under `build/compare` from the extracted `fa_1`. To refresh the page, run `python3 -m fulcrum.compare --write doc/comparison.md` after `make core`.
 
 ## Cells
 
@@ -47,15 +47,18 @@ The GDS is built under `build/gds/` and never committed.
 | `fmx12t__inv_1`, `fmx12t__inv_4` | Y = !A | 1.38 and 2.30 x 4.08 |
 | `fmx12t__buf_1`, `fmx12t__buf_4` | X = A | 1.84 and 3.22 x 4.08 |
 | `fmx12t__and2_1`, `fmx12t__and2_2` | X = A & B | 2.30 and 2.76 x 4.08 |
+| `fmx12t__ebufn_1`, `fmx12t__ebufn_2` | Z = A while TE_B is low, high impedance while TE_B is high | 3.22 and 3.68 x 4.08 |
+| `fmx12t__fa_1`, `fmx12t__fa_2` | SUM = A ^ B ^ CIN, COUT = majority of A, B and CIN | 12.42 and 12.88 x 4.08 |
+| `fmx12t__ha_1`, `fmx12t__ha_2` | SUM = A ^ B, COUT = A & B | 8.74 and 9.66 x 4.08 |
 | `fmx12t__tie_1` | HI = 1 and LO = 0, each through its own device | 1.38 x 4.08 |
 | `fmx12t__tap_1` | ties the n-well to VPWR and the substrate to VGND | 0.46 x 4.08 |
 | `fmx12t__fill_1`, `_2`, `_4`, `_8` | rails and wells only | 0.46 to 3.68 x 4.08 |
 
-Each cell's folder has a README with its circuit and the reason for each device size, and each cell has a datasheet in `doc/cells/`. The support cells `ebufn`, `fa` and `ha` have functional Verilog in their folders for the multiplier's netlist, and no layout yet. Each cell that is not built has a row in `signoff/pending`, which `make` and `make check` print.
+Each cell's folder has a README with its circuit and the reason for each device size, and each cell has a datasheet in `doc/cells/`. Each cell of the plan that is not built yet has a row in `signoff/pending`, which `make` and `make check` print.
 
 ## Multiplier
 
-`fulcrum/tree.py` builds the Wallace tree of 4:2 compressors of Investigation of a Method to Identify Energy Efficient Organization of Compression Unit in Parallel Tree Multipliers (Chapter 3), and `fulcrum/netlist.py` writes the 8x8 multiplier `mult8` in three cell maps: fmx12t, the conventional hd design of two `fa_1` per compressor, and our own structure in hd cells. `make block` runs all 65,536 operand pairs through each netlist in Icarus and routes the two hd blocks with OpenROAD-flow-scripts (`flow/`), then times them with OpenSTA at both corners. `doc/multiplier.md` gives the tree beside the thesis, the netlists and the worst paths. The routed fmx12t block waits for the layouts of `ebufn`, `fa` and `ha`.
+`fulcrum/tree.py` builds the Wallace tree of 4:2 compressors of Investigation of a Method to Identify Energy Efficient Organization of Compression Unit in Parallel Tree Multipliers (Chapter 3), and `fulcrum/netlist.py` writes the 8x8 multiplier `mult8` in three cell maps: fmx12t, the conventional hd design of two `fa_1` per compressor, and our own structure in hd cells. `make block` runs all 65,536 operand pairs through each netlist in Icarus and routes the two hd blocks with OpenROAD-flow-scripts (`flow/`), then times them with OpenSTA at both corners. `doc/multiplier.md` gives the tree beside the thesis, the netlists and the worst paths. Every cell of the fmx12t map now has its views, and the routed fmx12t block waits for the fmx12t platform of the flow.
 
 ## Sign-off
 
