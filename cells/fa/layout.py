@@ -13,9 +13,8 @@ W_GATE = (0.55, 0.84)
 W_DRIVE = (0.84, 1.14)
 W_OUT = (0.84, 1.14)
 
-# Every net's met1 track. A router's tall landing (L1M1_PR_M) on an input pin needs the tracks beside the pin
-# clear of other met1 there, and pins stay off the tracks next to the rails, which the track search does not
-# look for, so the plan is fixed here.
+# Every net's met1 track. The plan was fixed here before the track search kept room for a router's tall landing
+# (L1M1_PR_M) on a pin, and it meets that rule too, so it stays and the figures of the notes stay with it.
 TRACKS = {"sn": 1, "ab": 2, "con": 2, "bb": 4, "hn": 4, "B": 4, "SUM": 5, "COUT": 5, "A": 6, "CIN": 6, "h": 8,
           "cb": 10}
 

@@ -43,7 +43,7 @@ Both drives keep 0.55 / 0.84 in every transmission gate because wider gates did 
 
 The layout script describes the cell as strips of shared diffusion, and `fulcrum/strips.py` draws them on the template. The long first strip holds, left to right, the bt inverter, the XOR pair, the B and A input inverters around a shared rail, the carry and sum multiplexers around cb, and the ct and CIN inverters. The hn inverter and the output inverters follow in fa_1 as two more short strips and in fa_2 as one strip, where each output takes the middle contact of its two fingers.
 
-Every net's met1 track is fixed in the script. The track search only keeps each net clear of the others with the usual router landing (L1M1_PR). The tall landing (L1M1_PR_M) on an input pin reaches 0.125 um from met1 on the next track, below m1.2, and a pin next to a rail has the same problem with the rail. The fixed plan keeps both tracks beside every pin clear there and every pin off tracks 1 and 10. Both landings clear every other net's met1 by at least 0.37 um on every pin of both drives.
+Every net's met1 track is fixed in the script. When the cell was drawn, the track search kept each net clear of the others only for the usual router landing (L1M1_PR). The tall landing (L1M1_PR_M) on an input pin then reached 0.125 um from met1 on the next track, below m1.2, and a pin next to a rail had the same problem with the rail. The fixed plan keeps both tracks beside every pin clear there and every pin off tracks 1 and 10. The search now keeps the same room on its own, and the fixed plan stays so that the layout of the figures below stays too. Both landings clear every other net's met1 by at least 0.37 um on every pin of both drives.
 
 | Cell | Sites | Width (um) | Area (um2) | Devices |
 | --- | --- | --- | --- | --- |
