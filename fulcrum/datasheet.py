@@ -156,7 +156,7 @@ def arc_name(related, sense, output, edge, when, kind="combinational"):
     if kind == "three_state_enable":
         return f"{related} {'rise' if sense == 'positive_unate' else 'fall'} to {output} {edge} (enable)"
     if kind == "three_state_disable":
-        return f"{related} {'rise' if sense == 'positive_unate' else 'fall'} to {output} {'0' if edge == 'rise' else '1'} to Z (disable)"
+        return f"{related} {'rise' if sense == 'positive_unate' else 'fall'}, {output} {'0' if edge == 'rise' else '1'} to off (disable)"
     moved = input_edge(sense, edge)
     text = f"{related} {moved} to {output} {edge}" if moved else f"{related} to {output} {edge}"
     return text + (f" when {when}" if when else "")

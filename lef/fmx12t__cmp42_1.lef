@@ -24,17 +24,17 @@ MACRO fmx12t__cmp42_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.985 2.215 2.155 2.545 ;
-        RECT 1.985 2.215 2.155 3.315 ;
+        RECT 1.985 2.045 2.155 2.375 ;
+        RECT 1.985 2.045 2.155 2.375 ;
         RECT 3.365 2.215 3.535 2.545 ;
-        RECT 3.365 2.215 3.535 3.315 ;
+        RECT 3.365 2.125 3.535 2.545 ;
         RECT 4.055 1.195 4.225 1.525 ;
-        RECT 4.055 1.195 4.225 3.315 ;
+        RECT 4.055 1.195 4.225 2.295 ;
       LAYER met1 ;
-        RECT 1.925 3.115 2.215 3.345 ;
-        RECT 3.305 3.115 3.595 3.345 ;
-        RECT 3.995 3.115 4.285 3.345 ;
-        RECT 2.070 3.160 4.140 3.300 ;
+        RECT 1.925 2.095 2.215 2.325 ;
+        RECT 3.305 2.095 3.595 2.325 ;
+        RECT 3.995 2.095 4.285 2.325 ;
+        RECT 2.070 2.140 4.140 2.280 ;
     END
   END X1
   PIN X2
@@ -230,19 +230,19 @@ MACRO fmx12t__cmp42_1
         RECT 14.240 1.195 14.410 1.525 ;
         RECT 14.240 1.195 14.410 1.615 ;
         RECT 4.745 2.215 4.915 2.545 ;
-        RECT 4.745 2.215 4.915 2.635 ;
+        RECT 4.745 2.215 4.915 3.655 ;
         RECT 5.435 1.195 5.605 1.525 ;
-        RECT 5.435 1.195 5.605 2.635 ;
+        RECT 5.435 1.195 5.605 3.655 ;
         RECT 8.370 2.215 8.540 2.545 ;
-        RECT 8.370 2.215 8.540 2.635 ;
+        RECT 8.370 2.215 8.540 3.655 ;
         RECT 10.440 2.215 10.610 2.545 ;
-        RECT 10.440 2.215 10.610 2.635 ;
+        RECT 10.440 2.215 10.610 3.655 ;
         RECT 4.745 1.195 4.915 1.525 ;
-        RECT 4.745 1.195 4.915 1.955 ;
+        RECT 4.745 1.105 4.915 1.525 ;
         RECT 10.440 1.195 10.610 1.525 ;
-        RECT 10.440 1.195 10.610 1.955 ;
+        RECT 10.440 1.105 10.610 1.525 ;
         RECT 9.750 2.215 9.920 2.545 ;
-        RECT 9.750 1.785 9.920 2.545 ;
+        RECT 9.750 1.105 9.920 2.545 ;
         RECT 12.340 1.705 12.510 2.035 ;
         RECT 12.340 1.705 12.510 2.035 ;
         RECT 15.620 1.195 15.790 1.525 ;
@@ -258,38 +258,38 @@ MACRO fmx12t__cmp42_1
         RECT 17.690 1.195 17.860 1.525 ;
         RECT 17.690 1.195 17.860 2.635 ;
         RECT 3.365 1.195 3.535 1.525 ;
-        RECT 3.365 1.195 3.535 1.955 ;
+        RECT 3.365 1.195 3.535 1.615 ;
         RECT 22.570 1.195 22.740 1.525 ;
         RECT 22.570 1.105 22.740 1.525 ;
         RECT 13.550 1.195 13.720 1.525 ;
         RECT 13.550 0.765 13.720 1.525 ;
         RECT 9.060 2.215 9.230 2.545 ;
-        RECT 9.060 2.215 9.230 3.315 ;
+        RECT 9.060 2.215 9.230 2.975 ;
         RECT 18.380 2.215 18.550 2.545 ;
         RECT 18.380 2.215 18.550 3.315 ;
-        RECT 2.675 1.195 2.845 1.525 ;
-        RECT 2.675 1.105 2.845 1.525 ;
+        RECT 2.675 2.215 2.845 2.545 ;
+        RECT 2.675 2.215 2.845 2.975 ;
         RECT 19.070 1.195 19.240 1.525 ;
         RECT 19.070 0.425 19.240 1.525 ;
-        RECT 6.815 1.195 6.985 1.525 ;
-        RECT 6.815 1.105 6.985 1.525 ;
-        RECT 11.650 1.195 11.820 1.525 ;
-        RECT 11.650 1.105 11.820 1.525 ;
+        RECT 6.815 2.215 6.985 2.545 ;
+        RECT 6.815 2.215 6.985 2.975 ;
+        RECT 11.650 2.215 11.820 2.545 ;
+        RECT 11.650 2.215 11.820 2.635 ;
       LAYER met1 ;
         RECT 5.720 1.415 6.010 1.645 ;
         RECT 14.180 1.415 14.470 1.645 ;
         RECT 5.865 1.460 14.325 1.600 ;
-        RECT 3.650 2.435 3.940 2.665 ;
-        RECT 4.685 2.435 4.975 2.665 ;
-        RECT 5.375 2.435 5.665 2.665 ;
-        RECT 8.310 2.435 8.600 2.665 ;
-        RECT 10.380 2.435 10.670 2.665 ;
-        RECT 3.795 2.480 10.525 2.620 ;
-        RECT 4.685 1.755 4.975 1.985 ;
-        RECT 7.965 1.755 8.255 1.985 ;
-        RECT 9.690 1.755 9.980 1.985 ;
-        RECT 10.380 1.755 10.670 1.985 ;
-        RECT 4.830 1.800 10.525 1.940 ;
+        RECT 3.650 3.455 3.940 3.685 ;
+        RECT 4.685 3.455 4.975 3.685 ;
+        RECT 5.375 3.455 5.665 3.685 ;
+        RECT 8.310 3.455 8.600 3.685 ;
+        RECT 10.380 3.455 10.670 3.685 ;
+        RECT 3.795 3.500 10.525 3.640 ;
+        RECT 4.685 1.075 4.975 1.305 ;
+        RECT 7.965 1.075 8.255 1.305 ;
+        RECT 9.690 1.075 9.980 1.305 ;
+        RECT 10.380 1.075 10.670 1.305 ;
+        RECT 4.830 1.120 10.525 1.260 ;
         RECT 11.245 1.755 11.535 1.985 ;
         RECT 12.280 1.755 12.570 1.985 ;
         RECT 15.560 1.755 15.850 1.985 ;
@@ -301,9 +301,9 @@ MACRO fmx12t__cmp42_1
         RECT 16.940 2.435 17.230 2.665 ;
         RECT 17.630 2.435 17.920 2.665 ;
         RECT 12.770 2.480 17.775 2.620 ;
-        RECT 1.410 1.755 1.700 1.985 ;
-        RECT 3.305 1.755 3.595 1.985 ;
-        RECT 1.555 1.800 3.450 1.940 ;
+        RECT 1.410 1.415 1.700 1.645 ;
+        RECT 3.305 1.415 3.595 1.645 ;
+        RECT 1.555 1.460 3.450 1.600 ;
         RECT 15.905 1.075 16.195 1.305 ;
         RECT 22.510 1.075 22.800 1.305 ;
         RECT 16.050 1.120 22.655 1.260 ;
@@ -311,27 +311,27 @@ MACRO fmx12t__cmp42_1
         RECT 15.215 0.735 15.505 0.965 ;
         RECT 19.925 0.735 20.215 0.965 ;
         RECT 13.635 0.780 20.070 0.920 ;
-        RECT 9.000 3.115 9.290 3.345 ;
-        RECT 10.725 3.115 11.015 3.345 ;
-        RECT 14.525 3.115 14.815 3.345 ;
-        RECT 9.145 3.160 14.670 3.300 ;
+        RECT 9.000 2.775 9.290 3.005 ;
+        RECT 10.725 2.775 11.015 3.005 ;
+        RECT 14.525 2.775 14.815 3.005 ;
+        RECT 9.145 2.820 14.670 2.960 ;
         RECT 16.595 3.115 16.885 3.345 ;
         RECT 18.320 3.115 18.610 3.345 ;
         RECT 21.590 3.115 21.880 3.345 ;
         RECT 16.740 3.160 21.735 3.300 ;
-        RECT 0.115 1.075 0.405 1.305 ;
-        RECT 2.615 1.075 2.905 1.305 ;
-        RECT 4.340 1.075 4.630 1.305 ;
-        RECT 0.260 1.120 4.485 1.260 ;
+        RECT 0.115 2.775 0.405 3.005 ;
+        RECT 2.615 2.775 2.905 3.005 ;
+        RECT 4.340 2.775 4.630 3.005 ;
+        RECT 0.260 2.820 4.485 2.960 ;
         RECT 17.285 0.395 17.575 0.625 ;
         RECT 19.010 0.395 19.300 0.625 ;
         RECT 17.430 0.440 19.155 0.580 ;
-        RECT 5.030 1.075 5.320 1.305 ;
-        RECT 6.755 1.075 7.045 1.305 ;
-        RECT 5.175 1.120 6.900 1.260 ;
-        RECT 10.035 1.075 10.325 1.305 ;
-        RECT 11.590 1.075 11.880 1.305 ;
-        RECT 10.180 1.120 11.735 1.260 ;
+        RECT 5.030 2.775 5.320 3.005 ;
+        RECT 6.755 2.775 7.045 3.005 ;
+        RECT 5.175 2.820 6.900 2.960 ;
+        RECT 10.035 2.435 10.325 2.665 ;
+        RECT 11.590 2.435 11.880 2.665 ;
+        RECT 10.180 2.480 11.735 2.620 ;
   END
 END fmx12t__cmp42_1
 

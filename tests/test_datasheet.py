@@ -384,5 +384,5 @@ def test_three_state_page(project):
     assert row(page, "Worst disable time (ps)") == ["700.0", "1050.0"]
     arcs = [line for line in page.splitlines() if line.startswith("| its arc |")]
     assert arcs[0] == "| its arc | B fall to X rise (enable) | B fall to X rise (enable) |"
-    assert arcs[-1] == "| its arc | B rise to X 1 to Z (disable) | B rise to X 1 to Z (disable) |"
+    assert arcs[-1] == "| its arc | B rise, X 1 to off (disable) | B rise, X 1 to off (disable) |"
     assert "B fall to X rise (enable)" in page

@@ -1,6 +1,6 @@
 # The multiplier block
 
-The reference design is an 8x8 unsigned Wallace multiplier of 4:2 compressors, organised as in the compression unit thesis (Investigation of a Method to Identify Energy Efficient Organization of Compression Unit in Parallel Tree Multipliers, Chapter 3). `fulcrum/tree.py` builds the tree, `fulcrum/netlist.py` writes it as structural Verilog in three cell maps, and `make block` simulates every netlist with all operand pairs and routes the two `sky130_fd_sc_hd` blocks. The fmx12t block is not routed yet, because three of its support cells (`fa`, `ha` and `ebufn`) have functional models but no layout.
+The reference design is an 8x8 unsigned Wallace multiplier of 4:2 compressors, organised as in the compression unit thesis (Investigation of a Method to Identify Energy Efficient Organization of Compression Unit in Parallel Tree Multipliers, Chapter 3). `fulcrum/tree.py` builds the tree, `fulcrum/netlist.py` writes it as structural Verilog in three cell maps, and `make block` simulates every netlist with all operand pairs and routes the two `sky130_fd_sc_hd` blocks. The fmx12t block is not routed yet. Every cell of its map now has a layout and a Liberty, and the fmx12t platform of the flow is not built.
 
 ## Tree
 

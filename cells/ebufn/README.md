@@ -36,21 +36,13 @@ In ebufn_2 the second finger mirrors the first, and the input inverter shares it
 | `fmx12t__ebufn_1` | 7 | 3.22 | 13.138 |
 | `fmx12t__ebufn_2` | 8 | 3.68 | 15.014 |
 
-The characteriser does not time three-state arcs yet, so the delays below come from `cells/ebufn/delay.py`. It runs each extracted netlist at tt, 25 C and 1.8 V, with a straight input ramp of 50 ps between 20% and 80% and 5 fF on Z, and gives the delay from 50% to 50%. The A edges are taken with TE_B low. For the enable arcs Z is held at the opposite rail through a switch that opens 20 ps before TE_B starts to fall, with A high for a rising Z and A low for a falling one. The kit cells were extracted and measured in the same way.
+The slowest arc at a 50 ps input slew and 5 fF on Z is A rising to Z rising in ebufn_1 and A falling to Z falling in ebufn_2, from `python3 -m fulcrum.characterise --point 0.05 0.005 fmx12t__ebufn_1 fmx12t__ebufn_2` on the extracted netlists. The enable arcs (TE_B falling, Z leaving the opposite rail) are faster at that point, and `doc/characterisation.md` describes how the characteriser times them and the disable arcs.
 
-| Arc | `fmx12t__ebufn_1` | `sky130_fd_sc_hd__ebufn_1` | `fmx12t__ebufn_2` | `sky130_fd_sc_hd__ebufn_2` |
-| --- | --- | --- | --- | --- |
-| A rising to Z rising (ps) | 120.6 | 176.8 | 87.2 | 138.1 |
-| A falling to Z falling (ps) | 96.2 | 148.1 | 91.0 | 155.3 |
-| TE_B falling to Z rising, A high (ps) | 100.4 | 150.6 | 71.5 | 104.9 |
-| TE_B falling to Z falling, A low (ps) | 97.9 | 119.5 | 79.1 | 118.6 |
-| Worst arc (ps) | 120.6 | 176.8 | 91.0 | 155.3 |
+| Cell | tt_025C_1v80 (ps) | ss_100C_1v60 (ps) |
+| --- | --- | --- |
+| `fmx12t__ebufn_1` | 120.6 | 167.2 |
+| `fmx12t__ebufn_2` | 91.0 | 124.5 |
 
-The worst arc of ebufn_1 over that of the kit's ebufn_1 is 0.68, and for the drive-2 pair the ratio is 0.59. These figures were made at 62dd225 with a sign-off configuration that lists both cells:
+These come from the layouts as drawn at 62dd225. Before the characteriser timed three-state arcs, a deck of our own ran the same extracted netlists and the kit's `ebufn_1` and `ebufn_2` at tt with Z held at the opposite rail through a switch that opened 20 ps before each enable edge. It gave 120.6 ps and 91.0 ps for the two cells, the same as the characteriser, and 176.8 ps and 155.3 ps for the kit cells. That deck is not kept, and `doc/comparison.md` sets both cells beside the kit's with the comparison's own runs.
 
-    python3 cells/ebufn/layout.py
-    signoff extract CONFIG fmx12t__ebufn_1 fmx12t__ebufn_2
-    signoff extract CONFIG sky130_fd_sc_hd__ebufn_1 sky130_fd_sc_hd__ebufn_2 --out build/kit
-    python3 cells/ebufn/delay.py build/extracted/fmx12t__ebufn_1.spice build/extracted/sky130_fd_sc_hd__ebufn_1.spice build/extracted/fmx12t__ebufn_2.spice build/extracted/sky130_fd_sc_hd__ebufn_2.spice
-
-The time from TE_B rising to a floating Z is not measured yet.
+A floating Z is pushed past the rail when A moves, through the gate-to-drain capacitance of the data devices. In that deck, with 5 fF on Z at tt, Z reached 2.05 V in ebufn_1 and 2.16 V in ebufn_2 against 1.96 V and 1.93 V in the kit cells. A bus of several buffers adds the other drivers' capacitance and holds the step smaller.

@@ -14,9 +14,9 @@ The circuit and the reason for each device size are in the [cell's notes](../../
 | Pin | Direction | Function | Capacitance at tt_025C_1v80 (fF) | Capacitance at ss_100C_1v60 (fF) |
 | --- | --- | --- | --- | --- |
 | CIN | input |  | 3.03 | 2.99 |
-| X1 | input |  | 5.40 | 5.20 |
-| X2 | input |  | 3.00 | 2.96 |
-| X3 | input |  | 6.19 | 6.16 |
+| X1 | input |  | 4.89 | 4.82 |
+| X2 | input |  | 2.99 | 2.95 |
+| X3 | input |  | 6.23 | 6.32 |
 | X4 | input |  | 3.00 | 2.95 |
 | SUM | output | `X1^X2^X3^X4^CIN` |  |  |
 | CARRY | output | `((X1^X2^X3^X4)&CIN) \| (!(X1^X2^X3^X4)&X4)` |  |  |
@@ -36,11 +36,11 @@ Every figure below is taken at 50 ps input slew and 5 fF load. That point lies b
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 |
 | --- | --- | --- |
-| Worst delay (ps) | 485.5 | 749.4 |
+| Worst delay (ps) | 490.4 | 747.0 |
 | its arc | X2 fall to SUM rise when !CIN&!X1&!X3&X4 \| !CIN&!X1&X3&!X4 \| !CIN&X1&!X3&!X4 \| !CIN&X1&X3&X4 \| CIN&!X1&!X3&!X4 \| CIN&!X1&X3&X4 \| CIN&X1&!X3&X4 \| CIN&X1&X3&!X4 | X4 fall to SUM rise when !CIN&!X1&!X2&X3 \| !CIN&!X1&X2&!X3 \| !CIN&X1&!X2&!X3 \| !CIN&X1&X2&X3 \| CIN&!X1&!X2&!X3 \| CIN&!X1&X2&X3 \| CIN&X1&!X2&X3 \| CIN&X1&X2&!X3 |
-| Worst output slew, 20% to 80% (ps) | 59.5 | 129.8 |
-| its arc | X3 rise to COUT rise | X2 fall to COUT fall |
-| Worst internal energy (pJ) | 0.1544 | 0.1240 |
+| Worst output slew, 20% to 80% (ps) | 64.2 | 89.8 |
+| its arc | X1 rise to COUT rise | X1 rise to COUT rise |
+| Worst internal energy (pJ) | 0.1559 | 0.1247 |
 | its arc | X2 rise to SUM rise when !CIN&!X1&!X3&!X4 \| !CIN&!X1&X3&X4 \| !CIN&X1&!X3&X4 \| !CIN&X1&X3&!X4 \| CIN&!X1&!X3&X4 \| CIN&!X1&X3&!X4 \| CIN&X1&!X3&!X4 \| CIN&X1&X3&X4 | X2 rise to SUM rise when !CIN&!X1&!X3&!X4 \| !CIN&!X1&X3&X4 \| !CIN&X1&!X3&X4 \| !CIN&X1&X3&!X4 \| CIN&!X1&!X3&X4 \| CIN&!X1&X3&!X4 \| CIN&X1&!X3&!X4 \| CIN&X1&X3&X4 |
 
 ![Worst delay against load](fmx12t__cmp42_1_delay.svg)
