@@ -18,7 +18,7 @@ A three-state buffer's delay covers its data arc and its enable arcs, in which t
 
 Our runs of the hd `mux2_1` read somewhat slower than the kit's own tt tables at their nearest grid point (`tests/test_compare.py` holds every arc within 20%), so ratios taken from the kit's Liberty rather than from the same deck would be somewhat higher.
 
-Figures from `make compare` at 7e096c5-dirty on 2026-12-20.
+Figures from `make compare` at cf16bc5 on 2026-12-20.
 
 ## tt_025C_1v80
 
