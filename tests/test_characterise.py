@@ -627,3 +627,14 @@ def test_disable_time_against_ngspice_measure(tmp_path, model_file, level, edge)
     text = char.simulate(tmp_path / "meas", "\n".join(lines), lambda number: "meas")
     measured = float(re.search(r"^fulcrum cut (\S+)$", text, re.M).group(1)) * 1e9
     assert table == pytest.approx(measured, rel=0.02)
+
+
+def test_full_adder_tables_take_every_side_state_everywhere():
+    # each SUM arc is split by B ^ CIN into two arcs of two states, and COUT's arc from A holds where B and CIN
+    # differ; with four states or fewer, every state runs at every grid point and the slowest one is kept
+    cell = char.description("fmx12t__fa_1")
+    arcs = [arc for arc in cell["arcs"] if arc["pin"] == "A"]
+    assert sorted((arc["output"], arc["sense"], len(arc["states"]), bool(arc["when"])) for arc in arcs) == [
+        ("COUT", "positive_unate", 2, False), ("SUM", "negative_unate", 2, True), ("SUM", "positive_unate", 2, True)]
+    piece = char.Piece(cell, TT, "A", "unused.spice", "unused")
+    assert len(piece.first) == 4 * len(char.SLEWS) * len(char.LOADS) and not piece.sampled

@@ -60,7 +60,7 @@ The two inverters in series for hn and for p cost about 115 ps. A later drive ca
 
 ## Layout
 
-The layout script describes six strips of shared diffusion, left to right, and `fulcrum/strips.py` draws them on the template. Every contact that is not a rail joins its NMOS and PMOS contacts with an li1 line across the cell, 0.345 um from the gates beside it, so that a met1 track at any height can land on it. A transmission-gate pair has its first select net cross from one gate's NMOS to the other gate's PMOS in poly at y = 1.87 um, and its second select net is contacted on both gates. Each net between columns then takes one horizontal met1 track, and a search picks the tracks so that no two nets come within m1.2 or ct.2 of each other. The inputs sit on their gates and the outputs on their li1 lines, each on a vertical routing track, and a router's landing on any pin clears every other net's met1 by at least m1.2 with either via, the usual `L1M1_PR` or the tall `L1M1_PR_M` (`tests/test_layout.py`). The track search keeps room for both landings on every pin and keeps pins off the tracks next to the rails. Before it did, X3 and COUT took tracks where the tall landing came 0.125 um from other met1.
+The layout script describes six strips of shared diffusion, left to right, and `fulcrum/strips.py` draws them on the template. Every contact that is not a rail joins its NMOS and PMOS contacts with an li1 line across the cell, 0.345 um from the gates beside it, so that a met1 track at any height can land on it. A transmission-gate pair has its first select net cross from one gate's NMOS to the other gate's PMOS in poly at y = 1.87 um, and its second select net is contacted on both gates. Each net between columns then takes one horizontal met1 track, and a search picks the tracks so that no two nets come within m1.2 or ct.2 of each other. The inputs sit on their gates and the outputs on their li1 lines, each on a vertical routing track, and a router's landing on any pin clears every other net's met1 by at least m1.2 with either via, the usual `L1M1_PR` or the tall `L1M1_PR_M` (`tests/test_layout.py`). The track search keeps room for both landings on every pin and keeps pins off the tracks next to the rails. Before it did, X3 and COUT took tracks where the tall landing came 0.125 um from other met1. Moving them changed the worst tt delay at 50 ps and 5 fF from 485.9 ps to 490.8 ps (X2 falling to SUM rising), from `make compare` at 4ef7d7d and at cf16bc5.
 
 The cell is 51 sites (23.46 um) wide, within the 24 um that keeps it placeable between taps. It holds 54 devices.
 

@@ -60,7 +60,7 @@ The delays are the slowest arc at a 50 ps input slew and a 5 fF load, from `pyth
 | `fmx12t__fa_2` | 331.1 | 499.3 | B fall to COUT fall |
 | `sky130_fd_sc_hd__fa_1` | 609.0 | 1056.3 | A fall to SUM rise |
 
-The ratio of fa_1 to the kit cell is 0.52 at tt and 0.45 at ss. At 5 fF the second finger of fa_2 only loads sn and con, so fa_2 is slower there. It overtakes fa_1 at heavier loads, for example 401.3 ps against 466.6 ps at 40 fF and tt from the same command with `--point 0.05 0.04`. The full Liberty run at both corners (`python3 -m fulcrum.characterise fmx12t__fa_1 fmx12t__fa_2`) finished every edge within the default window, so the cells need no `settle_ns`.
+The ratio of fa_1 to the kit cell is 0.52 at tt and 0.45 at ss. At 5 fF the second finger of fa_2 only loads sn and con, so fa_2 is slower there. It overtakes fa_1 at heavier loads, for example 401.3 ps against 466.6 ps at 40 fF and tt from the same command with `--point 0.05 0.04`. `doc/comparison.md` (`make compare` at cf16bc5) gives the same figures with the comparison's own runs, and the `kit_fa` bench of the sign-off run reads the ratio of 0.520 at tt and 0.451 at ss. The energy per transition is about twice the kit's (2.04 times at tt), which misses the specification's stretch row. The full Liberty run at both corners (`python3 -m fulcrum.characterise fmx12t__fa_1 fmx12t__fa_2`) finished every edge within the default window, so the cells need no `settle_ns`.
 
 ## Critical path
 

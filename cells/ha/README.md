@@ -88,4 +88,4 @@ The delays are the slowest arc at a 50 ps input slew (20% to 80%), from `python3
 | `fmx12t__ha_1` | ss_100C_1v60 | 50 | 505.0 | 474.4 | B fall to SUM rise when A |
 | `fmx12t__ha_2` | ss_100C_1v60 | 50 | 394.5 | 147.9 | A fall to COUT fall |
 
-Note that ha_2 is slower than ha_1 at 5 fF. Its output fingers double the load on cn and sn, and that only pays off at larger loads (at 20 fF the two are level at tt). The input capacitances are 8.41 fF on A and 6.13 fF on B for both drives, from the Liberty of `python3 -m fulcrum.characterise fmx12t__ha_1 fmx12t__ha_2 --corner tt_025C_1v80 -j 2` at aa0df7f.
+Note that ha_2 is slower than ha_1 at 5 fF. Its output fingers double the load on cn and sn, and that only pays off at larger loads (at 20 fF the two are level at tt). The input capacitances are 8.41 fF on A and 6.13 fF on B for both drives, from the Liberty of `python3 -m fulcrum.characterise fmx12t__ha_1 fmx12t__ha_2 --corner tt_025C_1v80 -j 2` at aa0df7f. `doc/comparison.md` (`make compare` at cf16bc5) sets both drives beside the kit's `ha_1` and `ha_2` with the same deck. The worst delay is 0.581 and 0.617 times the kit's at tt, and the input capacitance is about 2.6 times the kit's on A and twice on B.
