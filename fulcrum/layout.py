@@ -172,6 +172,40 @@ class Cell:
             bottom, top = min(bottom, reach), max(top, reach)
         return self.vli(x, bottom, top, net)
 
+    def stack(self, kind, left, right, gates, width, beside=None):
+        """One diffusion strip under a series stack, contacted at its two ends only.
+
+        Where it meets a narrower strip at the left contact, it is held poly.4 away from that strip's gate (beside)."""
+        reach, half = self.edge(), self.t.gate_length / 2
+        x1, x2 = left - reach, right + reach
+        if beside is not None:
+            x1 = max(x1, beside + half + self.r["poly.4"])
+        if x2 > self.width - self.r["difftap.3"] / 2 + 1e-9:
+            raise LayoutError(f"{self.name}: diffusion to {x2} comes within difftap.3/2 of the cell's side")
+        if min(gates[0] - half - x1, x2 - gates[-1] - half) < self.r["poly.7"] - 1e-9:
+            raise LayoutError(f"{self.name}: an end gate of the stack has less than poly.7 of diffusion beside it")
+        low, high = self.span(kind, width)
+        return self.box("diff", x1, low, x2, high)
+
+    def contact_within(self, kind, x, width, net, floor=None, ceiling=None):
+        """A diffusion contact like contact(), with its li1 kept between floor and ceiling so that a route can pass."""
+        r = self.r
+        size, space, end, cover = r["licon.1"], r["licon.2"], r["licon.5c"], r["li.5"]
+        low, high = self.span(kind, width)
+        if floor is not None:
+            low = max(low, floor + cover - end)
+        if ceiling is not None:
+            high = min(high, ceiling - cover + end)
+        count = math.floor((high - low - 2 * end + space) / (size + space) + 1e-9)
+        if count < 1:
+            raise LayoutError(f"{self.name}: no room for a contact at x = {x} between {floor} and {ceiling}")
+        column = count * size + (count - 1) * space
+        start = r.snap(low + (high - low - column) / 2)
+        for n in range(count):
+            y = start + n * (size + space)
+            self.box("licon", x - size / 2, y, x + size / 2, y + size, net)
+        return self.vli(x, start - cover, start + column + cover, net)
+
     def column(self, x, widths, net):
         """Contacts at x over both diffusions: to both rails for net "rail", else joined in li1 across the middle."""
         if net == "rail":

@@ -180,3 +180,26 @@ def test_least_spacings_from_the_rules():
     # licon.1 / 2 + licon.11 + half the gate, and difftap.3 / 2 + licon.1 / 2 + licon.5a
     assert cell.near == 0.215
     assert cell.first == 0.26
+
+
+def test_stack_needs_poly_7_beside_its_end_gates():
+    cell = Cell("fmx12t__stack_1", 6)
+    reach, half = cell.edge(), cell.t.gate_length / 2
+    left = 0.5
+    # the first gate as close to the left contact as poly.7 allows, then 0.005 um closer
+    gate = left - reach + half + cell.r["poly.7"]
+    cell.stack("n", left, left + 0.75, [gate, left + 0.5], 0.84)
+    with pytest.raises(LayoutError, match="poly.7"):
+        cell.stack("n", left, left + 0.75, [gate - 0.005, left + 0.5], 0.84)
+    # a narrower strip's gate beside the left contact pulls the diffusion in by poly.4
+    box = cell.stack("n", left, left + 1.2, [left + 0.4, left + 0.8], 0.84, beside=left - 0.2)
+    assert box[0] == pytest.approx(left - 0.2 + half + cell.r["poly.4"]) and box[0] > left - reach
+
+
+def test_contact_within_keeps_its_li1_between_floor_and_ceiling():
+    cell = Cell("fmx12t__contact_1", 4)
+    low, high = cell.span("n", 0.84)
+    line = cell.contact_within("n", 0.5, 0.84, "Y", floor=low + 0.2)
+    assert line[1] >= low + 0.2 - 1e-9
+    with pytest.raises(LayoutError, match="no room for a contact"):
+        cell.contact_within("n", 0.5, 0.84, "Y", floor=high - 0.1)

@@ -1,9 +1,8 @@
 """Layouts of fmx12t__ebufn_1 and fmx12t__ebufn_2."""
 
-import math
 from pathlib import Path
 
-from fulcrum.layout import Cell, LayoutError
+from fulcrum.layout import Cell
 from fulcrum.strips import GATE_SPACING, STRIP_GAP
 
 HERE = Path(__file__).resolve().parent
@@ -13,36 +12,6 @@ W_STACK = (0.84, 1.14)
 
 # fingers of the clocked inverter, sites, and the widths of the input and enable inverters
 SIZES = ((1, 7, (0.55, 0.84), (0.42, 0.42)), (2, 8, (0.84, 1.14), (0.42, 0.84)))
-
-
-def stack(cell, kind, left, right, gates, width):
-    """One diffusion strip under a series stack, contacted at its two ends only."""
-    reach, half = cell.edge(), cell.t.gate_length / 2
-    x1, x2 = left - reach, right + reach
-    if min(gates[0] - half - x1, x2 - gates[-1] - half) < cell.r["poly.7"] - 1e-9:
-        raise LayoutError(f"{cell.name}: an end gate of the stack has less than poly.7 of diffusion beside it")
-    low, high = cell.span(kind, width)
-    return cell.box("diff", x1, low, x2, high)
-
-
-def contact_between(cell, kind, x, width, net, floor=None, ceiling=None):
-    """A diffusion contact like Cell.contact, with its li1 kept between floor and ceiling so that a route can pass."""
-    r = cell.r
-    size, space, end, cover = r["licon.1"], r["licon.2"], r["licon.5c"], r["li.5"]
-    low, high = cell.span(kind, width)
-    if floor is not None:
-        low = max(low, floor + cover - end)
-    if ceiling is not None:
-        high = min(high, ceiling - cover + end)
-    count = math.floor((high - low - 2 * end + space) / (size + space) + 1e-9)
-    if count < 1:
-        raise LayoutError(f"{cell.name}: no room for a contact at x = {x} between {floor} and {ceiling}")
-    column = count * size + (count - 1) * space
-    start = r.snap(low + (high - low - column) / 2)
-    for n in range(count):
-        y = start + n * (size + space)
-        cell.box("licon", x - size / 2, y, x + size / 2, y + size, net)
-    return cell.vli(x, start - cover, start + column + cover, net)
 
 
 def draw(fingers, sites, w_input, w_enable):
@@ -87,7 +56,7 @@ def draw(fingers, sites, w_input, w_enable):
     # diffusion
     for k, kind in enumerate("np"):
         cell.diffusion(kind, [c_te, c_rail0], [g_tb], [w_enable[k]])
-        stack(cell, kind, c_rail0, stack_end, stack_gates, W_STACK[k])
+        cell.stack(kind, c_rail0, stack_end, stack_gates, W_STACK[k])
         cell.diffusion(kind, input_contacts, [input_gate], [w_input[k]])
 
     # source and drain contacts
@@ -102,8 +71,8 @@ def draw(fingers, sites, w_input, w_enable):
         channel = t.rail_li1 / 2 + r["li.3"] + half_li
         y_low, y_high = channel, h - channel
         clear = half_li + r["li.3"]
-        n_z = contact_between(cell, "n", c_z, W_STACK[0], "Z", floor=y_low + clear)
-        p_z = contact_between(cell, "p", c_z, W_STACK[1], "Z", ceiling=y_high - clear)
+        n_z = cell.contact_within("n", c_z, W_STACK[0], "Z", floor=y_low + clear)
+        p_z = cell.contact_within("p", c_z, W_STACK[1], "Z", ceiling=y_high - clear)
         cell.vli(c_z, n_z[1], p_z[3], "Z")
 
     # gates

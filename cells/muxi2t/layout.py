@@ -1,9 +1,8 @@
 """Layout of fmx12t__muxi2t_1."""
 
-import math
 from pathlib import Path
 
-from fulcrum.layout import Cell, LayoutError
+from fulcrum.layout import Cell
 
 NAME = "fmx12t__muxi2t_1"
 HERE = Path(__file__).resolve().parent
@@ -11,41 +10,6 @@ HERE = Path(__file__).resolve().parent
 # widths, um
 W_SEL = (0.64, 0.84)
 W_BRANCH = (0.84, 1.14)
-
-
-def stack(cell, kind, left, right, gates, width, beside):
-    """One diffusion strip under a series stack, contacted at its two ends only.
-
-    Where it meets a narrower strip at the left contact, it is held poly.4 away from that strip's gate (beside)."""
-    reach, half = cell.edge(), cell.t.gate_length / 2
-    x1 = max(left - reach, beside + half + cell.r["poly.4"])
-    x2 = right + reach
-    if x2 > cell.width - cell.r["difftap.3"] / 2 + 1e-9:
-        raise LayoutError(f"{cell.name}: diffusion to {x2} comes within difftap.3/2 of the cell's side")
-    if min(gates[0] - half - x1, x2 - gates[-1] - half) < cell.r["poly.7"] - 1e-9:
-        raise LayoutError(f"{cell.name}: an end gate of the stack has less than poly.7 of diffusion beside it")
-    low, high = cell.span(kind, width)
-    return cell.box("diff", x1, low, x2, high)
-
-
-def contact_between(cell, kind, x, width, net, floor=None, ceiling=None):
-    """A diffusion contact like Cell.contact, with its li1 kept between floor and ceiling so that a route can pass."""
-    r = cell.r
-    size, space, end, cover = r["licon.1"], r["licon.2"], r["licon.5c"], r["li.5"]
-    low, high = cell.span(kind, width)
-    if floor is not None:
-        low = max(low, floor + cover - end)
-    if ceiling is not None:
-        high = min(high, ceiling - cover + end)
-    count = math.floor((high - low - 2 * end + space) / (size + space) + 1e-9)
-    if count < 1:
-        raise LayoutError(f"{cell.name}: no room for a contact at x = {x} between {floor} and {ceiling}")
-    column = count * size + (count - 1) * space
-    start = r.snap(low + (high - low - column) / 2)
-    for n in range(count):
-        y = start + n * (size + space)
-        cell.box("licon", x - size / 2, y, x + size / 2, y + size, net)
-    return cell.vli(x, start - cover, start + column + cover, net)
 
 
 def draw():
@@ -69,7 +33,7 @@ def draw():
     # diffusion
     for kind, k in (("n", 0), ("p", 1)):
         cell.diffusion(kind, [c_sb, c_rail0], [g_s], [W_SEL[k]])
-        stack(cell, kind, c_rail0, c_rail1, [g_e0, g_a0, g_a1, g_e1], W_BRANCH[k], beside=g_s)
+        cell.stack(kind, c_rail0, c_rail1, [g_e0, g_a0, g_a1, g_e1], W_BRANCH[k], beside=g_s)
 
     # S and sb cross Y in two li1 channels, one between the NMOS contacts and VGND, one between the PMOS
     # contacts and VPWR. The Y contacts are cut short to clear them, which leaves the NMOS one a single licon.
@@ -84,8 +48,8 @@ def draw():
     for x, n_width, p_width in ((c_rail0, W_SEL[0], W_SEL[1]), (c_rail1, W_BRANCH[0], W_BRANCH[1])):
         cell.contact("n", x, n_width, "VGND", reach=0.0)
         cell.contact("p", x, p_width, "VPWR", reach=h)
-    n_y = contact_between(cell, "n", c_y, W_BRANCH[0], "Y", floor=y_low + clear)
-    p_y = contact_between(cell, "p", c_y, W_BRANCH[1], "Y", ceiling=y_high - clear)
+    n_y = cell.contact_within("n", c_y, W_BRANCH[0], "Y", floor=y_low + clear)
+    p_y = cell.contact_within("p", c_y, W_BRANCH[1], "Y", ceiling=y_high - clear)
     cell.vli(c_y, n_y[1], p_y[3], "Y")
 
     # gates
