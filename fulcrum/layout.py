@@ -206,6 +206,17 @@ class Cell:
             self.box("licon", x - size / 2, y, x + size / 2, y + size, net)
         return self.vli(x, start - cover, start + column + cover, net)
 
+    def channel(self, net, row, channel, first, second, end, pad):
+        """li1 from a pad row along the first column to a channel, past the columns between, and back along the
+        second column to a pad that reaches end, pad above or below the row on the channel's side."""
+        half = self.r["li.1"] / 2
+        low, high = sorted((row, channel))
+        for x in (first, second):
+            self.vli(x, low - half, high + half, net)
+        self.hli(channel, first - half, second + half, net)
+        bottom, top = (row - pad, row + half) if channel < row else (row - half, row + pad)
+        return self.li(second - half, bottom, end, top, net)
+
     def column(self, x, widths, net):
         """Contacts at x over both diffusions: to both rails for net "rail", else joined in li1 across the middle."""
         if net == "rail":

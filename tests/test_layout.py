@@ -203,3 +203,15 @@ def test_contact_within_keeps_its_li1_between_floor_and_ceiling():
     assert line[1] >= low + 0.2 - 1e-9
     with pytest.raises(LayoutError, match="no room for a contact"):
         cell.contact_within("n", 0.5, 0.84, "Y", floor=high - 0.1)
+
+
+@pytest.mark.parametrize("channel", [0.4, 3.6])
+def test_channel_pads_reach_toward_the_channel(channel):
+    cell = Cell("fmx12t__channel_1", 6)
+    half, row, pad = cell.r["li.1"] / 2, 2.04, 0.2
+    end = cell.channel("S", row, channel, 0.5, 1.5, 2.0, pad)
+    assert end == ((1.5 - half, row - pad, 2.0, row + half) if channel < row else (1.5 - half, row - half, 2.0, row + pad))
+    lines = [box for layer, box, net in cell.shapes if layer == "li1" and net == "S"]
+    along = [box for box in lines if box[1] == pytest.approx(channel - half) and box[3] == pytest.approx(channel + half)]
+    assert len(along) == 1 and along[0][0] == pytest.approx(0.5 - half) and along[0][2] == pytest.approx(1.5 + half)
+    assert len(lines) == 4

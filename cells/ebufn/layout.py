@@ -122,16 +122,10 @@ def draw(fingers, sites, w_input, w_enable):
         cell.poly_contact(g_e1, row3, "TE_B", shift=shift)
 
         cell.li(g_e0, row1 - pad_li, node_0 + half_li, row1 + half_li, "te")
-        cell.vli(node_0, y_low - half_li, row1 + half_li, "te")
-        cell.hli(y_low, node_0 - half_li, node_1 + half_li, "te")
-        cell.vli(node_1, y_low - half_li, row1 + half_li, "te")
-        cell.li(node_1 - half_li, row1 - pad_li, g_e1 + shift, row1 + half_li, "te")
+        cell.channel("te", row1, y_low, node_0, node_1, g_e1 + shift, pad_li)
 
         cell.hli(row3, g_tb, node_0 + half_li, "TE_B")
-        cell.vli(node_0, row3 - half_li, y_high + half_li, "TE_B")
-        cell.hli(y_high, node_0 - half_li, node_1 + half_li, "TE_B")
-        cell.vli(node_1, row3 - half_li, y_high + half_li, "TE_B")
-        cell.li(node_1 - half_li, row3 - half_li, g_e1 + shift, row3 + pad_li, "TE_B")
+        cell.channel("TE_B", row3, y_high, node_0, node_1, g_e1 + shift, pad_li)
 
     # A
     pin_a = (t.x_track(6), t.y_track(3))

@@ -87,17 +87,11 @@ def draw():
     # S: row 1, down the n0 column, under Y and up the n1 column. The last piece of each route is as tall as
     # the E1 pad, because a thinner one leaves a li.3 notch between the pad and the column.
     cell.hli(row1, g_s, node_0 + half_li, "S")
-    cell.vli(node_0, y_low - half_li, row1 + half_li, "S")
-    cell.hli(y_low, node_0 - half_li, node_1 + half_li, "S")
-    cell.vli(node_1, y_low - half_li, row1 + half_li, "S")
-    cell.li(node_1 - half_li, row1 - pad_li, g_e1 + shift_1, row1 + half_li, "S")
+    cell.channel("S", row1, y_low, node_0, node_1, g_e1 + shift_1, pad_li)
 
     # sb: row 3, up the p0 column, over Y and down the p1 column
     cell.hli(row3, c_sb, node_0 + half_li, "sb")
-    cell.vli(node_0, row3 - half_li, y_high + half_li, "sb")
-    cell.hli(y_high, node_0 - half_li, node_1 + half_li, "sb")
-    cell.vli(node_1, row3 - half_li, y_high + half_li, "sb")
-    cell.li(node_1 - half_li, row3 - half_li, g_e1 + shift_1, row3 + pad_li, "sb")
+    cell.channel("sb", row3, y_high, node_0, node_1, g_e1 + shift_1, pad_li)
 
     # pins
     pin_a1 = t.x_track(5)
