@@ -53,7 +53,7 @@ A three-state cell names the condition under which each output floats, for examp
 | `three_state_enable`, negative unate | fall | Z is held through a 1 ohm switch at the rail opposite A until 1 ps before the edge starts, then released. The delay and slew are those of Z leaving that rail, so `cell_rise` comes from A high and `cell_fall` from A low. The signoff arcs check also starts an enabled output at the other rail. |
 | `three_state_disable`, positive unate | rise | Z is held at mid-rail through the same switch for the whole run. The delay runs from TE_B's 50% crossing until the current that the driver gives into Z falls to a tenth of its value before the edge. `cell_rise` (0 to Z) comes from A low and `cell_fall` (1 to Z) from A high. The transitions are scalar zeros, as in the kit's libraries, and the arc has no internal energy. |
 
-A test times the disable of the buffer schematic a second way, with Z held by an ideal source and ngspice's own `.meas` on the driver's current. At tt, 50 ps and 5 fF it gives 35.38 ps (0 to Z) and 39.23 ps (1 to Z) against the characteriser's 35.36 ps and 39.22 ps. The disable time can come out negative at slow input slews, because the enable device facing the pin turns off before TE_B reaches 50%. The kit's own tables for `ebufn_1` show the same. The capacitance of Z is measured with the driver off (TE_B high). A source ramps Z from rail to rail in 0.1 ns in each input state where Z floats, and the charge that it delivers over the swing gives `rise_capacitance` and `fall_capacitance`, averaged over those states. Two tests check it on a schematic of the buffer with drain areas (`tests/cases/char/ebufn.spice`). Adding 20 fF to Z adds 20 fF to the figure within 1%, and the figure lies within 25% of a second simulation, the small-signal capacitance of Z at mid-rail from an AC run. At tt the charge gives 2.65 fF and the AC run 3.08 fF (the mean of A low and A high), 14% apart, from the runs of those two tests. The specify block takes the enable arc's delays for the path from TE_B, and the disable arc has no path of its own.
+A test times the disable of the buffer schematic a second way, with Z held by an ideal source and ngspice's own `.meas` on the driver's current. At tt, 50 ps and 5 fF it gives 35.38 ps (0 to Z) and 39.23 ps (1 to Z) against the characteriser's 35.36 ps and 39.22 ps. The disable time can come out negative at slow input slews, because the enable device facing the pin turns off before TE_B reaches 50%. The kit's own tables for `ebufn_1` show the same. The capacitance of Z is measured with the driver off (TE_B high). A source ramps Z from rail to rail in 0.1 ns in each input state where Z floats, and the charge that it delivers over the swing gives `rise_capacitance` and `fall_capacitance`, averaged over those states. Two tests check it on a schematic of the buffer with drain areas (`tests/cases/char/ebufn.spice`). Adding 20 fF to Z adds 20 fF to the figure within 1%, and the figure lies within 25% of a second simulation, the small-signal capacitance of Z at mid-rail from an AC run. At tt the charge gives 2.65 fF and the AC run 3.08 fF (the mean of A low and A high), 14% apart, from the runs of those two tests. The same two methods on the extracted netlists at cf16bc5 give 2.83 fF against 3.17 fF for `fmx12t__ebufn_1` and 4.72 fF against 5.40 fF for `fmx12t__ebufn_2` (11% and 13% apart), with the decks of the second test pointed at `build/extracted/`. The small-signal figure is the higher in every case. One likely part of the gap is the inner node of the stack that the conducting data device joins to Z, which follows Z only part of the way over a full swing, but that was not measured. The specify block takes the enable arc's delays for the path from TE_B, and the disable arc has no path of its own.
 
 ## One point
 
