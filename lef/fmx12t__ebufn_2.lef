@@ -29,8 +29,8 @@ MACRO fmx12t__ebufn_2
         RECT 2.470 2.215 2.640 2.545 ;
         RECT 0.605 2.295 1.390 2.465 ;
         RECT 1.220 2.295 1.390 3.825 ;
-        RECT 1.220 3.655 2.340 3.825 ;
         RECT 2.170 2.295 2.340 3.825 ;
+        RECT 1.220 3.655 2.340 3.825 ;
         RECT 2.170 2.295 2.555 2.545 ;
     END
   END TE_B
@@ -102,8 +102,8 @@ MACRO fmx12t__ebufn_2
         RECT 2.470 1.195 2.640 1.525 ;
         RECT 1.095 1.195 1.390 1.445 ;
         RECT 1.220 0.255 1.390 1.445 ;
-        RECT 1.220 0.255 2.340 0.425 ;
         RECT 2.170 0.255 2.340 1.445 ;
+        RECT 1.220 0.255 2.340 0.425 ;
         RECT 2.170 1.195 2.555 1.445 ;
   END
 END fmx12t__ebufn_2

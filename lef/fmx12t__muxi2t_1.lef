@@ -36,8 +36,8 @@ MACRO fmx12t__muxi2t_1
         RECT 2.690 1.195 2.860 1.525 ;
         RECT 0.690 1.275 1.485 1.445 ;
         RECT 1.315 0.255 1.485 1.445 ;
-        RECT 1.315 0.255 2.560 0.425 ;
         RECT 2.390 0.255 2.560 1.445 ;
+        RECT 1.315 0.255 2.560 0.425 ;
         RECT 2.390 1.195 2.775 1.445 ;
     END
   END S
@@ -103,8 +103,8 @@ MACRO fmx12t__muxi2t_1
         RECT 2.690 2.215 2.860 2.545 ;
         RECT 0.345 2.295 1.485 2.465 ;
         RECT 1.315 2.295 1.485 3.825 ;
-        RECT 1.315 3.655 2.560 3.825 ;
         RECT 2.390 2.295 2.560 3.825 ;
+        RECT 1.315 3.655 2.560 3.825 ;
         RECT 2.390 2.295 2.775 2.545 ;
   END
 END fmx12t__muxi2t_1
