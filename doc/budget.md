@@ -4,15 +4,15 @@ CI must finish within 60 minutes on a machine that may have only two cores, so e
 
 | Step | Budget (CPU min) | Measured |
 | --- | --- | --- |
-| installs and tool checks | 3 | 2.3 s wall |
-| layouts, LEF, extraction of own and kit cells | 4 | about 30 s wall (the core step less `make lib`) at 3e0a681, with 24 kit cells |
-| characterisation, all cells, two corners | 35 | 804 s wall at 3e0a681 for the five central cells and the seven first support cells; about 37 CPU min projected for the library |
+| installs and tool checks | 3 | 2.0 s wall at ec20dea |
+| layouts, LEF, extraction of own and kit cells | 4 | about 50 s wall (the core step less `make lib`) at ec20dea, with 34 kit cells |
+| characterisation, all cells, two corners | 35 | 1,507 s wall at ec20dea for the five central cells and the thirteen support cells with logic, about 50 CPU min on a host 1.5 times slower than that of the projection |
 | Verilog, datasheets | 2 | under 1 s each |
-| three routed blocks | 15 | 113 s wall for `make block` at 3e0a681, about 4 CPU min, for the two hd blocks; the fmx12t block is not built |
+| three routed blocks | 15 | 196 s wall for `make block` at ec20dea, about 6 CPU min, for the two hd blocks; the fmx12t block is not built |
 | block checks and path simulations | 5 | about 10 s wall of exhaustive runs within `make block`; no path simulation yet |
-| unit tests | 3 | 76 s wall at 3e0a681 |
-| sign-off run, with the kit benches and the faults | 23 | 337 s wall at 3e0a681, with five faults |
-| total | 90 | 1,501 s wall for `make check` at 3e0a681, with 142 s for `make compare` |
+| unit tests | 3 | 110 s wall at ec20dea |
+| sign-off run, with the kit benches and the faults | 23 | 488 s wall at ec20dea, with five faults and seven kit benches |
+| total | 90 | 2,612 s wall for `make check` at ec20dea, with 263 s for `make compare` |
 
 ## The measuring run
 
@@ -23,6 +23,8 @@ The run at 21d09df was made the same way, with the tree generator and the block 
 The run at 3e0a681 was made the same way, after the first support cells (`inv_1`, `inv_4`, `buf_1`, `buf_4`, `and2_1`, `and2_2` and `tie_1`) were added. Its `make check` took 1,501 s: 76 s of unit tests, 832 s for the core group, 113 s for `make block`, 337 s for the sign-off run and 142 s for `make compare`. The support cells' 16 pieces (25 points each) took under a second apiece and finished within 7 s of each other at the end of `make lib`, and the tie cell has leakage only. The sign-off run grew by the fifth fault and by the arcs of the new cells.
 
 The core group is almost all characterisation. `make lib` ran its 32 pieces in 916 s on the two cores, and the compressor's ten pieces (one for each input and corner) took about 1,800 s of the CPU time, about 180 s each. The sign-off run is longer than at the previous landing (51 s in its CI run) because its arcs check now re-simulates the compressor's arcs (204 more items) and its kit bench runs the compressor and two `fa_1` in series at both corners.
+
+The run at ec20dea was made the same way, after the second set of support cells (`ebufn_1`, `ebufn_2`, `fa_1`, `fa_2`, `ha_1` and `ha_2`) was added. It was green, and `make check` took 2,612 s: 110 s of unit tests, 1,555 s for the core group, 196 s for `make block`, 488 s for the sign-off run and 263 s for `make compare`. Most of the growth is the host. `make budget` on it, held to cores 6 and 7 while another run used two other cores, gave 0.62 s a point for the compressor and 0.12 s for the MUX2, against 0.41 s and 0.07 s on the host of the table below, so this host is about 1.5 times slower. The compressor's ten pieces took about 1,300 s of the 1,507 s that `make lib` ran, and the twelve pieces of the new full and half adders about 200 s more. The run before it on a clean clone, at efc46c9 with stale LEFs of two cells, reached the sign-off run after 1,740 s for the core group, and its sign-off run failed only on those two LEFs.
 
 ## The compressor
 
