@@ -519,15 +519,15 @@ def logic_page(cell, abstract, described, corners, readme, sources, site_width):
     if "delay" not in corners[0][1]:
         lines.append("The cell has no timing arcs.")
     else:
-        lines += ["| Figure | " + " | ".join(names) + " |", "| --- | " + " | ".join("---" for _ in names) + " |"]
         rows = (("delay", "Worst delay (ps)", lambda value: f"{value * 1000:.1f}"),
                 ("slew", "Worst output slew, 20% to 80% (ps)", lambda value: f"{value * 1000:.1f}"),
                 ("energy", "Worst internal energy (pJ)", significant))
         if "cutoff" in corners[0][1]:
             rows += (("cutoff", "Worst disable time (ps)", lambda value: f"{value * 1000:.1f}"),)
-            lines[-2:-2] = ["A disable time runs from the enable pin's 50% crossing until the output's driver, held at "
-                            "mid-rail, gives a tenth of its former current. It is not an output edge, so it stays out of "
-                            "the worst delay and the plot.", ""]
+            lines += ["A disable time runs from the enable pin's 50% crossing until the output's driver, held at "
+                      "mid-rail, gives a tenth of its former current. It is not an output edge, so it stays out of "
+                      "the worst delay and the plot.", ""]
+        lines += ["| Figure | " + " | ".join(names) + " |", "| --- | " + " | ".join("---" for _ in names) + " |"]
         for key, title, form in rows:
             lines.append(f"| {title} | " + " | ".join(form(figures[key][0]) for _, figures in corners) + " |")
             lines.append("| its arc | " + " | ".join(cell_text(figures[key][1]) for _, figures in corners) + " |")

@@ -152,7 +152,7 @@ class Cell:
     def contact(self, kind, x, width, net, reach=None):
         """A column of diffusion contacts under a li1 strip; reach extends the strip to a rail or a route."""
         low, high = self.span(kind, width)
-        size, space, end = self.r["licon.1"], self.r["licon.2"], self.r["licon.5c"]
+        end = self.r["licon.5c"]
         rail = {"n": "VGND", "p": "VPWR"}[kind]
         if net != rail:
             # keep the strip li.3 clear of the rail's li1
@@ -161,13 +161,7 @@ class Cell:
                 low = max(low, clear - end)
             else:
                 high = min(high, self.height - clear + end)
-        count = max(1, math.floor((high - low - 2 * end + space) / (size + space) + 1e-9))
-        stack = count * size + (count - 1) * space
-        start = self.r.snap(low + (high - low - stack) / 2)
-        for n in range(count):
-            y = start + n * (size + space)
-            self.box("licon", x - size / 2, y, x + size / 2, y + size, net)
-        bottom, top = start - self.r["li.5"], start + stack + self.r["li.5"]
+        bottom, top = self._licons(x, low, high, net, least=1)
         if reach is not None:
             bottom, top = min(bottom, reach), max(top, reach)
         return self.vli(x, bottom, top, net)
@@ -189,22 +183,30 @@ class Cell:
 
     def contact_within(self, kind, x, width, net, floor=None, ceiling=None):
         """A diffusion contact like contact(), with its li1 kept between floor and ceiling so that a route can pass."""
-        r = self.r
-        size, space, end, cover = r["licon.1"], r["licon.2"], r["licon.5c"], r["li.5"]
+        cover, end = self.r["li.5"], self.r["licon.5c"]
         low, high = self.span(kind, width)
         if floor is not None:
             low = max(low, floor + cover - end)
         if ceiling is not None:
             high = min(high, ceiling - cover + end)
-        count = math.floor((high - low - 2 * end + space) / (size + space) + 1e-9)
-        if count < 1:
+        found = self._licons(x, low, high, net, least=0)
+        if found is None:
             raise LayoutError(f"{self.name}: no room for a contact at x = {x} between {floor} and {ceiling}")
-        column = count * size + (count - 1) * space
-        start = r.snap(low + (high - low - column) / 2)
+        return self.vli(x, *found, net)
+
+    def _licons(self, x, low, high, net, least):
+        """As many licons as fit at x between low and high, centred, and at least `least` of them; the bottom and
+        top of the li1 that covers them, or None where none is placed."""
+        size, space, end = self.r["licon.1"], self.r["licon.2"], self.r["licon.5c"]
+        count = max(least, math.floor((high - low - 2 * end + space) / (size + space) + 1e-9))
+        if count < 1:
+            return None
+        stack = count * size + (count - 1) * space
+        start = self.r.snap(low + (high - low - stack) / 2)
         for n in range(count):
             y = start + n * (size + space)
             self.box("licon", x - size / 2, y, x + size / 2, y + size, net)
-        return self.vli(x, start - cover, start + column + cover, net)
+        return start - self.r["li.5"], start + stack + self.r["li.5"]
 
     def channel(self, net, row, channel, first, second, end, pad):
         """li1 from a pad row along the first column to a channel, past the columns between, and back along the

@@ -9,7 +9,7 @@ takes one met1 track, chosen so that no two nets come within the met1 or mcon sp
 
 import math
 
-from .layout import LayoutError
+from .layout import LANDINGS, LayoutError
 
 # centre spacings, um: a contact to a gate, and the end contacts of two strips. A gate's li1 pad keeps li.3 to the
 # li1 of the contacts on both sides at any height, so that the pad can run up or down to any track.
@@ -21,9 +21,9 @@ CROSS_Y = 1.87
 LOW_PAD = 1.36
 HIGH_PAD = 2.38
 
-# met1 of a router's landing on a pin, width by height: the wider of the two li1 to met1 vias (L1M1_PR, 0.29 by
-# 0.23) and the taller (L1M1_PR_M, 0.23 by 0.29), so that either lands clear of the other nets
-LANDING = (0.29, 0.29)
+# met1 of a router's landing on a pin, width by height: the widest and the tallest of the li1 to met1 vias, so
+# that either lands clear of the other nets
+LANDING = tuple(max(size[axis] for size in LANDINGS.values()) for axis in (0, 1))
 
 # placements tried before the track search gives up
 SEARCH_LIMIT = 200000
@@ -199,9 +199,8 @@ class Strips:
         options = {}
         for net, terms in wanted.items():
             common = set(range(1, self.t.tracks - 1))
-            # a landing on the tracks next to the rails comes within m1.2 of the rail's met1
             if any(term.pin for term in terms):
-                common -= {1, self.t.tracks - 2}
+                common -= self._near_rails()
             for term in terms:
                 common &= set(term.tracks)
             if fixed and net in fixed:
@@ -237,6 +236,11 @@ class Strips:
         for net in order:
             self._draw_net(net, wanted[net], self.tracks[net])
         return dict(self.tracks)
+
+    def _near_rails(self):
+        """Tracks on which a landing comes within m1.2 of a rail's met1."""
+        reach = LANDING[1] / 2 + self.t.rail_met1 / 2 + self.r["m1.2"]
+        return {k for k in range(self.t.tracks) if min(self.t.y_track(k), self.cell.height - self.t.y_track(k)) < reach - 1e-9}
 
     def _width(self, terms):
         xs = [term.x for term in terms]
