@@ -72,7 +72,7 @@ budget:
 tree:
 	$(PYTHON) -m fulcrum.tree
 
-# the three mult8 maps, and the fmx12t map with a muxs2 at every sum bit
+# the four mult8 maps, and the fmx12t map with a muxs2 at every sum bit
 netlists:
 	$(PYTHON) -m fulcrum.netlist
 	$(PYTHON) -m fulcrum.netlist fmx12t --sums muxs2
@@ -81,7 +81,7 @@ netlists:
 products: netlists
 	$(PYTHON) -m fulcrum.products build/block/netlist/*.v
 
-# group 2: the netlists, their exhaustive runs, and the two hd blocks routed and timed
+# group 2: the netlists, their exhaustive runs, and the three hd blocks routed and timed
 block: products
 	$(PYTHON) -m fulcrum.block
 

@@ -1,14 +1,17 @@
 Design review
 =============
 
-The fmx12t architecture has had two design reviews, and this table holds
+The fmx12t architecture has had three design reviews, and this table holds
 their findings. Each row gives the case that fails, its severity, the fix we
 adopted and the test or run that covers it. Rows 1 to 10 come from the first
 review, and their fixes are part of the architecture. Rows R1 to R4 come from
 a second review whose cases were worked from the architecture alone, with
-nothing simulated. Each of them holds for the architecture as it stands, and
-none of their fixes is built yet. A finding stays open, with its own row in
-``signoff/pending``, until the test or run that covers it exists.
+nothing simulated. Rows R5 to R9 come from a third review of the routed
+blocks, and row R10 from a measurement made at that review with the kit's
+Liberty and no wires (Design review of the fmx12t plan, "Third review: the
+routed blocks" and "Found at the same review: the hd reference"). A finding
+stays open, with its own row in ``signoff/pending``, until the test or run
+that covers it exists.
 
 .. list-table::
    :header-rows: 1
@@ -126,17 +129,17 @@ none of their fixes is built yet. A finding stays open, with its own row in
        Our Liberty, from C-only extraction, can also read about 10% faster
        than the kit's.
      - high
-     - The hd block is built in two variants, the conventional design of
+     - The hd block is built in three variants, the conventional design of
        Energy Efficient Implementation of Modified 4:2 Compressor in High Speed
-       Multipliers and our own design in kit cells, and we compare
-       against the faster one. The binding ratio comes from ngspice runs of
+       Multipliers, our own design in kit cells and the kit's fast full
+       adders (row R10), and we compare against the fastest. The binding ratio comes from ngspice runs of
        the five worst paths of each block with the same models and
        extraction. The OpenSTA ratio is printed beside it, and a gap of more
        than 10% counts as a miss.
      - ``block_timing`` bench at tt and ss, and the printout of
-       ``make block``. Both hd variants are routed and timed by OpenSTA, and
-       ``hd_mux`` is the faster at both corners (``doc/multiplier.md``). The
-       path simulations and the bench wait for the fmx12t block.
+       ``make block``. The three hd maps are routed and timed by OpenSTA,
+       and ``hd_fah`` is the fastest at both corners (``doc/multiplier.md``).
+       The path simulations and the bench wait for the fmx12t block.
      - open (pending row ``fulcrum:review:7``)
    * - 8
      - The block step ran before the and2, tap and fill views existed, and a
@@ -231,3 +234,73 @@ none of their fixes is built yet. A finding stays open, with its own row in
        registered block uses it, the fast corner included.
      - Not built yet.
      - open (pending row ``fulcrum:review:R4``)
+   * - R5
+     - One routed block that must hold every row cell would also have to be
+       routed in group 2, before the flip-flop and the second drives have
+       views, so the flow would stop on a missing LEF.
+     - high
+     - The proof blocks are routed in group 2 from group 1 cells, and
+       ``mult8_cells``, with every row cell, in group 5 after groups 3 and
+       4. The sign-off's routed check names ``mult8_cells``.
+     - Not built yet.
+     - open (pending row ``fulcrum:review:R5``)
+   * - R6
+     - A proof multiplier timed inside a die shared with a second multiplier
+       grows the die, spreads the shared ports and lets the worst paths end
+       at the other multiplier's outputs.
+     - medium
+     - The timed ``mult8`` is routed alone, as the hd maps are.
+     - Not built yet: the fmx12t block is not routed. The three hd blocks
+       are each routed alone, and ``doc/multiplier.md`` gives their dies.
+     - open (pending row ``fulcrum:review:R6``)
+   * - R7
+     - Path runs on RC netlists held within 10% of OpenSTA on a Liberty
+       from C-only netlists, which reads about 8% fast, would fail a correct
+       block at some corner.
+     - medium
+     - The agreement with OpenSTA is judged on the C-only netlists, and the
+       RC runs give only the binding ratio, with the OpenSTA ratio beside
+       it.
+     - Not built yet.
+     - open (pending row ``fulcrum:review:R7``)
+   * - R8
+     - The budget: the new support cells, a fourth route, the path decks and
+       the routed check together could take ``make check`` past 60 minutes
+       on a slower host with two cores.
+     - medium
+     - A budget row for each step, one ngspice process for the paths of one
+       block and corner, and a smaller second stage of the compressor's side
+       states before the fast corner is added.
+     - ``.ci/run`` prints each step's time, and ``doc/budget.md`` keeps a
+       row per step. The compressor's second stage is not changed yet.
+     - open (pending row ``fulcrum:budget:characterisation``)
+   * - R9
+     - In a registered block the clock-tree step adds buffers to the clock
+       net whatever ``dont_touch`` says, so a rule that the flow adds no cell
+       would fail every registered block.
+     - medium
+     - Cells that the flow adds on the clock tree are allowed; every
+       generated cell stays unchanged, and nothing else may be added.
+     - Not built yet: no block is registered.
+     - open (pending row ``fulcrum:review:R9``)
+   * - R10
+     - The hd reference was the faster of ``hd_fa`` and ``hd_mux``, but the
+       kit has full adders made for ripple carries: ``fah_1``, and
+       ``fahcon_1`` and ``fahcin_1``, whose inverted carry out and carry in
+       alternate along a chain. The block built from them is faster than
+       ``hd_mux``, so a ratio against ``hd_mux`` flatters fmx12t.
+     - high
+     - A third hd map, ``hd_fah``: two ``fah_1`` per compressor with the
+       first sum on CI, ``fah_1`` for the tree's full adders, and a ripple of
+       alternating ``fahcon_1`` and ``fahcin_1`` with an XNOR at the top
+       where the last carry arrives inverted. Every ratio is taken against
+       the fastest hd block. Mixes of the maps where they are faster are not
+       built yet.
+     - ``make block`` runs all operand pairs through ``hd_fah``, routes and
+       times it at tt and ss, and names the fastest hd block at each corner
+       (``hd_fah`` at both, ``doc/multiplier.md``).
+       ``tests/test_netlist.py`` checks that every ``fahcin_1`` takes an
+       inverted carry and every ``fahcon_1`` a true one, and
+       ``tests/test_block.py`` picks the fastest block from three unequal
+       figures in every order.
+     - open for the mixes (pending row ``fulcrum:review:R10``)

@@ -1,4 +1,4 @@
-# mult8 on the stock sky130hd platform, from the generator's netlist of one hd map (VARIANT = hd_fa or hd_mux)
+# mult8 on the stock sky130hd platform, from the generator's netlist of one hd map (VARIANT = hd_fa, hd_mux or hd_fah)
 FLOW_DIR := $(dir $(lastword $(MAKEFILE_LIST)))
 ROOT_DIR := $(abspath $(FLOW_DIR)/..)
 

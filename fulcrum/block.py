@@ -1,4 +1,7 @@
-"""Routed mult8 blocks: the flow on each hd map, and the worst path of each at every corner from OpenSTA."""
+"""Routed mult8 blocks: the flow on each hd map, and the worst path of each at every corner from OpenSTA.
+
+The generator's four netlists are also timed without wires from the Liberty files alone, as a forecast for the
+fmx12t block, which is not routed yet."""
 
 import argparse
 import datetime
@@ -8,6 +11,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -18,9 +22,15 @@ from .rules import ROOT
 BLOCK = ROOT / "build" / "block"
 FLOW = ROOT / "flow"
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
-HD = ("hd_fa", "hd_mux")
+HD = ("hd_fa", "hd_mux", "hd_fah")
+VARIANTS = ("fmx12t",) + HD
 MODULE = "mult8"
+# Each flow gets the same thread count on every machine, so that a block routes alike everywhere; on two cores the
+# flow that finishes last still uses both.
+FLOW_CORES = 2
 
+# the second report times the enable of the output drivers, from the port oe_n to a product bit
+ENABLE = "fulcrum: from oe_n"
 STA = """\
 read_liberty {lib}
 read_verilog {netlist}
@@ -30,8 +40,21 @@ read_sdc {sdc}
 report_checks -path_delay max -digits 4 -fields {{slew cap input_pins}}
 report_worst_slack -max -digits 4
 report_parasitic_annotation -report_unannotated
+puts "%s"
+report_checks -path_delay max -from [get_ports oe_n] -digits 4 -fields {{slew cap input_pins}}
 exit
-"""
+""" % ENABLE
+FORECAST = """\
+read_liberty {lib}
+read_verilog {netlist}
+link_design {module}
+read_sdc {sdc}
+report_checks -path_delay max -digits 4 -fields {{slew cap input_pins}}
+report_worst_slack -max -digits 4
+puts "%s"
+report_checks -path_delay max -from [get_ports oe_n] -digits 4 -fields {{slew cap input_pins}}
+exit
+""" % ENABLE
 
 
 class BlockError(Exception):
@@ -43,6 +66,10 @@ def kit_lib(corner):
     if not root:
         raise BlockError("PDK_ROOT is not set")
     return Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / f"sky130_fd_sc_hd__{corner}.lib"
+
+
+def own_lib(corner):
+    return ROOT / "lib" / f"fmx12t__{corner}.lib"
 
 
 def results(variant, folder=BLOCK):
@@ -91,16 +118,21 @@ def kept(source, final, variant):
     return added
 
 
-def parse(text):
-    """The worst path of an OpenSTA report: its ends, its stages and its arrival time in ns."""
+def sections(text):
+    """The worst-path part of an OpenSTA report and its part from oe_n, split at the script's marker."""
+    parts = text.split(ENABLE)
+    if len(parts) != 2:
+        raise BlockError(f"the OpenSTA report has {len(parts) - 1} enable markers, not one")
+    return parts
+
+
+def path_of(text):
+    """One path of an OpenSTA report: its ends, its stages and its arrival time in ns."""
     start = re.search(r"^Startpoint: (\S+)", text, re.M)
     end = re.search(r"^Endpoint: (\S+)", text, re.M)
     arrival = re.findall(r"^\s*(-?[\d.]+)\s+data arrival time\s*$", text, re.M)
-    slack = re.findall(r"^worst slack max (-?[\d.]+)\s*$", text, re.M)
-    unannotated = re.search(r"^Found (\d+) unannotated drivers\.\s*$((?:\n [^\n]+)*)", text, re.M)
-    partial = re.search(r"^Found (\d+) partially unannotated drivers\.", text, re.M)
-    if not (start and end and unannotated and partial) or len(arrival) != 2 or len(slack) != 1:
-        raise BlockError("the OpenSTA report has no whole worst path, worst slack and annotation count")
+    if not (start and end) or len(arrival) != 2:
+        raise BlockError("the OpenSTA report has no whole path")
     if arrival[0] != arrival[1].lstrip("-"):
         raise BlockError(f"the report gives two arrival times, {arrival[0]} and {arrival[1]} ns")
     stages = []
@@ -111,9 +143,32 @@ def parse(text):
             stages.append({"cap": float(cap) if cap else None, "slew": float(slew), "delay": float(delay),
                            "time": float(time), "edge": "rise" if edge == "^" else "fall", "pin": pin,
                            "cell": cell})
-    return {"start": start.group(1), "end": end.group(1), "arrival": float(arrival[0]), "slack": float(slack[0]),
-            "unannotated": [pin.strip() for pin in unannotated.group(2).splitlines() if pin.strip()],
-            "partial": int(partial.group(1)), "stages": stages}
+    return {"start": start.group(1), "end": end.group(1), "arrival": float(arrival[0]), "stages": stages}
+
+
+def parse(text, wires=True):
+    """The worst path of an OpenSTA report with its worst slack, and with the SPEF's annotation count where the
+    block has wires."""
+    worst = text.split(ENABLE)[0]
+    slack = re.findall(r"^worst slack max (-?[\d.]+)\s*$", worst, re.M)
+    unannotated = re.search(r"^Found (\d+) unannotated drivers\.\s*$((?:\n [^\n]+)*)", worst, re.M)
+    partial = re.search(r"^Found (\d+) partially unannotated drivers\.", worst, re.M)
+    if len(slack) != 1 or (wires and not (unannotated and partial)):
+        raise BlockError("the OpenSTA report has no whole worst path, worst slack and annotation count")
+    path = path_of(worst)
+    path["slack"] = float(slack[0])
+    if wires:
+        path["unannotated"] = [pin.strip() for pin in unannotated.group(2).splitlines() if pin.strip()]
+        path["partial"] = int(partial.group(1))
+    return path
+
+
+def enable(text):
+    """The slowest path from oe_n to a product bit, which must start at oe_n and end at a product port."""
+    path = path_of(sections(text)[1])
+    if path["start"] != "oe_n" or not path["end"].startswith("p["):
+        raise BlockError(f"the enable report runs from {path['start']} to {path['end']}, not from oe_n to p")
+    return path
 
 
 def unconnected(text):
@@ -140,6 +195,16 @@ def judge(path, source_text, clock_ns=None):
     return path["arrival"]
 
 
+def sta(script, text, report):
+    """Run OpenSTA on a script, keeping its report beside it."""
+    Path(script).write_text(text)
+    ran = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    Path(report).write_text(ran.stdout + ran.stderr)
+    if ran.returncode:
+        raise BlockError(f"sta exited {ran.returncode} (see {report})")
+    return ran.stdout
+
+
 def timing(variant, corner, block=BLOCK):
     folder = results(variant, block)
     files = {"netlist": folder / "6_final.v", "spef": folder / "6_final.spef",
@@ -147,16 +212,30 @@ def timing(variant, corner, block=BLOCK):
     missing = [str(path) for path in files.values() if not path.is_file()]
     if missing:
         raise BlockError(f"{variant} at {corner}: no {', '.join(missing)}")
-    script = Path(block) / variant / f"sta_{corner}.tcl"
-    script.write_text(STA.format(module=MODULE, **files))
-    ran = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
-    report = Path(block) / variant / f"sta_{corner}.txt"
-    report.write_text(ran.stdout + ran.stderr)
-    if ran.returncode:
-        raise BlockError(f"sta on {variant} at {corner} exited {ran.returncode} (see {report})")
-    path = parse(ran.stdout)
+    text = sta(Path(block) / variant / f"sta_{corner}.tcl", STA.format(module=MODULE, **files),
+               Path(block) / variant / f"sta_{corner}.txt")
+    path = parse(text)
     source = (Path(block) / "netlist" / f"{MODULE}_{variant}.v").read_text()
     path["arrival"] = judge(path, source)
+    path["enable"] = enable(text)
+    return path
+
+
+def forecast(variant, corner, block=BLOCK):
+    """The generator's netlist timed from the Liberty files without wires."""
+    files = {"netlist": Path(block) / "netlist" / f"{MODULE}_{variant}.v",
+             "lib": own_lib(corner) if variant == "fmx12t" else kit_lib(corner), "sdc": FLOW / "mult8.sdc"}
+    missing = [str(path) for path in files.values() if not path.is_file()]
+    if missing:
+        raise BlockError(f"{variant} at {corner} without wires: no {', '.join(missing)}")
+    folder = Path(block) / "forecast"
+    folder.mkdir(parents=True, exist_ok=True)
+    text = sta(folder / f"sta_{variant}_{corner}.tcl", FORECAST.format(module=MODULE, **files),
+               folder / f"sta_{variant}_{corner}.txt")
+    path = parse(text, wires=False)
+    if not math.isclose(period() - path["slack"], path["arrival"], abs_tol=2e-4):
+        raise BlockError(f"arrival {path['arrival']} ns does not match the worst slack {path['slack']} ns")
+    path["enable"] = enable(text)
     return path
 
 
@@ -208,48 +287,92 @@ def table_check(path, library, within=0.03):
     return total
 
 
-def faster(figures):
-    """The hd map with the shorter worst path at a corner."""
+def fastest(figures):
+    """The hd map with the shortest worst path at a corner, against which every ratio is taken. A tie goes to the
+    first name in alphabetical order, so the pick never depends on the order of the maps."""
     return min(figures, key=lambda variant: (figures[variant], variant))
 
 
+def die(def_text):
+    """Width and height of the die in um, from a DEF's DIEAREA and its units."""
+    units = re.findall(r"^\s*UNITS DISTANCE MICRONS (\d+)\s*;", def_text, re.M)
+    area = re.findall(r"^\s*DIEAREA \( 0 0 \) \( (\d+) (\d+) \) ;", def_text, re.M)
+    if len(units) != 1 or len(area) != 1 or int(units[0]) <= 0:
+        raise BlockError("the DEF has no single DIEAREA from the origin with its units")
+    scale = int(units[0])
+    return int(area[0][0]) / scale, int(area[0][1]) / scale
+
+
+def stage_count(path):
+    return sum(stage["cap"] is not None and "/" in stage["pin"] for stage in path["stages"])
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--no-flow", action="store_true", help="time the blocks that the last flow left")
     parser.add_argument("variants", nargs="*", default=list(HD))
     args = parser.parse_args(argv)
     try:
+        stray = [variant for variant in args.variants if variant not in HD]
+        if stray:
+            raise BlockError(f"no hd block {stray[0]!r}; the hd blocks are {', '.join(HD)}")
         if not args.no_flow:
-            cores = max(1, len(os.sched_getaffinity(0)) // len(args.variants))
-            with ThreadPoolExecutor(len(args.variants)) as pool:
-                added = dict(zip(args.variants, pool.map(lambda variant: flow(variant, cores), args.variants)))
-            for variant, cells in added.items():
-                print(f"{variant}: routed with no router violation; the flow added "
-                      + (", ".join(f"{count} {cell}" for cell, count in sorted(cells.items())) or "no cell"))
-        found = {(variant, corner): timing(variant, corner) for variant in args.variants for corner in CORNERS}
+            cores = FLOW_CORES
 
-        # second method on one path: the hd_fa block at tt
-        check = found.get(("hd_fa", CORNERS[0]))
-        summed = None
-        if check is not None:
-            summed = table_check(check, liberty.parse(kit_lib(CORNERS[0]).read_text()))
+            def timed(variant):
+                begun = time.monotonic()
+                added = flow(variant, cores)
+                return added, time.monotonic() - begun
+
+            with ThreadPoolExecutor(len(args.variants)) as pool:
+                routed = dict(zip(args.variants, pool.map(timed, args.variants)))
+            for variant, (cells, seconds) in routed.items():
+                print(f"{variant}: routed in {seconds:.0f} s with {cores} threads and no router violation; the flow "
+                      "added " + (", ".join(f"{count} {cell}" for cell, count in sorted(cells.items())) or "no cell"))
+        found = {(variant, corner): timing(variant, corner) for variant in args.variants for corner in CORNERS}
+        dies = {}
+        for variant in args.variants:
+            layout = results(variant) / "6_final.def"
+            if not layout.is_file():
+                raise BlockError(f"the flow on {variant} left no {layout.name}")
+            dies[variant] = die(layout.read_text())
+        ahead = {(variant, corner): forecast(variant, corner) for variant in ("fmx12t",) + tuple(args.variants)
+                 for corner in CORNERS}
+
+        # second method on two paths of the fastest block at tt: its worst path and its path from oe_n
+        best = {corner: fastest({variant: found[(variant, corner)]["arrival"] for variant in args.variants})
+                for corner in CORNERS}
+        check = found[(best[CORNERS[0]], CORNERS[0])]
+        kit = liberty.parse(kit_lib(CORNERS[0]).read_text())
+        summed = (table_check(check, kit), table_check(check["enable"], kit))
     except (BlockError, liberty.LibertyError) as error:
         print(f"block: {error}", file=sys.stderr)
         return 1
 
     lines = [f"Worst path of each routed hd block, OpenSTA on its SPEF, 50 ps input transition, 5 fF on each output "
              f"({datetime.date.today().isoformat()})", "",
-             "| Block | Corner | Worst path (ns) | From | To | Cells on the path |", "| --- | --- | --- | --- | --- | --- |"]
+             "| Block | Corner | Worst path (ns) | From | To | Cells on the path | oe_n to product (ns) |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
     for (variant, corner), path in found.items():
-        cells = sum(stage["cap"] is not None and "/" in stage["pin"] for stage in path["stages"])
-        lines.append(f"| {variant} | {corner} | {path['arrival']:.3f} | {path['start']} | {path['end']} | {cells} |")
+        lines.append(f"| {variant} | {corner} | {path['arrival']:.3f} | {path['start']} | {path['end']} | "
+                     f"{stage_count(path)} | {path['enable']['arrival']:.3f} to {path['enable']['end']} |")
+    lines += ["", "| Block | Cells of the generator | Die (um) |", "| --- | --- | --- |"]
+    for variant, (width, height) in dies.items():
+        written = netlists.CELL.findall((BLOCK / "netlist" / f"{MODULE}_{variant}.v").read_text())
+        lines.append(f"| {variant} | {len(written)} | {width:.2f} x {height:.2f} |")
     lines.append("")
     for corner in CORNERS:
-        figures = {variant: found[(variant, corner)]["arrival"] for variant in args.variants}
-        lines.append(f"faster hd block at {corner}: {faster(figures)}")
-    if summed is not None:
-        lines.append(f"second method, hd_fa at {CORNERS[0]}: {summed:.3f} ns summed from the kit's tables along the "
-                     f"path, {check['arrival']:.3f} ns from OpenSTA")
+        lines.append(f"fastest hd block at {corner}: {best[corner]} (the reference of every ratio)")
+    lines.append(f"second method, {best[CORNERS[0]]} at {CORNERS[0]}, summed from the kit's tables along each path: "
+                 f"worst path {summed[0]:.3f} ns against {check['arrival']:.3f} ns from OpenSTA, oe_n to product "
+                 f"{summed[1]:.3f} ns against {check['enable']['arrival']:.3f} ns")
+    lines += ["", "Without wires: the generator's netlists timed from the Liberty files alone (ours from C-only "
+              "extraction, so about 8% fast); a forecast, not a figure of the specification", "",
+              "| Map | Corner | Worst path (ns) | From | To | Cells on the path | oe_n to product (ns) |",
+              "| --- | --- | --- | --- | --- | --- | --- |"]
+    for (variant, corner), path in ahead.items():
+        lines.append(f"| {variant} | {corner} | {path['arrival']:.3f} | {path['start']} | {path['end']} | "
+                     f"{stage_count(path)} | {path['enable']['arrival']:.3f} to {path['enable']['end']} |")
     text = "\n".join(lines) + "\n"
     (BLOCK / "timing.md").write_text(text)
     print(text, end="")

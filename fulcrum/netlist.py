@@ -1,9 +1,11 @@
 """Structural Verilog of the N x N multiplier from the tree generator, in fmx12t or in sky130_fd_sc_hd cells.
 
-Three maps are written. fmx12t uses its compressor and a final adder of XOR-XNOR cells with an inverting
+Four maps are written. fmx12t uses its compressor and a final adder of XOR-XNOR cells with an inverting
 multiplexer carry chain. hd_fa is the conventional design of Energy Efficient Implementation of Modified 4:2
 Compressor in High Speed Multipliers (each compressor two full adders, a full-adder ripple). hd_mux is our own
 structure in kit cells, so that a gain of the fmx12t block comes from its cells and not from a better adder.
+hd_fah is built from the kit's full adders made for speed: two fah_1 per compressor and a ripple of alternating
+fahcon_1 and fahcin_1, whose inverted carry out and carry in need no inverter on the chain.
 """
 
 import argparse
@@ -15,14 +17,15 @@ from . import liberty
 from . import tree as trees
 from .rules import ROOT
 
-VARIANTS = ("fmx12t", "hd_fa", "hd_mux")
+VARIANTS = ("fmx12t", "hd_fa", "hd_mux", "hd_fah")
 SUMS = ("muxtg2", "muxs2")
 LIBERTY = ROOT / "lib" / "fmx12t__tt_025C_1v80.lib"
 OUT = ROOT / "build" / "block" / "netlist"
 
 # the cells of each map, with the kit's pin names
-PREFIX = {"fmx12t": "fmx12t__", "hd_fa": "sky130_fd_sc_hd__", "hd_mux": "sky130_fd_sc_hd__"}
-TIE = {"fmx12t": "tie_1", "hd_fa": "conb_1", "hd_mux": "conb_1"}
+PREFIX = {"fmx12t": "fmx12t__", "hd_fa": "sky130_fd_sc_hd__", "hd_mux": "sky130_fd_sc_hd__",
+          "hd_fah": "sky130_fd_sc_hd__"}
+TIE = {"fmx12t": "tie_1", "hd_fa": "conb_1", "hd_mux": "conb_1", "hd_fah": "conb_1"}
 
 # the row cells of the plan that the fmx12t netlist must hold; taps and fills come from the flow, and second
 # drives from the drive choice
@@ -87,6 +90,14 @@ def compressor(netlist, pins):
     variant = netlist.variant
     if variant == "fmx12t":
         netlist.add("cmp42_1", pins, "cmp")
+    elif variant == "hd_fah":
+        # The first sum and CIN arrive last, so they take fah_1's fastest pins to SUM and COUT (CI, then B), and
+        # X4 takes A.
+        first = netlist.net("fa_s")
+        netlist.add("fah_1", {"A": pins["X1"], "B": pins["X2"], "CI": pins["X3"], "SUM": first,
+                              "COUT": pins["COUT"]}, "cmp")
+        netlist.add("fah_1", {"A": pins["X4"], "B": pins["CIN"], "CI": first, "SUM": pins["SUM"],
+                              "COUT": pins["CARRY"]}, "cmp")
     elif variant == "hd_fa":
         first = netlist.net("fa_s")
         netlist.add("fa_1", {"A": pins["X1"], "B": pins["X2"], "CIN": pins["X3"], "SUM": first,
@@ -106,6 +117,11 @@ def compressor(netlist, pins):
 
 def counter(netlist, kind, pins):
     pins = {pin: netlist.low() if net == trees.LOW else net for pin, net in pins.items()}
+    if kind == "fa" and netlist.variant == "hd_fah":
+        # the tree's CIN holds the end of a compressor chain where there is one, so it takes the fast CI
+        pins["CI"] = pins.pop("CIN")
+        netlist.add("fah_1", pins, kind)
+        return
     netlist.add("fa_1" if kind == "fa" else "ha_1", pins, kind)
 
 
@@ -154,6 +170,13 @@ def full_bit(netlist, bits, carry, true, sum_cell):
         carry = positive(netlist, carry, true)
         netlist.add("fa_1", {"A": a, "B": b, "CIN": carry, "SUM": total, "COUT": out}, "add")
         return total, out, True
+    if variant == "hd_fah":
+        # fahcon_1 takes a true carry and gives it inverted, fahcin_1 the other way round
+        if true:
+            netlist.add("fahcon_1", {"A": a, "B": b, "CI": carry, "SUM": total, "COUT_N": out}, "add")
+        else:
+            netlist.add("fahcin_1", {"A": a, "B": b, "CIN": carry, "SUM": total, "COUT": out}, "add")
+        return total, out, not true
 
     # generate side of the carry multiplexer, in the polarity of the incoming carry
     generate = a
@@ -301,6 +324,32 @@ def select_pairs(text):
     return wrong
 
 
+def carry_polarity(text):
+    """Each fahcon_1 whose CI is not a true carry and each fahcin_1 whose CIN is not an inverted one, with the
+    reason. A true carry is the COUT of ha_1, fa_1, fah_1 or fahcin_1, and an inverted one the COUT_N of fahcon_1."""
+    drivers = {}
+    for cell, name, pins in instances(text):
+        for pin in ("COUT", "COUT_N"):
+            if pins.get(pin):
+                drivers[pins[pin]] = (name, pin)
+    wrong = []
+    for cell, name, pins in instances(text):
+        kind = cell.split("__", 1)[-1]
+        if kind not in ("fahcon_1", "fahcin_1"):
+            continue
+        pin, wanted = ("CI", "COUT") if kind == "fahcon_1" else ("CIN", "COUT_N")
+        if pin not in pins:
+            wrong.append(f"{name}: {kind} has no {pin} pin in the netlist")
+            continue
+        driver = drivers.get(pins[pin])
+        if driver is None:
+            wrong.append(f"{name}: {pin} ({pins[pin] or 'open'}) is not driven by a carry output")
+        elif driver[1] != wanted:
+            sense = "a true" if kind == "fahcon_1" else "an inverted"
+            wrong.append(f"{name}: {kind} needs {sense} carry on {pin} and takes {driver[0]}.{driver[1]}")
+    return wrong
+
+
 def build(variant, size=8, sums=None):
     """The netlist of one map. fmx12t's sums are chosen by path timing unless `sums` names one cell for all."""
     tree = trees.build(size)
@@ -310,6 +359,8 @@ def build(variant, size=8, sums=None):
     for name in ("a", "b"):
         for bit in range(size):
             netlist.add("buf_4", {"A": f"{name}[{bit}]", "X": f"{name}_buf{bit}"}, "buf")
+    # the enable of the sixteen output drivers is buffered like an operand bit
+    netlist.add("buf_4", {"A": "oe_n", "X": "oe_n_buf"}, "buf")
     for j in range(size):
         for i in range(size):
             netlist.add("and2_1", {"A": f"a_buf{i}", "B": f"b_buf{j}", "X": f"pp_a{i}_b{j}"}, "pp")
@@ -336,7 +387,7 @@ def build(variant, size=8, sums=None):
     for column in range(2 * size):
         if column not in product:
             raise NetlistError(f"product bit {column} has no driver")
-        netlist.add("ebufn_1", {"A": product[column], "TE_B": "oe_n", "Z": f"p[{column}]"}, "out")
+        netlist.add("ebufn_1", {"A": product[column], "TE_B": "oe_n_buf", "Z": f"p[{column}]"}, "out")
     return netlist, chosen
 
 

@@ -1,3 +1,6 @@
+import itertools
+import re
+
 import pytest
 
 from fulcrum import block, liberty, netlist
@@ -52,10 +55,16 @@ def test_missing_spef(tmp_path):
         block.timing("hd_fa", "tt_025C_1v80", tmp_path)
 
 
-def test_faster_block_in_both_orders():
-    assert block.faster({"hd_fa": 6.5, "hd_mux": 5.9}) == "hd_mux"
-    assert block.faster({"hd_fa": 5.9, "hd_mux": 6.5}) == "hd_fa"
-    assert block.faster({"hd_mux": 6.5, "hd_fa": 5.9}) == "hd_fa"
+@pytest.mark.parametrize("figures", list(itertools.permutations([6.5, 4.4, 3.3])))
+@pytest.mark.parametrize("order", list(itertools.permutations(block.HD)))
+def test_fastest_block_in_every_order(figures, order):
+    given = dict(zip(order, figures))
+    assert block.fastest(given) == order[figures.index(3.3)]
+
+
+def test_fastest_block_by_a_hair_and_on_a_tie():
+    assert block.fastest({"hd_fa": 3.3001, "hd_mux": 3.3, "hd_fah": 3.3002}) == "hd_mux"
+    assert block.fastest({"hd_mux": 3.3, "hd_fah": 3.3}) == block.fastest({"hd_fah": 3.3, "hd_mux": 3.3}) == "hd_fah"
 
 
 @pytest.fixture(scope="module")
@@ -116,3 +125,67 @@ def test_clock_period_from_the_constraints(tmp_path):
     sdc.write_text("set_load 0.005 [all_outputs]\n")
     with pytest.raises(block.BlockError, match="0 clock periods"):
         block.period(sdc)
+
+
+DEF = "VERSION 5.8 ;\nDESIGN mult8 ;\nUNITS DISTANCE MICRONS 1000 ;\nDIEAREA ( 0 0 ) ( 70130 68000 ) ;\n"
+
+
+def test_die_from_the_def():
+    assert block.die(DEF) == (70.13, 68.0)
+    assert block.die(DEF.replace("MICRONS 1000", "MICRONS 2000")) == (35.065, 34.0)
+
+
+@pytest.mark.parametrize("change", [("DIEAREA", "AREA"), ("MICRONS 1000", "MICRONS 0"), ("UNITS", "UNIT"),
+                                    ("( 0 0 ) ( 70130", "( 5 0 ) ( 70130")])
+def test_garbled_die_fails(change):
+    with pytest.raises(block.BlockError, match="DIEAREA"):
+        block.die(DEF.replace(*change))
+    with pytest.raises(block.BlockError, match="DIEAREA"):
+        block.die(DEF + DEF.splitlines()[3] + "\n")
+
+
+FAH = (CASES / "sta_hd_fah_tt.txt").read_text()
+NOWIRE = (CASES / "sta_fmx12t_nowire_tt.txt").read_text()
+
+
+def test_enable_path_is_read():
+    path = block.enable(FAH)
+    assert (path["start"], path["end"], path["arrival"]) == ("oe_n", "p[0]", 0.3794)
+    assert [stage["cell"] for stage in path["stages"] if stage["cap"] is not None and "/" in stage["pin"]] == [
+        "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__ebufn_1"]
+    # the worst path before the marker is read as before
+    assert block.parse(FAH)["arrival"] == 3.4785
+
+
+def test_enable_path_summed_from_the_tables(kit_tt):
+    path = block.enable(FAH)
+    assert block.table_check(path, kit_tt) == pytest.approx(0.3794, rel=0.01)
+
+
+@pytest.mark.parametrize("text, message", [
+    (FAH.replace(block.ENABLE, "garbled"), "0 enable markers"),
+    (FAH + block.ENABLE + "\n", "2 enable markers"),
+    (FAH.replace("Startpoint: oe_n", "Startpoint: a[3]"), "runs from a[3] to p[0]"),
+    (FAH.replace("Endpoint: p[0]", "Endpoint: out0/TE_B"), "runs from oe_n to out0/TE_B"),
+    (FAH.replace("0.3794   data arrival time", "garbled"), "no whole path"),
+])
+def test_garbled_enable_reports_fail(text, message):
+    with pytest.raises(block.BlockError, match=re.escape(message)):
+        block.enable(text)
+
+
+def test_report_without_wires_is_read():
+    path = block.parse(NOWIRE, wires=False)
+    assert (path["start"], path["end"], path["arrival"], path["slack"]) == ("b[1]", "p[15]", 2.8955, 7.1045)
+    assert "unannotated" not in path
+    assert block.enable(NOWIRE)["arrival"] == 0.3141
+    # a report of a routed block must carry its annotation count
+    with pytest.raises(block.BlockError, match="annotation count"):
+        block.parse(NOWIRE)
+    with pytest.raises(block.BlockError, match="worst slack"):
+        block.parse(NOWIRE.replace("worst slack max", "garbled"), wires=False)
+
+
+def test_forecast_needs_its_netlist_and_liberty(tmp_path):
+    with pytest.raises(block.BlockError, match="without wires: no .*mult8_fmx12t.v"):
+        block.forecast("fmx12t", "tt_025C_1v80", tmp_path)

@@ -5,6 +5,7 @@ from fulcrum import tree as trees
 
 HD_FA = {"and2_1", "buf_4", "conb_1", "fa_1", "ha_1", "xor2_1", "ebufn_1"}
 HD_MUX = {"and2_1", "buf_4", "conb_1", "fa_1", "ha_1", "xor2_1", "xnor2_1", "mux2_1", "mux2i_1", "inv_1", "ebufn_1"}
+HD_FAH = {"and2_1", "buf_4", "conb_1", "fah_1", "fahcon_1", "fahcin_1", "ha_1", "xnor2_1", "ebufn_1"}
 
 
 def cells(variant, **options):
@@ -15,17 +16,64 @@ def cells(variant, **options):
 def test_hd_maps_use_only_their_kit_cells():
     assert cells("hd_fa")[0] == HD_FA
     assert cells("hd_mux")[0] == HD_MUX
+    assert cells("hd_fah")[0] == HD_FAH
 
 
 def test_counts_of_the_8x8_maps():
     fmx12t = cells("fmx12t")[1].cells()
     assert fmx12t.count("fmx12t__cmp42_1") == 17
     assert fmx12t.count("fmx12t__and2_1") == 64
-    assert fmx12t.count("fmx12t__buf_4") == 16
+    assert fmx12t.count("fmx12t__buf_4") == 16 + 1
     assert fmx12t.count("fmx12t__ebufn_1") == 16
     assert fmx12t.count("fmx12t__muxi2t_1") == 11
     hd_fa = cells("hd_fa")[1].cells()
     assert hd_fa.count("sky130_fd_sc_hd__fa_1") == 2 * 17 + 7 + 11
+    hd_fah = cells("hd_fah")[1].cells()
+    assert hd_fah.count("sky130_fd_sc_hd__fah_1") == 2 * 17 + 7
+    assert (hd_fah.count("sky130_fd_sc_hd__fahcon_1"), hd_fah.count("sky130_fd_sc_hd__fahcin_1")) == (6, 5)
+
+
+@pytest.mark.parametrize("variant", netlist.VARIANTS)
+def test_every_map_buffers_the_enable(variant):
+    built, _ = netlist.build(variant)
+    text = built.text("mult8")
+    drivers = [(cell, pins) for cell, _, pins in netlist.instances(text) if "ebufn" in cell]
+    assert len(drivers) == 16 and {pins["TE_B"] for _, pins in drivers} == {"oe_n_buf"}
+    loads = [(cell, pins) for cell, _, pins in netlist.instances(text) if "oe_n" in pins.values()]
+    assert [cell.split("__")[1] for cell, _ in loads] == ["buf_4"] and loads[0][1]["X"] == "oe_n_buf"
+
+
+def fah_text():
+    built, _ = netlist.build("hd_fah")
+    return built.text("mult8")
+
+
+def test_every_fast_adder_takes_its_carry_in_the_right_sense():
+    text = fah_text()
+    assert text.count("fahcon_1 ") == 6 and text.count("fahcin_1 ") == 5
+    assert netlist.carry_polarity(text) == []
+    # the last carry leaves a fahcon_1 inverted, so the top bit is an XNOR
+    assert "sky130_fd_sc_hd__xnor2_1 add12 (.A(s2_c14_cout79), .B(carry_n45)" in text
+
+
+@pytest.mark.parametrize("name, old, new, reason", [
+    ("add2", ".CIN(carry_n25)", ".CIN(carry_n23)", "add2: fahcin_1 needs an inverted carry on CIN and takes add0.COUT"),
+    ("add3", ".CI(carry_n27)", ".CI(carry_n25)", "add3: fahcon_1 needs a true carry on CI and takes add1.COUT_N"),
+    ("add3", ".CI(carry_n27)", ".CI(sum_n26)", "add3: CI (sum_n26) is not driven by a carry output"),
+    ("add3", ".CI(carry_n27), ", "", "add3: fahcon_1 has no CI pin"),
+])
+def test_carries_in_the_wrong_sense_are_found(name, old, new, reason):
+    text = fah_text()
+    line = next(line for line in text.splitlines() if f" {name} (" in line)
+    assert old in line
+    assert reason in " ".join(netlist.carry_polarity(text.replace(line, line.replace(old, new))))
+
+
+def test_a_true_adder_in_the_wrong_place_is_found():
+    text = fah_text()
+    changed = text.replace("fahcin_1 add2 (", "fahcon_1 add2 (").replace(".CIN(carry_n25)", ".CI(carry_n25)")
+    wrong = netlist.carry_polarity(changed)
+    assert "add2: fahcon_1 needs a true carry on CI and takes add1.COUT_N" in wrong
 
 
 @pytest.mark.xfail(strict=True, reason="the timed choice puts muxtg2 at every sum bit, so muxs2 is not in the "

@@ -90,7 +90,7 @@ def test_kit_models_need_pdk_root(tmp_path, monkeypatch):
         products.check(path, tmp_path / "run")
 
 
-@pytest.mark.parametrize("variant", ["fmx12t", "hd_fa", "hd_mux"])
+@pytest.mark.parametrize("variant", ["fmx12t", "hd_fa", "hd_mux", "hd_fah"])
 @pytest.mark.parametrize("size", [2, 3, 5, 6])
 def test_small_sizes_are_right(tmp_path, variant, size):
     built, _ = netlist.build(variant, size=size)

@@ -13,7 +13,7 @@ make views    # copy the built LEF, Liberty and Verilog over the committed ones
 make compare  # each central cell beside its sky130_fd_sc_hd partner at both corners
 make budget   # time the 25-point characterisation batches at ss
 make tree     # the 8x8 and 12x12 trees beside the thesis's Tables 2 and 4
-make block    # the mult8 netlists, all operand pairs through each, and the two hd blocks routed and timed
+make block    # the mult8 netlists, all operand pairs through each, and the three hd blocks routed and timed
 ```
 
 Both run from a fresh checkout on a machine with the tools listed below. `.ci/run` installs the Python packages of `requirements.txt` and the few Debian packages that the build uses, checks the tools, and calls `make check`.
@@ -58,7 +58,7 @@ Each cell's folder has a README with its circuit and the reason for each device 
 
 ## Multiplier
 
-`fulcrum/tree.py` builds the Wallace tree of 4:2 compressors of Investigation of a Method to Identify Energy Efficient Organization of Compression Unit in Parallel Tree Multipliers (Chapter 3), and `fulcrum/netlist.py` writes the 8x8 multiplier `mult8` in three cell maps: fmx12t, the conventional hd design of two `fa_1` per compressor, and our own structure in hd cells. `make block` runs all 65,536 operand pairs through each netlist in Icarus and routes the two hd blocks with OpenROAD-flow-scripts (`flow/`), then times them with OpenSTA at both corners. `doc/multiplier.md` gives the tree beside the thesis, the netlists and the worst paths. Every cell of the fmx12t map now has its views, and the routed fmx12t block waits for the fmx12t platform of the flow.
+`fulcrum/tree.py` builds the Wallace tree of 4:2 compressors of Investigation of a Method to Identify Energy Efficient Organization of Compression Unit in Parallel Tree Multipliers (Chapter 3), and `fulcrum/netlist.py` writes the 8x8 multiplier `mult8` in four cell maps: fmx12t, the conventional hd design of two `fa_1` per compressor, our own structure in hd cells, and the kit's fast full adders (`fah_1` with a ripple of alternating `fahcon_1` and `fahcin_1`). `make block` runs all 65,536 operand pairs through each netlist in Icarus and routes the three hd blocks with OpenROAD-flow-scripts (`flow/`), then times them with OpenSTA at both corners and names the fastest, against which every ratio is taken. `doc/multiplier.md` gives the tree beside the thesis, the netlists and the worst paths. Every cell of the fmx12t map now has its views, and the routed fmx12t block waits for the fmx12t platform of the flow.
 
 ## Sign-off
 
