@@ -23,7 +23,6 @@ BLOCK = ROOT / "build" / "block"
 FLOW = ROOT / "flow"
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 HD = ("hd_fa", "hd_mux", "hd_fah")
-VARIANTS = ("fmx12t",) + HD
 MODULE = "mult8"
 # Each flow gets the same thread count on every machine, so that a block routes alike everywhere; on two cores the
 # flow that finishes last still uses both.
@@ -44,17 +43,8 @@ puts "%s"
 report_checks -path_delay max -from [get_ports oe_n] -digits 4 -fields {{slew cap input_pins}}
 exit
 """ % ENABLE
-FORECAST = """\
-read_liberty {lib}
-read_verilog {netlist}
-link_design {module}
-read_sdc {sdc}
-report_checks -path_delay max -digits 4 -fields {{slew cap input_pins}}
-report_worst_slack -max -digits 4
-puts "%s"
-report_checks -path_delay max -from [get_ports oe_n] -digits 4 -fields {{slew cap input_pins}}
-exit
-""" % ENABLE
+# the same reports of a netlist without wires
+FORECAST = STA.replace("read_spef {spef}\n", "").replace("report_parasitic_annotation -report_unannotated\n", "")
 
 
 class BlockError(Exception):
@@ -184,11 +174,17 @@ def period(sdc=FLOW / "mult8.sdc"):
     return float(found[0])
 
 
-def judge(path, source_text, clock_ns=None):
-    """The worst arrival, after checking the report against its own slack and the SPEF's coverage."""
+def against_slack(path, clock_ns=None):
+    """The worst arrival, after checking it against the report's own worst slack."""
     clock_ns = period() if clock_ns is None else clock_ns
     if not math.isclose(clock_ns - path["slack"], path["arrival"], abs_tol=2e-4):
         raise BlockError(f"arrival {path['arrival']} ns does not match the worst slack {path['slack']} ns")
+    return path["arrival"]
+
+
+def judge(path, source_text, clock_ns=None):
+    """The worst arrival, after checking the report against its own slack and the SPEF's coverage."""
+    against_slack(path, clock_ns)
     stray = sorted(set(path["unannotated"]) - unconnected(source_text))
     if stray or path["partial"]:
         raise BlockError(f"drivers without parasitics: {', '.join(stray) or path['partial']}")
@@ -233,8 +229,7 @@ def forecast(variant, corner, block=BLOCK):
     text = sta(folder / f"sta_{variant}_{corner}.tcl", FORECAST.format(module=MODULE, **files),
                folder / f"sta_{variant}_{corner}.txt")
     path = parse(text, wires=False)
-    if not math.isclose(period() - path["slack"], path["arrival"], abs_tol=2e-4):
-        raise BlockError(f"arrival {path['arrival']} ns does not match the worst slack {path['slack']} ns")
+    against_slack(path)
     path["enable"] = enable(text)
     return path
 

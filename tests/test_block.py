@@ -189,3 +189,10 @@ def test_report_without_wires_is_read():
 def test_forecast_needs_its_netlist_and_liberty(tmp_path):
     with pytest.raises(block.BlockError, match="without wires: no .*mult8_fmx12t.v"):
         block.forecast("fmx12t", "tt_025C_1v80", tmp_path)
+
+
+def test_report_without_wires_against_its_slack():
+    assert block.against_slack(block.parse(NOWIRE, wires=False)) == 2.8955
+    path = block.parse(NOWIRE.replace("worst slack max 7.1045", "worst slack max 7.1048"), wires=False)
+    with pytest.raises(block.BlockError, match="does not match the worst slack"):
+        block.against_slack(path)
