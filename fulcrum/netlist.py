@@ -359,7 +359,7 @@ def build(variant, size=8, sums=None):
     for name in ("a", "b"):
         for bit in range(size):
             netlist.add("buf_4", {"A": f"{name}[{bit}]", "X": f"{name}_buf{bit}"}, "buf")
-    # the enable of the sixteen output drivers is buffered like an operand bit
+    # the enable of the output drivers is buffered like an operand bit
     netlist.add("buf_4", {"A": "oe_n", "X": "oe_n_buf"}, "buf")
     for j in range(size):
         for i in range(size):

@@ -56,6 +56,13 @@ def test_every_fast_adder_takes_its_carry_in_the_right_sense():
     assert "sky130_fd_sc_hd__xnor2_1 add12 (.A(s2_c14_cout79), .B(carry_n45)" in text
 
 
+@pytest.mark.parametrize("size", [3, 5, 6, 7, 12])
+def test_fast_adders_take_their_carries_in_the_right_sense_at_other_sizes(size):
+    built, _ = netlist.build("hd_fah", size=size)
+    text = built.text(f"mult{size}")
+    assert "fahcin_1 " in text and netlist.carry_polarity(text) == []
+
+
 @pytest.mark.parametrize("name, old, new, reason", [
     ("add2", ".CIN(carry_n25)", ".CIN(carry_n23)", "add2: fahcin_1 needs an inverted carry on CIN and takes add0.COUT"),
     ("add3", ".CI(carry_n27)", ".CI(carry_n25)", "add3: fahcon_1 needs a true carry on CI and takes add1.COUT_N"),

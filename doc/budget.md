@@ -12,7 +12,7 @@ CI must finish within 60 minutes on a machine that may have only two cores, so e
 | block checks and path simulations | 5 | about 10 s wall of exhaustive runs within `make block`; no path simulation yet |
 | unit tests | 3 | 110 s wall at ec20dea |
 | sign-off run, with the kit benches and the faults | 23 | 488 s wall at ec20dea, with five faults and seven kit benches |
-| total | 90 | 2,612 s wall for `make check` at ec20dea, with 263 s for `make compare` |
+| total | 90 | 2,816 s wall for `make check` at 78fb970, with 317 s for `make compare` |
 
 ## The measuring run
 
@@ -27,6 +27,8 @@ The core group is almost all characterisation. `make lib` ran its 32 pieces in 9
 The run at ec20dea was made the same way, after the second set of support cells (`ebufn_1`, `ebufn_2`, `fa_1`, `fa_2`, `ha_1` and `ha_2`) was added. It was green, and `make check` took 2,612 s: 110 s of unit tests, 1,555 s for the core group, 196 s for `make block`, 488 s for the sign-off run and 263 s for `make compare`. Most of the growth is the host. `make budget` on it, held to cores 6 and 7 while another run used two other cores, gave 0.62 s a point for the compressor and 0.12 s for the MUX2, against 0.41 s and 0.07 s on the host of the table below, so this host is about 1.5 times slower. The compressor's ten pieces took about 1,300 s of the 1,507 s that `make lib` ran, and the twelve pieces of the new full and half adders about 200 s more. The run before it on a clean clone, at efc46c9 with stale LEFs of two cells, reached the sign-off run after 1,740 s for the core group, and its sign-off run failed only on those two LEFs.
 
 The run of `make block` at 2da379b was made on a fresh clone with an empty HOME, held to two cores, after the third hd block (`hd_fah`) was added. It took 380 s of wall time and 664 s of user CPU, against 196 s at ec20dea for two blocks. The three flows run side by side with two threads each, and `hd_fa`, `hd_mux` and `hd_fah` took 322, 260 and 351 s. The `hd_fah` flow is the longest: its global and detailed routing steps took 102 and 100 s of CPU, against 63 and 67 s for `hd_fa` and 37 and 47 s for `hd_mux`, and the router's pin access on the kit's fast adders was 99 s of the first (from the flow's step logs). The same routes with one thread each, on the working tree before that commit, took 425 s. So the routed blocks use about 11 of their 15 CPU minutes before the fmx12t block is added, and the fourth route will pass the row unless it is about half as long as these.
+
+The `.ci/run` at 78fb970, on a fresh clone held to two cores with an empty HOME, was green, and `make check` took 2,816 s: 108 s of unit tests, 1,416 s for the core group, 392 s for `make block`, 583 s for the sign-off run and 317 s for `make compare`.
 
 ## The compressor
 
