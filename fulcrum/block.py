@@ -302,6 +302,12 @@ def stage_count(path):
     return sum(stage["cap"] is not None and "/" in stage["pin"] for stage in path["stages"])
 
 
+def row(variant, corner, path):
+    """One line of a timing table: the worst path and the path from oe_n."""
+    return (f"| {variant} | {corner} | {path['arrival']:.3f} | {path['start']} | {path['end']} | {stage_count(path)} | "
+            f"{path['enable']['arrival']:.3f} to {path['enable']['end']} |")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--no-flow", action="store_true", help="time the blocks that the last flow left")
@@ -348,9 +354,7 @@ def main(argv=None):
              f"({datetime.date.today().isoformat()})", "",
              "| Block | Corner | Worst path (ns) | From | To | Cells on the path | oe_n to product (ns) |",
              "| --- | --- | --- | --- | --- | --- | --- |"]
-    for (variant, corner), path in found.items():
-        lines.append(f"| {variant} | {corner} | {path['arrival']:.3f} | {path['start']} | {path['end']} | "
-                     f"{stage_count(path)} | {path['enable']['arrival']:.3f} to {path['enable']['end']} |")
+    lines += [row(variant, corner, path) for (variant, corner), path in found.items()]
     lines += ["", "| Block | Cells of the generator | Die (um) |", "| --- | --- | --- |"]
     for variant, (width, height) in dies.items():
         written = netlists.CELL.findall((BLOCK / "netlist" / f"{MODULE}_{variant}.v").read_text())
@@ -365,9 +369,7 @@ def main(argv=None):
               "extraction, so about 8% fast); a forecast, not a figure of the specification", "",
               "| Map | Corner | Worst path (ns) | From | To | Cells on the path | oe_n to product (ns) |",
               "| --- | --- | --- | --- | --- | --- | --- |"]
-    for (variant, corner), path in ahead.items():
-        lines.append(f"| {variant} | {corner} | {path['arrival']:.3f} | {path['start']} | {path['end']} | "
-                     f"{stage_count(path)} | {path['enable']['arrival']:.3f} to {path['enable']['end']} |")
+    lines += [row(variant, corner, path) for (variant, corner), path in ahead.items()]
     text = "\n".join(lines) + "\n"
     (BLOCK / "timing.md").write_text(text)
     print(text, end="")

@@ -240,7 +240,8 @@ class Strips:
     def _near_rails(self):
         """Tracks on which a landing comes within m1.2 of a rail's met1."""
         reach = LANDING[1] / 2 + self.t.rail_met1 / 2 + self.r["m1.2"]
-        return {k for k in range(self.t.tracks) if min(self.t.y_track(k), self.cell.height - self.t.y_track(k)) < reach - 1e-9}
+        return {k for k in range(self.t.tracks)
+                if min(self.t.y_track(k), self.cell.height - self.t.y_track(k)) < reach - 1e-9}
 
     def _width(self, terms):
         xs = [term.x for term in terms]

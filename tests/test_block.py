@@ -151,6 +151,7 @@ NOWIRE = (CASES / "sta_fmx12t_nowire_tt.txt").read_text()
 def test_enable_path_is_read():
     path = block.enable(FAH)
     assert (path["start"], path["end"], path["arrival"]) == ("oe_n", "p[0]", 0.3794)
+    assert block.stage_count(path) == 2
     assert [stage["cell"] for stage in path["stages"] if stage["cap"] is not None and "/" in stage["pin"]] == [
         "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__ebufn_1"]
     # the worst path before the marker is read as before
