@@ -12,7 +12,7 @@ CORE = muxtg2 muxi2t xnx2 muxs2 cmp42 inv buf and2 ebufn fa ha tie tap fill
 # kit partners of the comparison, hd by signoff extract and hs by our own Magic run
 KIT = mux2_1 mux2i_1 xor2_1 xnor2_1 fa_1 fa_2 ha_1 ha_2 ebufn_1 ebufn_2 inv_1 inv_4 buf_1 buf_4 and2_1 and2_2 conb_1
 
-.PHONY: all core tree netlists products block sequential more cell site extract kit lib verilog sheets datasheets compare budget views test check signoff pending clean
+.PHONY: all core tree netlists products platform block sequential more cell site extract kit lib verilog sheets datasheets compare budget views test check signoff pending clean
 
 all: core
 	@echo "built:"
@@ -70,19 +70,23 @@ budget:
 
 # the 8x8 and 12x12 trees beside the thesis's Tables 2 and 4
 tree:
-	$(PYTHON) -m fulcrum.tree
+	$(PYTHON) -m fulcrum.block.tree
 
 # the four mult8 maps, and the fmx12t map with a muxs2 at every sum bit
 netlists:
-	$(PYTHON) -m fulcrum.netlist
-	$(PYTHON) -m fulcrum.netlist fmx12t --sums muxs2
+	$(PYTHON) -m fulcrum.block.netlist
+	$(PYTHON) -m fulcrum.block.netlist fmx12t --sums muxs2
 
 # all 65,536 operand pairs through each netlist
 products: netlists
-	$(PYTHON) -m fulcrum.products build/block/netlist/*.v
+	$(PYTHON) -m fulcrum.block.products build/block/netlist/*.v
 
-# group 2: the netlists, their exhaustive runs, and the three hd blocks routed and timed
-block: products
+# the fmx12t platform of the flow, from the stock sky130hd platform and the build's views
+platform: netlists
+	$(PYTHON) -m fulcrum.block.platform --netlist build/block/netlist/mult8_fmx12t.v
+
+# group 2: the netlists and their exhaustive runs, the platform, and the four proof blocks routed, run and timed
+block: products platform
 	$(PYTHON) -m fulcrum.block
 
 sequential:

@@ -1,15 +1,4 @@
 # mult8 on the stock sky130hd platform, from the generator's netlist of one hd map (VARIANT = hd_fa, hd_mux or hd_fah)
-FLOW_DIR := $(dir $(lastword $(MAKEFILE_LIST)))
-ROOT_DIR := $(abspath $(FLOW_DIR)/..)
+include $(dir $(lastword $(MAKEFILE_LIST)))mult8.mk
 
-export DESIGN_NAME = mult8
-export DESIGN_NICKNAME = mult8_$(VARIANT)
 export PLATFORM = sky130hd
-
-export SYNTH_NETLIST_FILES = $(ROOT_DIR)/build/block/netlist/mult8_$(VARIANT).v
-export SDC_FILE = $(ROOT_DIR)/flow/mult8.sdc
-export PRE_FLOORPLAN_TCL = $(ROOT_DIR)/flow/dont_touch.tcl
-
-export CORE_UTILIZATION = 40
-export DONT_BUFFER_PORTS = 1
-export OR_SEED = 1

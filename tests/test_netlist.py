@@ -1,7 +1,7 @@
 import pytest
 
-from fulcrum import netlist
-from fulcrum import tree as trees
+from fulcrum.block import netlist
+from fulcrum.block import tree as trees
 
 HD_FA = {"and2_1", "buf_4", "conb_1", "fa_1", "ha_1", "xor2_1", "ebufn_1"}
 HD_MUX = {"and2_1", "buf_4", "conb_1", "fa_1", "ha_1", "xor2_1", "xnor2_1", "mux2_1", "mux2i_1", "inv_1", "ebufn_1"}

@@ -3,7 +3,7 @@ import subprocess
 
 import pytest
 
-from fulcrum import netlist, products
+from fulcrum.block import netlist, products
 from fulcrum.rules import ROOT
 
 CASES = ROOT / "tests" / "cases" / "block"

@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-from fulcrum import tree
+from fulcrum.block import tree
 from fulcrum.rules import ROOT
 
 CASES = ROOT / "tests" / "cases"

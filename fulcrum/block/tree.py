@@ -11,7 +11,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .rules import ROOT
+from ..rules import ROOT
 
 FIXTURE = ROOT / "tests" / "fixtures" / "thesis_tables.txt"
 LOW = "LO"

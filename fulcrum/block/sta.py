@@ -1,32 +1,26 @@
-"""Routed mult8 blocks: the flow on each hd map, and the worst path of each at every corner from OpenSTA.
+"""OpenSTA on the mult8 blocks: the worst path of each routed block at every corner with its SPEF, the same without
+wires as a forecast, and the readers of the reports, DEF and limits that make block prints from."""
 
-The generator's four netlists are also timed without wires from the Liberty files alone, as a forecast for the
-fmx12t block, which is not routed yet."""
-
-import argparse
-import datetime
 import math
 import os
 import re
-import shutil
 import subprocess
-import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
+import tomllib
 from pathlib import Path
 
-from . import liberty
 from . import netlist as netlists
-from .rules import ROOT
+from ..rules import ROOT
 
 BLOCK = ROOT / "build" / "block"
 FLOW = ROOT / "flow"
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 HD = ("hd_fa", "hd_mux", "hd_fah")
+PROOF = ("fmx12t",) + HD
 MODULE = "mult8"
-# Each flow gets the same thread count on every machine, so that a block routes alike everywhere; on two cores the
-# flow that finishes last still uses both.
-FLOW_CORES = 2
+PLATFORM_LIB = ROOT / "build" / "platform" / "fmx12t" / "lib"
+LIMITS = ROOT / "signoff" / "fmx12t.limits.toml"
+# the specification rows of the block's path ratio: the mission (binding) and the stretch target
+MISSION, STRETCH = "mult8_path_vs_hd", "mult8_path_target"
 
 # the second report times the enable of the output drivers, from the port oe_n to a product bit
 ENABLE = "fulcrum: from oe_n"
@@ -58,54 +52,9 @@ def kit_lib(corner):
     return Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / f"sky130_fd_sc_hd__{corner}.lib"
 
 
-def own_lib(corner):
-    return ROOT / "lib" / f"fmx12t__{corner}.lib"
-
-
-def results(variant, folder=BLOCK):
-    return Path(folder) / variant / "results" / "sky130hd" / f"{MODULE}_{variant}" / "base"
-
-
-def flow(variant, cores):
-    """Place and route one hd map with the flow, in a folder of its own."""
-    source = BLOCK / "netlist" / f"{MODULE}_{variant}.v"
-    if not source.is_file():
-        raise BlockError(f"{source}: no netlist; python3 -m fulcrum.netlist writes it")
-    home = os.environ.get("FLOW_HOME")
-    if not home:
-        raise BlockError("FLOW_HOME is not set")
-    # The flow's make would keep a stale block after a change to flow/, so each run starts empty.
-    folder = BLOCK / variant
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    command = ["make", "-f", f"{home}/Makefile", f"DESIGN_CONFIG={FLOW / 'hd.mk'}", f"VARIANT={variant}",
-               f"NUM_CORES={cores}"]
-    with open(folder / "flow.log", "w") as log:
-        ran = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if ran.returncode:
-        tail = (folder / "flow.log").read_text().strip().splitlines()[-10:]
-        raise BlockError(f"the flow on {variant} exited {ran.returncode}:\n  " + "\n  ".join(tail))
-    for name in ("6_final.v", "6_final.spef", "6_final.odb"):
-        if not (results(variant) / name).is_file():
-            raise BlockError(f"the flow on {variant} left no {name}")
-    drc = folder / "reports" / "sky130hd" / f"{MODULE}_{variant}" / "base" / "5_route_drc.rpt"
-    if not drc.is_file() or drc.read_text().strip():
-        raise BlockError(f"the router left violations or no report in {drc}")
-    return kept(source.read_text(), (results(variant) / "6_final.v").read_text(), variant)
-
-
-def kept(source, final, variant):
-    """The cells that the flow added, after checking that it kept every cell of the generator as written."""
-    written = {name: cell for cell, name in netlists.CELL.findall(source)}
-    routed = {name: cell for cell, name in netlists.CELL.findall(final)}
-    changed = sorted(name for name, cell in written.items() if routed.get(name) != cell)
-    if changed:
-        raise BlockError(f"the flow on {variant} removed or changed {len(changed)} cells, first {changed[0]}")
-    added = {}
-    for name, cell in routed.items():
-        if name not in written:
-            added[cell] = added.get(cell, 0) + 1
-    return added
+def block_lib(variant, corner):
+    """The Liberty that times a routed block: the platform's copy of the build's for fmx12t, the kit's for hd."""
+    return PLATFORM_LIB / f"fmx12t__{corner}.lib" if variant == "fmx12t" else kit_lib(corner)
 
 
 def sections(text):
@@ -114,6 +63,10 @@ def sections(text):
     if len(parts) != 2:
         raise BlockError(f"the OpenSTA report has {len(parts) - 1} enable markers, not one")
     return parts
+
+
+CLOCK_LINE = re.compile(r"^\s+(?:-?[\d.]+\s+){1,3}(?:[v^]\s+)?(?:clock \S+ \((?:rise|fall) edge\)|clock network delay "
+                        r"\((?:ideal|propagated)\)|input external delay)\s*$")
 
 
 def path_of(text):
@@ -125,14 +78,20 @@ def path_of(text):
         raise BlockError("the OpenSTA report has no whole path")
     if arrival[0] != arrival[1].lstrip("-"):
         raise BlockError(f"the report gives two arrival times, {arrival[0]} and {arrival[1]} ns")
+    # every line between the table's rule and the arrival time is a stage or one of the clock's lines
+    table = re.search(r"^-{20,}\s*$(.*?)^\s*-?[\d.]+\s+data arrival time\s*$", text, re.M | re.S)
+    if not table:
+        raise BlockError("the OpenSTA report has no path table")
     stages = []
-    for line in text.splitlines():
+    for line in table.group(1).splitlines():
+        if not line.strip() or CLOCK_LINE.match(line):
+            continue
         match = re.match(r"^\s+(?:([\d.]+)\s+)?([\d.]+)\s+([\d.]+)\s+([\d.]+)\s+([v^])\s+(\S+)\s+\((\w+)\)\s*$", line)
-        if match:
-            cap, slew, delay, time, edge, pin, cell = match.groups()
-            stages.append({"cap": float(cap) if cap else None, "slew": float(slew), "delay": float(delay),
-                           "time": float(time), "edge": "rise" if edge == "^" else "fall", "pin": pin,
-                           "cell": cell})
+        if not match:
+            raise BlockError(f"the OpenSTA path has an unparsed line: {line.strip()}")
+        cap, slew, delay, time, edge, pin, cell = match.groups()
+        stages.append({"cap": float(cap) if cap else None, "slew": float(slew), "delay": float(delay),
+                       "time": float(time), "edge": "rise" if edge == "^" else "fall", "pin": pin, "cell": cell})
     return {"start": start.group(1), "end": end.group(1), "arrival": float(arrival[0]), "stages": stages}
 
 
@@ -201,10 +160,11 @@ def sta(script, text, report):
     return ran.stdout
 
 
-def timing(variant, corner, block=BLOCK):
-    folder = results(variant, block)
+def timing(variant, corner, folder, block=BLOCK):
+    """The worst path and the path from oe_n of the routed block whose flow results are in folder."""
+    folder = Path(folder)
     files = {"netlist": folder / "6_final.v", "spef": folder / "6_final.spef",
-             "lib": kit_lib(corner), "sdc": FLOW / "mult8.sdc"}
+             "lib": block_lib(variant, corner), "sdc": FLOW / "mult8.sdc"}
     missing = [str(path) for path in files.values() if not path.is_file()]
     if missing:
         raise BlockError(f"{variant} at {corner}: no {', '.join(missing)}")
@@ -220,7 +180,7 @@ def timing(variant, corner, block=BLOCK):
 def forecast(variant, corner, block=BLOCK):
     """The generator's netlist timed from the Liberty files without wires."""
     files = {"netlist": Path(block) / "netlist" / f"{MODULE}_{variant}.v",
-             "lib": own_lib(corner) if variant == "fmx12t" else kit_lib(corner), "sdc": FLOW / "mult8.sdc"}
+             "lib": block_lib(variant, corner), "sdc": FLOW / "mult8.sdc"}
     missing = [str(path) for path in files.values() if not path.is_file()]
     if missing:
         raise BlockError(f"{variant} at {corner} without wires: no {', '.join(missing)}")
@@ -246,28 +206,39 @@ def interpolate(index_1, index_2, rows, x, y):
             + u * v * rows[i + 1][j + 1])
 
 
+# the arcs whose sense joins an input edge to an output edge
+SENSES = {True: ("positive_unate", "non_unate"), False: ("negative_unate", "non_unate")}
+
+
 def recompute(path, library):
-    """Each cell stage of the path from its input slew and load, the slowest arc of its input pin."""
+    """Each cell stage of the path from its input slew and load: the slowest arc of its input pin whose sense joins
+    the input's edge to the output's."""
     cells = {cell.args[0]: cell for cell in library.find("cell")}
     stages, previous, total = [], None, 0.0
     for stage in path["stages"]:
         if stage["cap"] is None:
+            # an input pin or an output port: the wire's delay, as OpenSTA gives it
             previous = stage
             total += stage["delay"]
             continue
-        if previous is None or stage["cell"] not in cells or "/" not in stage["pin"]:
+        if "/" not in stage["pin"]:
+            # an input port, the path's start
             total += stage["delay"]
             previous = None
             continue
+        if previous is None or stage["cell"] not in cells:
+            raise BlockError(f"{stage['pin']} ({stage['cell']}): no input pin before it or no cell in the Liberty")
         source, output = previous["pin"].split("/")[1], stage["pin"].split("/")[1]
         cell = cells[stage["cell"]]
+        senses = SENSES[previous["edge"] == stage["edge"]]
         found = [timing for pin in cell.find("pin", output) for timing in pin.find("timing")
-                 if source in timing.simple.get("related_pin", "").split()]
-        if not found:
-            raise BlockError(f"{stage['cell']} has no arc {source} to {output}")
+                 if source in timing.simple.get("related_pin", "").split()
+                 and timing.simple.get("timing_sense", "non_unate") in senses]
         kind = f"cell_{stage['edge']}"
-        delay = max(interpolate(*timing.table(kind), previous["slew"], stage["cap"]) for timing in found
-                    if timing.find(kind))
+        found = [timing for timing in found if timing.find(kind)]
+        if not found:
+            raise BlockError(f"{stage['cell']} has no {previous['edge']} to {stage['edge']} arc {source} to {output}")
+        delay = max(interpolate(*timing.table(kind), previous["slew"], stage["cap"]) for timing in found)
         stages.append((stage["pin"], stage["delay"], delay))
         total += delay
         previous = None
@@ -308,73 +279,95 @@ def row(variant, corner, path):
             f"{path['enable']['arrival']:.3f} to {path['enable']['end']} |")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--no-flow", action="store_true", help="time the blocks that the last flow left")
-    parser.add_argument("variants", nargs="*", default=list(HD))
-    args = parser.parse_args(argv)
+def rows(def_text):
+    """(x, y, width of the row, orientation, site) of each ROW of a DEF, in um."""
+    units = re.findall(r"^\s*UNITS DISTANCE MICRONS (\d+)\s*;", def_text, re.M)
+    found = re.findall(r"^\s*ROW \S+ (\S+) (\d+) (\d+) (\w+) DO (\d+) BY 1 STEP (\d+) 0\s*;", def_text, re.M)
+    if len(units) != 1 or not found:
+        raise BlockError("the DEF has no rows with their units")
+    scale = int(units[0])
+    return [(int(x) / scale, int(y) / scale, int(count) * int(step) / scale, orient, site)
+            for site, x, y, orient, count, step in found]
+
+
+def core(def_text):
+    """Width and height of the core in um: the box of the DEF's rows, each one row pitch high."""
+    found = rows(def_text)
+    heights = sorted({y for _, y, _, _, _ in found})
+    if len(heights) < 2:
+        raise BlockError("the DEF has fewer than two rows, so no row pitch")
+    pitch = round(heights[1] - heights[0], 6)
+    left = min(x for x, _, _, _, _ in found)
+    right = max(x + width for x, _, width, _, _ in found)
+    return round(right - left, 6), round(heights[-1] + pitch - heights[0], 6)
+
+
+def taps(def_text, tap, tap_width):
+    """The farthest that a point of any row lies, along the row, from the centre of the nearest tap that shares its
+    well, in um. Two rows that meet at a rail share the well of that rail, so the taps of both serve both halves at
+    that rail; the outer half of the first and last row has only its own row's taps."""
+    units = re.findall(r"^\s*UNITS DISTANCE MICRONS (\d+)\s*;", def_text, re.M)
+    if len(units) != 1:
+        raise BlockError("the DEF has no units")
+    scale = int(units[0])
+    placed = re.findall(rf"^\s*- \S+ {re.escape(tap)} (?:\+ SOURCE \w+ )?\+ (?:PLACED|FIXED) \( (\d+) (\d+) \) \w+ ;",
+                        def_text, re.M)
+    if not placed:
+        raise BlockError(f"the DEF places no {tap}")
+    found = rows(def_text)
+    heights = sorted({y for _, y, _, _, _ in found})
+    if len(heights) < 2:
+        raise BlockError("the DEF has fewer than two rows, so no row pitch")
+    pitch = round(heights[1] - heights[0], 6)
+    centres = {}
+    for x, y in placed:
+        centres.setdefault(round(int(y) / scale, 6), []).append(int(x) / scale + tap_width / 2)
+    worst = 0.0
+    for rail in sorted({round(y, 6) for _, y, _, _, _ in found} | {round(y + pitch, 6) for _, y, _, _, _ in found}):
+        sharing = [(x, y, width) for x, y, width, _, _ in found if rail in (round(y, 6), round(y + pitch, 6))]
+        served = sorted(c for _, y, _ in sharing for c in centres.get(round(y, 6), []))
+        if not served:
+            raise BlockError(f"the rows at the rail at y = {rail:g} um have no {tap}")
+        left = min(x for x, _, _ in sharing)
+        right = max(x + width for x, _, width in sharing)
+        gaps = [served[0] - left, right - served[-1]] + [(b - a) / 2 for a, b in zip(served, served[1:])]
+        worst = max(worst, *gaps)
+    return worst
+
+
+def path_cells(path):
+    """The cells along a path, in order, without the library's prefix."""
+    return [stage["cell"].split("__")[-1] for stage in path["stages"] if stage["cap"] is not None
+            and "/" in stage["pin"]]
+
+
+def targets(path=LIMITS):
+    """The upper limits of the mission and stretch rows of the path ratio, from the specification's limits."""
     try:
-        stray = [variant for variant in args.variants if variant not in HD]
-        if stray:
-            raise BlockError(f"no hd block {stray[0]!r}; the hd blocks are {', '.join(HD)}")
-        if not args.no_flow:
-            cores = FLOW_CORES
+        specs = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except FileNotFoundError:
+        raise BlockError(f"{path}: no limits") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BlockError(f"{path}: not a TOML table ({error})") from None
+    found = {spec.get("name"): spec.get("max") for spec in specs if isinstance(spec, dict)}
+    limits = {}
+    for name in (MISSION, STRETCH):
+        value = found.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise BlockError(f"{path}: no upper limit of {name}")
+        limits[name] = float(value)
+    return limits
 
-            def timed(variant):
-                begun = time.monotonic()
-                added = flow(variant, cores)
-                return added, time.monotonic() - begun
 
-            with ThreadPoolExecutor(len(args.variants)) as pool:
-                routed = dict(zip(args.variants, pool.map(timed, args.variants)))
-            for variant, (cells, seconds) in routed.items():
-                print(f"{variant}: routed in {seconds:.0f} s with {cores} threads and no router violation; the flow "
-                      "added " + (", ".join(f"{count} {cell}" for cell, count in sorted(cells.items())) or "no cell"))
-        found = {(variant, corner): timing(variant, corner) for variant in args.variants for corner in CORNERS}
-        dies = {}
-        for variant in args.variants:
-            layout = results(variant) / "6_final.def"
-            if not layout.is_file():
-                raise BlockError(f"the flow on {variant} left no {layout.name}")
-            dies[variant] = die(layout.read_text())
-        ahead = {(variant, corner): forecast(variant, corner) for variant in ("fmx12t",) + tuple(args.variants)
-                 for corner in CORNERS}
-
-        # second method on two paths of the fastest block at tt: its worst path and its path from oe_n
-        best = {corner: fastest({variant: found[(variant, corner)]["arrival"] for variant in args.variants})
-                for corner in CORNERS}
-        check = found[(best[CORNERS[0]], CORNERS[0])]
-        kit = liberty.parse(kit_lib(CORNERS[0]).read_text())
-        summed = (table_check(check, kit), table_check(check["enable"], kit))
-    except (BlockError, liberty.LibertyError) as error:
-        print(f"block: {error}", file=sys.stderr)
-        return 1
-
-    lines = [f"Worst path of each routed hd block, OpenSTA on its SPEF, 50 ps input transition, 5 fF on each output "
-             f"({datetime.date.today().isoformat()})", "",
-             "| Block | Corner | Worst path (ns) | From | To | Cells on the path | oe_n to product (ns) |",
-             "| --- | --- | --- | --- | --- | --- | --- |"]
-    lines += [row(variant, corner, path) for (variant, corner), path in found.items()]
-    lines += ["", "| Block | Cells of the generator | Die (um) |", "| --- | --- | --- |"]
-    for variant, (width, height) in dies.items():
-        written = netlists.CELL.findall((BLOCK / "netlist" / f"{MODULE}_{variant}.v").read_text())
-        lines.append(f"| {variant} | {len(written)} | {width:.2f} x {height:.2f} |")
-    lines.append("")
+def ratios(found, limits):
+    """Per corner: the fastest hd block, fmx12t's worst path over it, and the miss of each row of the ratio."""
+    lines = {}
     for corner in CORNERS:
-        lines.append(f"fastest hd block at {corner}: {best[corner]} (the reference of every ratio)")
-    lines.append(f"second method, {best[CORNERS[0]]} at {CORNERS[0]}, summed from the kit's tables along each path: "
-                 f"worst path {summed[0]:.3f} ns against {check['arrival']:.3f} ns from OpenSTA, oe_n to product "
-                 f"{summed[1]:.3f} ns against {check['enable']['arrival']:.3f} ns")
-    lines += ["", "Without wires: the generator's netlists timed from the Liberty files alone (ours from C-only "
-              "extraction, so about 8% fast); a forecast, not a figure of the specification", "",
-              "| Map | Corner | Worst path (ns) | From | To | Cells on the path | oe_n to product (ns) |",
-              "| --- | --- | --- | --- | --- | --- | --- |"]
-    lines += [row(variant, corner, path) for (variant, corner), path in ahead.items()]
-    text = "\n".join(lines) + "\n"
-    (BLOCK / "timing.md").write_text(text)
-    print(text, end="")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+        hd = {variant: found[(variant, corner)]["arrival"] for variant in HD if (variant, corner) in found}
+        if (("fmx12t", corner) not in found) or not hd:
+            raise BlockError(f"no fmx12t block or no hd block timed at {corner}")
+        best = fastest(hd)
+        ratio = found[("fmx12t", corner)]["arrival"] / hd[best]
+        misses = {name: ratio > limit for name, limit in limits.items()}
+        lines[corner] = {"best": best, "ratio": ratio, "misses": misses}
+    return lines

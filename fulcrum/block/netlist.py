@@ -13,9 +13,9 @@ import re
 import sys
 from pathlib import Path
 
-from . import liberty
+from .. import liberty
 from . import tree as trees
-from .rules import ROOT
+from ..rules import ROOT
 
 VARIANTS = ("fmx12t", "hd_fa", "hd_mux", "hd_fah")
 SUMS = ("muxtg2", "muxs2")
@@ -71,7 +71,7 @@ class Netlist:
         size = self.size
         ports = {f"a[{bit}]" for bit in range(size)} | {f"b[{bit}]" for bit in range(size)}
         ports |= {f"p[{bit}]" for bit in range(2 * size)} | {"oe_n"}
-        lines = [f"// Written by python3 -m fulcrum.netlist ({self.variant}); do not edit.",
+        lines = [f"// Written by python3 -m fulcrum.block.netlist ({self.variant}); do not edit.",
                  f"module {module} (a, b, oe_n, p);",
                  f"  input [{size - 1}:0] a;", f"  input [{size - 1}:0] b;", "  input oe_n;",
                  f"  output [{2 * size - 1}:0] p;", ""]

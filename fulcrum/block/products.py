@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import netlist as netlists
-from .rules import ROOT
+from ..rules import ROOT
 
 RUNS = ROOT / "build" / "block" / "sim"
 

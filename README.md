@@ -58,7 +58,7 @@ Each cell's folder has a README with its circuit and the reason for each device 
 
 ## Multiplier
 
-`fulcrum/tree.py` builds the Wallace tree of 4:2 compressors of Investigation of a Method to Identify Energy Efficient Organization of Compression Unit in Parallel Tree Multipliers (Chapter 3), and `fulcrum/netlist.py` writes the 8x8 multiplier `mult8` in four cell maps: fmx12t, the conventional hd design of two `fa_1` per compressor, our own structure in hd cells, and the kit's fast full adders (`fah_1` with a ripple of alternating `fahcon_1` and `fahcin_1`). `make block` runs all 65,536 operand pairs through each netlist in Icarus and routes the three hd blocks with OpenROAD-flow-scripts (`flow/`), then times them with OpenSTA at both corners and names the fastest, against which every ratio is taken. `doc/multiplier.md` gives the tree beside the thesis, the netlists and the worst paths. Every cell of the fmx12t map now has its views, and the routed fmx12t block waits for the fmx12t platform of the flow.
+The block's code lives in `fulcrum/block/`. `tree.py` builds the Wallace tree of 4:2 compressors of Investigation of a Method to Identify Energy Efficient Organization of Compression Unit in Parallel Tree Multipliers (Chapter 3), and `netlist.py` writes the 8x8 multiplier `mult8` in four cell maps: fmx12t, the conventional hd design of two `fa_1` per compressor, our own structure in hd cells, and the kit's fast full adders (`fah_1` with a ripple of alternating `fahcon_1` and `fahcin_1`). `make platform` writes the fmx12t platform of OpenROAD-flow-scripts to `build/platform/fmx12t/` from the flow's sky130hd platform and our own views. `make block` runs all 65,536 operand pairs through each netlist in Icarus, routes the four blocks (`flow/`), runs every operand pair again through each routed netlist, and times the blocks with OpenSTA at both corners. It prints the fmx12t block's worst path over that of the fastest hd block beside the specification's targets. `doc/multiplier.md` gives the tree beside the thesis, the netlists, the routed blocks and their worst paths.
 
 ## Sign-off
 
