@@ -151,8 +151,9 @@ that covers it exists.
        block, the flip-flop and further cells.
      - ``make check`` runs the tests, then ``make core``, ``make block``,
        ``make sequential`` and ``make more`` in that order, and stops at the
-       first failure. Groups 1 and 2 have content so far (group 2 without
-       the fmx12t block), and groups 3 and 4 have pending rows of their own.
+       first failure. Groups 1 and 2 have content so far (group 2 with the
+       fmx12t platform and the four proof blocks), and groups 3 and 4 have
+       pending rows of their own.
      - covered
    * - 9
      - With its implants held back from the cell edges, two abutted one-site
@@ -178,7 +179,12 @@ that covers it exists.
      - The width limit is held by ``tests/test_template.py``, because the
        template refuses a wider cell. The compressor is 23.46 um wide, and
        the drc check of ``signoff run`` places it, as every row cell, between
-       taps and passes. The flow's tap pitch comes with the routed block.
+       taps and passes. ``make platform`` derives the flow's tap distance
+       (14.26 um, taps 28.52 um apart in a row) from LU.2 and LU.3, and
+       ``tests/test_platform.py`` recomputes it and fails a table one step
+       past the width limit. ``make block`` measures the farthest point of
+       a row from a tap of its well on the fmx12t block's DEF. The kit's
+       DRC of the routed taps waits for the routed check on ``mult8_cells``.
      - open (pending row ``fulcrum:review:10``)
    * - R1
      - The kit reference stays at drive 1, while the fmx12t block may use
@@ -242,7 +248,9 @@ that covers it exists.
      - The proof blocks are routed in group 2 from group 1 cells, and
        ``mult8_cells``, with every row cell, in group 5 after groups 3 and
        4. The sign-off's routed check names ``mult8_cells``.
-     - Not built yet.
+     - The four proof blocks are routed in group 2 from group 1 cells
+       (``make block``). ``mult8_cells``, ``make cells-block`` and the
+       ``[routed]`` section are not built yet.
      - open (pending row ``fulcrum:review:R5``)
    * - R6
      - A proof multiplier timed inside a die shared with a second multiplier
@@ -250,9 +258,11 @@ that covers it exists.
        at the other multiplier's outputs.
      - medium
      - The timed ``mult8`` is routed alone, as the hd maps are.
-     - Not built yet: the fmx12t block is not routed. The three hd blocks
-       are each routed alone, and ``doc/multiplier.md`` gives their dies.
-     - open (pending row ``fulcrum:review:R6``)
+     - ``make block`` routes the timed fmx12t ``mult8`` alone on the fmx12t
+       platform, as each hd block is routed alone on the stock platform,
+       and ``doc/multiplier.md`` gives the four dies. The worst paths of
+       every block start and end at its own ports.
+     - covered
    * - R7
      - Path runs on RC netlists held within 10% of OpenSTA on a Liberty
        from C-only netlists, which reads about 8% fast, would fail a correct
@@ -261,7 +271,10 @@ that covers it exists.
      - The agreement with OpenSTA is judged on the C-only netlists, and the
        RC runs give only the binding ratio, with the OpenSTA ratio beside
        it.
-     - Not built yet.
+     - Not built yet. ``make block`` prints the OpenSTA ratio of the four
+       routed blocks and sums the worst path of the fmx12t block and of the
+       fastest hd block again from their Liberty tables, which checks the
+       report but is not a path run.
      - open (pending row ``fulcrum:review:R7``)
    * - R8
      - The budget: the new support cells, a fourth route, the path decks and
@@ -272,7 +285,8 @@ that covers it exists.
        block and corner, and a smaller second stage of the compressor's side
        states before the fast corner is added.
      - ``.ci/run`` prints each step's time, and ``doc/budget.md`` keeps a
-       row per step. The compressor's second stage is not changed yet.
+       row per step, with the route time of each of the four proof blocks.
+       The compressor's second stage is not changed yet.
      - open (pending row ``fulcrum:budget:characterisation``)
    * - R9
      - In a registered block the clock-tree step adds buffers to the clock

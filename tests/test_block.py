@@ -433,3 +433,43 @@ def test_table_sum_of_the_fmx12t_path_takes_the_arc_of_each_edge():
 def test_table_sum_with_a_cell_missing_from_the_liberty_fails(kit_tt):
     with pytest.raises(sta.BlockError, match="no cell in the Liberty"):
         sta.recompute(sta.parse(OWN), kit_tt)
+
+
+def one_driver(tmp_path, spef):
+    """A routed-block folder holding a one-driver netlist and a SPEF written for the test."""
+    folder = tmp_path / "results"
+    folder.mkdir()
+    netlist_text = (CASES / "one_driver.v").read_text()
+    (folder / "6_final.v").write_text(netlist_text)
+    if spef is not None:
+        (folder / "6_final.spef").write_text(spef)
+    (tmp_path / "netlist").mkdir()
+    (tmp_path / "netlist" / "mult8_hd_fa.v").write_text(netlist_text)
+    (tmp_path / "hd_fa").mkdir()
+    return folder
+
+
+def test_timing_of_a_whole_spef(tmp_path):
+    folder = one_driver(tmp_path, (CASES / "one_driver_spef.txt").read_text())
+    path = sta.timing("hd_fa", "tt_025C_1v80", folder, tmp_path)
+    assert (path["start"], path["end"]) == ("a[0]", "p[0]") and path["unannotated"] == []
+    assert path["enable"]["start"] == "oe_n" and 0 < path["arrival"] < 1
+
+
+def test_timing_with_a_garbled_or_missing_spef_fails(tmp_path):
+    garbled = (CASES / "one_driver_spef.txt").read_text().replace("*D_NET *3 0.001", "*D_NET *3 zero")
+    folder = one_driver(tmp_path, garbled)
+    with pytest.raises(sta.BlockError, match="sta exited 1"):
+        sta.timing("hd_fa", "tt_025C_1v80", folder, tmp_path)
+    assert "syntax error" in (tmp_path / "hd_fa" / "sta_tt_025C_1v80.txt").read_text()
+    (folder / "6_final.spef").unlink()
+    with pytest.raises(sta.BlockError, match="6_final.spef"):
+        sta.timing("hd_fa", "tt_025C_1v80", folder, tmp_path)
+
+
+def test_timing_with_a_net_missing_from_the_spef_fails(tmp_path):
+    text = (CASES / "one_driver_spef.txt").read_text()
+    cut = text[:text.index("*D_NET *3")]
+    folder = one_driver(tmp_path, cut)
+    with pytest.raises(sta.BlockError, match="drivers without parasitics: out0/Z"):
+        sta.timing("hd_fa", "tt_025C_1v80", folder, tmp_path)

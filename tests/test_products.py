@@ -97,3 +97,27 @@ def test_small_sizes_are_right(tmp_path, variant, size):
     path = tmp_path / f"mult{size}_{variant}.v"
     path.write_text(built.text(f"mult{size}"))
     assert products.check(path, tmp_path / "run") == 0
+
+
+def flow_style(text):
+    """The generator's netlist written as the flow writes its final netlist: one pin to a line, open pins left out."""
+    lines = []
+    for line in text.splitlines():
+        match = netlist.INSTANCE.match(line)
+        if not match or match.group(1) in ("module", "input", "output", "wire"):
+            lines.append(line)
+            continue
+        pins = [f".{pin}({net})" for pin, net in netlist.PIN.findall(line) if net.strip()]
+        lines.append(f" {match.group(1)} {match.group(2)} (" + ",\n    ".join(pins) + ");")
+    return "\n".join(lines) + "\n"
+
+
+def test_routed_style_netlist_is_right_and_a_moved_wire_is_not(tmp_path):
+    path = written(tmp_path, "fmx12t")
+    path.write_text(flow_style(path.read_text()))
+    assert "\n    .Y(" in path.read_text()
+    assert products.check(path, tmp_path / "run") == 0
+    moved = path.read_text().replace(" fmx12t__and2_1 pp1 (.A(a_buf1),", " fmx12t__and2_1 pp1 (.A(a_buf2),")
+    assert moved != path.read_text()
+    path.write_text(moved)
+    assert products.check(path, tmp_path / "run") > 0
