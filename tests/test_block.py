@@ -473,3 +473,11 @@ def test_timing_with_a_net_missing_from_the_spef_fails(tmp_path):
     folder = one_driver(tmp_path, cut)
     with pytest.raises(sta.BlockError, match="drivers without parasitics: out0/Z"):
         sta.timing("hd_fa", "tt_025C_1v80", folder, tmp_path)
+
+
+def test_spef_ports_with_mapped_names_keep_the_map():
+    nets = flow.spef_nets((CASES / "one_driver_spef.txt").read_text())
+    assert sorted(nets) == ["a[0]", "oe_n", "p[0]"]
+    assert nets["p[0]"][:2] == ({"p[0]", "out0:Z"}, {"out0:Z"})
+    source = (CASES / "one_driver.v").read_text()
+    assert flow.reached(source, (CASES / "one_driver_spef.txt").read_text(), "hd_fa") == 3

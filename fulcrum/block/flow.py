@@ -102,9 +102,11 @@ def kept(source, final, variant):
 
 def spef_nets(text):
     """{net: (pins on the net, its drivers, resistor pairs)} of a SPEF, with its name map undone."""
-    names = dict(re.findall(r"^(\*\d+)\s+(\S+)\s*$", text.split("*D_NET", 1)[0].split("*NAME_MAP", 1)[-1], re.M))
+    # the name map runs from its keyword to the next section, such as *PORTS, which may use the mapped names
+    section = re.search(r"^\*NAME_MAP\s*$(.*?)(?=^\*[A-Z_]+\b)", text, re.M | re.S)
+    names = dict(re.findall(r"^(\*\d+)\s+(\S+)\s*$", section.group(1), re.M)) if section else {}
     if "*NAME_MAP" in text and not names:
-        raise BlockError("the SPEF's name map is empty")
+        raise BlockError("the SPEF's name map is empty or runs to no section after it")
 
     def real(node):
         head, colon, tail = node.partition(":")
@@ -123,7 +125,7 @@ def spef_nets(text):
                 continue
             if words[0] in ("*CONN", "*CAP", "*RES"):
                 section = words[0]
-            elif section == "*CONN" and words[0] in ("*P", "*I") and len(words) >= 3 and words[2] in "IOB":
+            elif section == "*CONN" and words[0] in ("*P", "*I") and len(words) >= 3 and words[2] in ("I", "O", "B"):
                 pins.add(real(words[1]))
                 # an input port and an instance's output drive the net
                 if (words[0], words[2]) in (("*P", "I"), ("*I", "O")):
@@ -167,7 +169,7 @@ def reached(source, spef, variant):
             loose = sorted(pin for pin in pins if find(pin) != root)
             raise BlockError(f"{variant}: net {net} does not reach {', '.join(loose)}")
     wanted = {}
-    for _, name, pins in cells_of(source):
+    for _, _, pins in cells_of(source):
         for net in pins.values():
             if net:
                 wanted[net] = wanted.get(net, 0) + 1
