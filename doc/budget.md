@@ -4,15 +4,18 @@ CI must finish within 60 minutes on a machine that may have only two cores, so e
 
 | Step | Budget (CPU min) | Measured |
 | --- | --- | --- |
-| installs and tool checks | 3 | 2.0 s wall at ec20dea |
-| layouts, LEF, extraction of own and kit cells | 4 | about 50 s wall (the core step less `make lib`) at ec20dea, with 34 kit cells |
-| characterisation, all cells, two corners | 35 | 1,507 s wall at ec20dea for the five central cells and the thirteen support cells with logic, about 50 CPU min on a host 1.5 times slower than that of the projection |
+| installs and tool checks | 2 | 3.9 s wall at b60f461 |
+| layouts, LEF, extraction of own and kit cells | 3 | about 50 s wall (the core step less `make lib`) at ec20dea, with 34 kit cells |
+| characterisation, all cells, two corners | 35 | the core step took 1,403 s wall at b60f461, all but about 50 s of it `make lib`; 1,507 s wall for `make lib` at ec20dea, about 50 CPU min on a host 1.5 times slower than that of the projection |
 | Verilog, datasheets | 2 | under 1 s each |
-| routed blocks | 15 | 380 s wall for `make block` at 2da379b, about 11 CPU min, for the three hd blocks; the fmx12t block is not built |
-| block checks and path simulations | 5 | about 10 s wall of exhaustive runs within `make block`; no path simulation yet |
-| unit tests | 3 | 110 s wall at ec20dea |
-| sign-off run, with the kit benches and the faults | 23 | 488 s wall at ec20dea, with five faults and seven kit benches |
-| total | 90 | 2,816 s wall for `make check` at 78fb970, with 317 s for `make compare` |
+| five routed blocks (four proof blocks and `mult8_cells`) | 16 | 458 s wall for `make block` at b60f461, about 14 CPU min, for the four proof blocks; `mult8_cells` is not built |
+| exhaustive runs and path runs | 6 | about 20 s wall of exhaustive runs within `make block`, nine netlists; no path run yet |
+| unit tests | 3 | 109 s wall at b60f461 |
+| kit comparison (`make compare`) | 5 | 246 s wall at b60f461 |
+| sign-off run, with arcs, kit benches, faults and the routed check | 18 | 501 s wall at b60f461, with five faults and seven kit benches, no routed check yet |
+| total | 90 | 2,716 s wall for `make check` at b60f461 |
+
+The rows are those of the architecture's budget. The measured column is wall time on two cores, so a step that keeps both cores busy uses up to twice its figure in CPU time.
 
 ## The measuring run
 
@@ -29,6 +32,8 @@ The run at ec20dea was made the same way, after the second set of support cells 
 The run of `make block` at 2da379b was made on a fresh clone with an empty HOME, held to two cores, after the third hd block (`hd_fah`) was added. It took 380 s of wall time and 664 s of user CPU, against 196 s at ec20dea for two blocks. The three flows run side by side with two threads each, and `hd_fa`, `hd_mux` and `hd_fah` took 322, 260 and 351 s. The `hd_fah` flow is the longest: its global and detailed routing steps took 102 and 100 s of CPU, against 63 and 67 s for `hd_fa` and 37 and 47 s for `hd_mux`, and the router's pin access on the kit's fast adders was 99 s of the first (from the flow's step logs). The same routes with one thread each, on the working tree before that commit, took 425 s. So the routed blocks use about 11 of their 15 CPU minutes before the fmx12t block is added, and the fourth route will pass the row unless it is about half as long as these.
 
 The `.ci/run` at 78fb970, on a fresh clone held to two cores with an empty HOME, was green, and `make check` took 2,816 s: 108 s of unit tests, 1,416 s for the core group, 392 s for `make block`, 583 s for the sign-off run and 317 s for `make compare`.
+
+The `.ci/run` at b60f461 was made the same way, after the fmx12t platform and the routed timed `mult8` were added. It was green, and `make check` took 2,716 s: 109 s of unit tests, 1,403 s for the core group, 458 s for `make block`, 501 s for the sign-off run and 246 s for `make compare`. The sign-off run and the comparison were shorter than at 78fb970 with the same work, which points to a less loaded host. `make block` now routes four blocks side by side with two threads each, and the flows took 325 s (fmx12t), 370 s (`hd_fa`), 382 s (`hd_mux`) and 415 s (`hd_fah`) of wall time. Alone on two threads of an eight-core host, in its first route (with a tap distance of 14.72 um), the fmx12t flow took 102 s of wall time and 122 s of user CPU. `make block` on that host, on the working tree before b60f461, took 229 s of wall time and 13.6 CPU minutes (user and system) for all of its work, the four flows, the nine exhaustive runs and OpenSTA. So the four proof blocks use about 14 of the 16 CPU minutes of the five routed blocks' row, and `mult8_cells` will pass the row unless it routes in about 2 CPU minutes; the row must grow, or the budget of a step that comes in under its row must move to it, when that block is added.
 
 ## The compressor
 

@@ -56,7 +56,7 @@ The choice takes `muxtg2_1` at all 11 bits. Its select arc (191 ps worst) is fas
 
 ## Exhaustive simulation
 
-`python3 -m fulcrum.block.products` runs all 65,536 operand pairs through a netlist in Icarus and compares every product with a * b, an x counting as wrong. It then raises `oe_n` and requires every product bit to read z. The hd cells use the kit's Verilog with `FUNCTIONAL` and a unit delay, and the fmx12t cells use the committed models in `verilog/`. `make block` runs it on the five netlists of the generator and, after the flow, on the final netlist of each of the four routed blocks. A wrong product or a bus that is not released fails `make block`. All nine netlists give every product right, and every product bit reads z with `oe_n` high (RUNREF).
+`python3 -m fulcrum.block.products` runs all 65,536 operand pairs through a netlist in Icarus and compares every product with a * b, an x counting as wrong. It then raises `oe_n` and requires every product bit to read z. The hd cells use the kit's Verilog with `FUNCTIONAL` and a unit delay, and the fmx12t cells use the committed models in `verilog/`. `make block` runs it on the five netlists of the generator and, after the flow, on the final netlist of each of the four routed blocks. A wrong product or a bus that is not released fails `make block`. All nine netlists give every product right, and every product bit reads z with `oe_n` high (`make block` in the `.ci/run` at b60f461).
 
 The checker's tests apply two patches to copies of generated netlists. Each patch begins by saying that it is a deliberate test bug. One moves a wire in the `hd_fa` netlist and must give wrong products, and the other ties one select pair of the `muxs2` netlist and must give x. A missing netlist, one that does not compile, a cell without a model and a garbled or partial printout all fail.
 
@@ -72,7 +72,7 @@ The checker's tests apply two patches to copies of generated netlists. Each patc
 
 The writer takes the netlist that will be routed and refuses a cell that it uses without a LEF, a GDS or a Liberty cell at both corners, naming the cell. The tap and fill cells have no Liberty, so the flow leaves them out of the final netlist.
 
-The tap distance comes from LU.2 and LU.3 of `rules/sky130.toml`. A tap's contact sits at the rail of its half of the row, and the diffusion of that half lies within half the row height (2.04 um) of the rail, so along the row a point may lie up to sqrt(15^2 - 2.04^2) = 14.861 um from a tap's centre. Two rows that meet at a rail share its well. OpenROAD's `tapcell` puts a tap every twice its distance in each row, the rows offset by the distance, and the first tap of each row the distance from the row's start (as the DEF of the first route showed). So the farthest point is a row's start, the distance and half a tap from the first tap's centre, and the distance is 14.861 - 0.23 = 14.631 um rounded down to whole sites: 31 sites, 14.26 um. Taps 28.52 um apart in a row leave 28.06 um, room for the widest cell that the template allows (24 um; the compressor is 23.46 um). A first route with a distance of 14.72 um, the reach rounded down without the half tap, left the start of each row 14.95 um from its first tap's centre. `make block` now measures this on the fmx12t block's DEF: it takes the taps of both rows at each rail, and fails if a point of a row lies farther than 14.861 um from the nearest. The routed block's farthest point lies 14.490 um from a tap (RUNREF). `tests/test_platform.py` recomputes the distance from the rule table, and a table with LU.2 one grid step (0.005 um) below 12.815 um, where the widest cell no longer fits between taps, fails.
+The tap distance comes from LU.2 and LU.3 of `rules/sky130.toml`. A tap's contact sits at the rail of its half of the row, and the diffusion of that half lies within half the row height (2.04 um) of the rail, so along the row a point may lie up to sqrt(15^2 - 2.04^2) = 14.861 um from a tap's centre. Two rows that meet at a rail share its well. OpenROAD's `tapcell` puts a tap every twice its distance in each row, the rows offset by the distance, and the first tap of each row the distance from the row's start (as the DEF of the first route showed). So the farthest point is a row's start, the distance and half a tap from the first tap's centre, and the distance is 14.861 - 0.23 = 14.631 um rounded down to whole sites: 31 sites, 14.26 um. Taps 28.52 um apart in a row leave 28.06 um, room for the widest cell that the template allows (24 um; the compressor is 23.46 um). A first route with a distance of 14.72 um, the reach rounded down without the half tap, left the start of each row 14.95 um from its first tap's centre. `make block` now measures this on the fmx12t block's DEF: it takes the taps of both rows at each rail, and fails if a point of a row lies farther than 14.861 um from the nearest. The routed block's farthest point lies 14.490 um from a tap (`make block` in the `.ci/run` at b60f461). `tests/test_platform.py` recomputes the distance from the rule table, and a table with LU.2 one grid step (0.005 um) below 12.815 um, where the widest cell no longer fits between taps, fails.
 
 The flow warns that every generated cell is `dont_touch` and is left out of its global connection of the power pins, in the hd blocks as in ours. So the cells' power pins are not joined to VDD and VSS in the flow's database; the rails join them in the layout, where the cells' met1 rails lie under the grid's.
 
@@ -86,7 +86,7 @@ After each flow, `make block` (`fulcrum/block/flow.py`) checks that:
 - every pin is reached: in the SPEF of the final block, each net's resistors join every pin of the net to its driver, and every net of the generator's netlist with two pins or more, or a port, has wires;
 - the final netlist holds every generated cell, of the same type and on the same nets, and no cell that the flow added.
 
-All four blocks pass (RUNREF).
+All four blocks pass (`make block` in the `.ci/run` at b60f461).
 
 OpenSTA then reads each block's final netlist and SPEF at each corner, with our Liberty for the fmx12t block (the platform's copy of the build's, the same as `lib/`) and the kit's for the hd blocks. The report must agree with its own worst slack, every driver must be annotated except the tie outputs that the netlist leaves open, and every line of each path must be read. A second report gives the slowest path from `oe_n` to a product bit.
 
@@ -114,14 +114,14 @@ The cells along each worst path, from the operand's buffer to the product's driv
 
 | Block | Cells of the generator | Die (um) | Core (um) | Route (s) |
 | --- | --- | --- | --- | --- |
-| `fmx12t` | 173 | 101.76 x 101.76 | 99.36 x 93.84 | ROUTE_fmx12t |
-| `hd_fa` | 163 | 70.13 x 70.13 | 67.62 x 65.28 | ROUTE_hd_fa |
-| `hd_mux` | 258 | 77.10 x 77.10 | 74.52 x 70.72 | ROUTE_hd_mux |
-| `hd_fah` | 163 | 82.19 x 82.19 | 79.58 x 76.16 | ROUTE_hd_fah |
+| `fmx12t` | 173 | 101.76 x 101.76 | 99.36 x 93.84 | 325 |
+| `hd_fa` | 163 | 70.13 x 70.13 | 67.62 x 65.28 | 370 |
+| `hd_mux` | 258 | 77.10 x 77.10 | 74.52 x 70.72 | 382 |
+| `hd_fah` | 163 | 82.19 x 82.19 | 79.58 x 76.16 | 415 |
 
-The core is the box of the DEF's rows. Each route time is the wall time of one flow, the four running side by side on two cores with two threads each (RUNREF).
+The core is the box of the DEF's rows. Each route time is the wall time of one flow, the four running side by side on two cores with two threads each (`make block` in the `.ci/run` at b60f461).
 
-These are from RUNREF. `hd_fah` is the fastest hd block at both corners, so every ratio is taken against it. `sta.fastest` picks the block with the shortest worst path, and its tests give it three unequal figures in every order of the blocks.
+These are from `make block` in the `.ci/run` at b60f461 on 2026-12-21, on a clean clone held to two cores with an empty HOME; a run of the working tree before that commit on eight cores gave the same figures. `hd_fah` is the fastest hd block at both corners, so every ratio is taken against it. `sta.fastest` picks the block with the shortest worst path, and its tests give it three unequal figures in every order of the blocks.
 
 | Corner | Fastest hd block | fmx12t over it, OpenSTA | Mission, `mult8_path_vs_hd` (at most 1.0) | Stretch, `mult8_path_target` (at most 0.5) |
 | --- | --- | --- | --- | --- |
@@ -136,7 +136,7 @@ The fmx12t block has the largest die. The flow makes a square core of the cells'
 
 The timed fmx12t block's GDS is not judged by the kit's DRC deck. The sign-off's routed check will name `mult8_cells`, the fmx12t block with every row cell, which a later issue builds (pending row `fmx12t:routed`). Its cells, platform and flow are those of the timed block, and the router's own DRC count here is zero.
 
-As a second method, the worst path and the path from `oe_n` at tt of the fastest hd block and of the fmx12t block are summed again from the Liberty tables alone. Each stage's delay is interpolated at the input slew and load that the report gives, with the slowest arc of its input pin whose sense joins the input's edge to the output's. The sums are 3.479 ns against OpenSTA's 3.478 ns and 0.381 against 0.379 ns for `hd_fah`, and 3.159 against 3.156 ns and 0.395 against 0.391 ns for fmx12t (RUNREF). `make block` fails if a sum is more than 3% from OpenSTA's figure. Before the sum took the arc's sense into account, it gave 3.248 ns for the fmx12t path, because the `xnx2_1` at its end has a positive and a negative arc from B to X_N (0.099 and 0.176 ns) and the sum took the slower.
+As a second method, the worst path and the path from `oe_n` at tt of the fastest hd block and of the fmx12t block are summed again from the Liberty tables alone. Each stage's delay is interpolated at the input slew and load that the report gives, with the slowest arc of its input pin whose sense joins the input's edge to the output's. The sums are 3.479 ns against OpenSTA's 3.478 ns and 0.381 against 0.379 ns for `hd_fah`, and 3.159 against 3.156 ns and 0.395 against 0.391 ns for fmx12t (`make block` in the `.ci/run` at b60f461). `make block` fails if a sum is more than 3% from OpenSTA's figure. Before the sum took the arc's sense into account, it gave 3.248 ns for the fmx12t path, because the `xnx2_1` at its end has a positive and a negative arc from B to X_N (0.099 and 0.176 ns) and the sum took the slower.
 
 ## Without wires
 
