@@ -481,3 +481,11 @@ def test_spef_ports_with_mapped_names_keep_the_map():
     assert nets["p[0]"][:2] == ({"p[0]", "out0:Z"}, {"out0:Z"})
     source = (CASES / "one_driver.v").read_text()
     assert flow.reached(source, (CASES / "one_driver_spef.txt").read_text(), "hd_fa") == 3
+
+
+def test_taps_just_past_the_reach_fail():
+    text = ROWS_DEF.format(a=5000, b=20000, c=12000, d=5000, e=20000)
+    farthest = sta.taps(text, "fmx12t__tap_1", 0.46)
+    assert sta.tapped(text, "fmx12t__tap_1", 0.46, farthest) == farthest
+    with pytest.raises(sta.BlockError, match="past the 8.360 um that LU.2 and LU.3 allow"):
+        sta.tapped(text, "fmx12t__tap_1", 0.46, farthest - 0.01)

@@ -14,11 +14,12 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 from .. import liberty
+from ..template import Template
 from . import flow as flows
 from . import platform as platforms
 from . import products
 from .sta import (BLOCK, CORNERS, MODULE, PROOF, BlockError, block_lib, core, die, forecast, path_cells, ratios, row,
-                  table_check, targets, taps, timing)
+                  table_check, tapped, targets, timing)
 from .flow import FLOW_CORES, results
 
 
@@ -80,11 +81,8 @@ def main(argv=None):
             text = layout.read_text()
             sizes[variant] = (die(text), core(text))
         distance, reach = platforms.tap_distance()
-        farthest = taps((results("fmx12t") / "6_final.def").read_text(), platforms.library()[1],
-                        platforms.Template().site_width)
-        if farthest > reach + 1e-6:
-            raise BlockError(f"a point of the fmx12t block lies {farthest:.3f} um along its row from the nearest tap, "
-                             f"past the {reach:.3f} um that LU.2 and LU.3 allow")
+        farthest = tapped((results("fmx12t") / "6_final.def").read_text(), platforms.library()[1],
+                          Template().site_width, reach)
         ahead = {(variant, corner): forecast(variant, corner) for variant in variants for corner in CORNERS}
         ratio = ratios(found, limits)
 

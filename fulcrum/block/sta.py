@@ -335,6 +335,16 @@ def taps(def_text, tap, tap_width):
     return worst
 
 
+def tapped(def_text, tap, tap_width, reach):
+    """The farthest point of a row from the nearest tap of its well, which must lie within the reach of LU.2 and
+    LU.3."""
+    farthest = taps(def_text, tap, tap_width)
+    if farthest > reach + 1e-6:
+        raise BlockError(f"a point of a row lies {farthest:.3f} um along it from the nearest tap of its well, past the "
+                         f"{reach:.3f} um that LU.2 and LU.3 allow")
+    return farthest
+
+
 def path_cells(path):
     """The cells along a path, in order, without the library's prefix."""
     return [stage["cell"].split("__")[-1] for stage in path["stages"] if stage["cap"] is not None
