@@ -219,8 +219,9 @@ WRITTEN = ("  fmx12t__inv_1 u1 (.A(a[0]), .Y(n1));\n"
 
 
 def test_final_netlist_over_several_lines_is_read():
-    assert flow.cells_of(FINAL) == [("fmx12t__inv_1", "u1", {"A": "a[0]", "Y": "n1"}),
-                                    ("fmx12t__xnx2_1", "u2", {"A": "n1", "B": "a[1]", "X_N": "p[0]"})]
+    assert netlist.instances(FINAL) == [("fmx12t__inv_1", "u1", {"A": "a[0]", "Y": "n1"}),
+                                        ("fmx12t__xnx2_1", "u2", {"A": "n1", "B": "a[1]", "X_N": "p[0]"})]
+    assert netlist.instances(WRITTEN)[1] == ("fmx12t__xnx2_1", "u2", {"A": "n1", "B": "a[1]", "X": "", "X_N": "p[0]"})
     assert flow.kept(WRITTEN, FINAL, "fmx12t") == {}
 
 

@@ -133,3 +133,10 @@ def test_flow_home_is_needed(tmp_path, monkeypatch):
 def test_reach_is_the_rule_less_half_a_row():
     rules = Rules()
     assert platform.tap_distance(rules)[1] == pytest.approx(math.sqrt(15.0 ** 2 - 2.04 ** 2))
+
+
+def test_a_garbled_liberty_fails(tmp_path):
+    folder, config, netlist = build(tmp_path)
+    (folder / "lib" / "fmx12t__ss_100C_1v60.lib").write_text("library (fmx12t) {\n  cell (\n")
+    with pytest.raises(platform.PlatformError, match="fmx12t__ss_100C_1v60.lib"):
+        platform.write(tmp_path / "platform", folder, config, netlist)

@@ -102,14 +102,11 @@ def test_small_sizes_are_right(tmp_path, variant, size):
 def flow_style(text):
     """The generator's netlist written as the flow writes its final netlist: one pin to a line, open pins left out."""
     lines = []
-    for line in text.splitlines():
-        match = netlist.INSTANCE.match(line)
-        if not match or match.group(1) in ("module", "input", "output", "wire"):
-            lines.append(line)
-            continue
-        pins = [f".{pin}({net})" for pin, net in netlist.PIN.findall(line) if net.strip()]
-        lines.append(f" {match.group(1)} {match.group(2)} (" + ",\n    ".join(pins) + ");")
-    return "\n".join(lines) + "\n"
+    for cell, name, pins in netlist.instances(text):
+        connected = [f".{pin}({net})" for pin, net in pins.items() if net]
+        lines.append(f" {cell} {name} (" + ",\n    ".join(connected) + ");")
+    head = text[:text.index("\n  " + netlist.instances(text)[0][0])]
+    return head + "\n" + "\n".join(lines) + "\nendmodule\n"
 
 
 def test_routed_style_netlist_is_right_and_a_moved_wire_is_not(tmp_path):

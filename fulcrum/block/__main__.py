@@ -16,6 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 from .. import liberty
 from ..template import Template
 from . import flow as flows
+from . import netlist as netlists
 from . import platform as platforms
 from . import products
 from .sta import (BLOCK, CORNERS, MODULE, PROOF, BlockError, block_lib, core, die, forecast, path_cells, ratios, row,
@@ -106,7 +107,7 @@ def main(argv=None):
         lines.append(f"- {variant} at {corner}: {' > '.join(path_cells(path))}")
     lines += ["", "| Block | Cells of the generator | Die (um) | Core (um) | Route (s) |", "| --- | --- | --- | --- | --- |"]
     for variant, ((width, height), (core_width, core_height)) in sizes.items():
-        written = flows.cells_of((BLOCK / "netlist" / f"{MODULE}_{variant}.v").read_text())
+        written = netlists.instances((BLOCK / "netlist" / f"{MODULE}_{variant}.v").read_text())
         spent = f"{seconds[variant]:.0f}" if variant in seconds else "not run here"
         lines.append(f"| {variant} | {len(written)} | {width:.2f} x {height:.2f} | {core_width:.2f} x {core_height:.2f} "
                      f"| {spent} |")

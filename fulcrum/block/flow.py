@@ -64,30 +64,16 @@ def flow(variant, cores):
     reached(source.read_text(), (results(variant) / "6_final.spef").read_text(), variant)
 
 
-STATEMENT = re.compile(r"^\s*(\S+)\s+(\S+)\s*\((.*)\)\s*$", re.S)
-KEYWORDS = ("module", "input", "output", "inout", "wire", "assign", "endmodule")
-
-
-def cells_of(text):
-    """(cell, name, {pin: net}) of every instance of a structural netlist, one line or many to an instance."""
-    body = re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
-    found = []
-    for statement in body.split(";"):
-        match = STATEMENT.match(statement)
-        if not match or match.group(1) in KEYWORDS or match.group(1).startswith("endmodule"):
-            continue
-        # an open pin is written as .X() by the generator and left out by the flow
-        pins = {pin: net.strip().lstrip("\\").strip() for pin, net in netlists.PIN.findall(match.group(3))
-                if net.strip()}
-        found.append((match.group(1), match.group(2).lstrip("\\"), pins))
-    return found
+def connected(text):
+    """{name: (cell, {pin: net})} of a netlist's instances, without their open pins, which the flow leaves out."""
+    return {name: (cell, {pin: net for pin, net in pins.items() if net})
+            for cell, name, pins in netlists.instances(text)}
 
 
 def kept(source, final, variant):
     """The cells that the flow added, after checking that it kept every cell of the generator as written, on the
     same nets."""
-    written = {name: (cell, pins) for cell, name, pins in cells_of(source)}
-    routed = {name: (cell, pins) for cell, name, pins in cells_of(final)}
+    written, routed = connected(source), connected(final)
     if not written or not routed:
         raise BlockError(f"{variant}: no instance in the {'generated' if not written else 'final'} netlist")
     changed = sorted(name for name, cell in written.items() if routed.get(name) != cell)
@@ -169,7 +155,7 @@ def reached(source, spef, variant):
             loose = sorted(pin for pin in pins if find(pin) != root)
             raise BlockError(f"{variant}: net {net} does not reach {', '.join(loose)}")
     wanted = {}
-    for _, _, pins in cells_of(source):
+    for _, _, pins in netlists.instances(source):
         for net in pins.values():
             if net:
                 wanted[net] = wanted.get(net, 0) + 1

@@ -288,17 +288,22 @@ def choose_sums(tree, delays):
 
 # netlist reading, for the checks on a written netlist
 CELL = re.compile(r"^\s*((?:sky130_fd_sc_hd|fmx12t)__\w+)\s+(\S+)\s*\(", re.M)
-INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s*\((.*)\);\s*$")
+INSTANCE = re.compile(r"^\s*(\S+)\s+(\S+)\s*\((.*)\)\s*$", re.S)
 PIN = re.compile(r"\.(\w+)\(([^()]*)\)")
+KEYWORDS = ("module", "input", "output", "inout", "wire", "assign", "endmodule")
 
 
 def instances(text):
-    """(cell, name, {pin: net}) of each instance line of a written netlist."""
+    """(cell, name, {pin: net}) of each instance of a structural netlist, one line or many to an instance, as the
+    generator and the flow write them. An open pin reads as an empty net; the flow leaves such pins out."""
+    body = re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
     found = []
-    for line in text.splitlines():
-        match = INSTANCE.match(line)
-        if match and match.group(1) not in ("module", "input", "output", "wire"):
-            found.append((match.group(1), match.group(2), {pin: net.strip() for pin, net in PIN.findall(line)}))
+    for statement in body.split(";"):
+        match = INSTANCE.match(statement)
+        if not match or match.group(1) in KEYWORDS or match.group(1).startswith("endmodule"):
+            continue
+        pins = {pin: net.strip().lstrip("\\").strip() for pin, net in PIN.findall(match.group(3))}
+        found.append((match.group(1), match.group(2).lstrip("\\"), pins))
     return found
 
 

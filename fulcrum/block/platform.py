@@ -14,6 +14,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from .. import liberty
 from ..rules import ROOT, RuleError, Rules
 from ..template import Template, TemplateError
 from . import netlist as netlists
@@ -93,8 +94,12 @@ def macros(text, path):
     return found
 
 
-def liberty_cells(text):
-    return set(re.findall(r'^\s*cell\s*\(\s*"?([\w]+)"?\s*\)', text, re.M))
+def liberty_cells(path):
+    """The names of the cells of a Liberty file, from the project's Liberty reader."""
+    try:
+        return {cell.args[0] for cell in liberty.parse(Path(path).read_text()).find("cell")}
+    except liberty.LibertyError as error:
+        raise PlatformError(f"{path}: {error}") from None
 
 
 def views(cells, build, used=()):
@@ -106,7 +111,7 @@ def views(cells, build, used=()):
         if not path.is_file():
             raise PlatformError(f"{path}: no Liberty at {corner}")
         libs[corner] = path
-    timed = {corner: liberty_cells(path.read_text()) for corner, path in libs.items()}
+    timed = {corner: liberty_cells(path) for corner, path in libs.items()}
     for cell in cells:
         path = build / "lef" / f"{cell}.lef"
         if not path.is_file():

@@ -259,13 +259,18 @@ def fastest(figures):
     return min(figures, key=lambda variant: (figures[variant], variant))
 
 
+def scale_of(def_text):
+    """A DEF's database units per um, or None when it has no single positive count."""
+    units = re.findall(r"^\s*UNITS DISTANCE MICRONS (\d+)\s*;", def_text, re.M)
+    return int(units[0]) if len(units) == 1 and int(units[0]) > 0 else None
+
+
 def die(def_text):
     """Width and height of the die in um, from a DEF's DIEAREA and its units."""
-    units = re.findall(r"^\s*UNITS DISTANCE MICRONS (\d+)\s*;", def_text, re.M)
+    scale = scale_of(def_text)
     area = re.findall(r"^\s*DIEAREA \( 0 0 \) \( (\d+) (\d+) \) ;", def_text, re.M)
-    if len(units) != 1 or len(area) != 1 or int(units[0]) <= 0:
+    if not scale or len(area) != 1:
         raise BlockError("the DEF has no single DIEAREA from the origin with its units")
-    scale = int(units[0])
     return int(area[0][0]) / scale, int(area[0][1]) / scale
 
 
@@ -281,22 +286,27 @@ def row(variant, corner, path):
 
 def rows(def_text):
     """(x, y, width of the row, orientation, site) of each ROW of a DEF, in um."""
-    units = re.findall(r"^\s*UNITS DISTANCE MICRONS (\d+)\s*;", def_text, re.M)
+    scale = scale_of(def_text)
     found = re.findall(r"^\s*ROW \S+ (\S+) (\d+) (\d+) (\w+) DO (\d+) BY 1 STEP (\d+) 0\s*;", def_text, re.M)
-    if len(units) != 1 or not found:
+    if not scale or not found:
         raise BlockError("the DEF has no rows with their units")
-    scale = int(units[0])
     return [(int(x) / scale, int(y) / scale, int(count) * int(step) / scale, orient, site)
             for site, x, y, orient, count, step in found]
+
+
+def row_pitch(found):
+    """The pitch of the rows from rows(), in um: the step between the two lowest."""
+    heights = sorted({y for _, y, _, _, _ in found})
+    if len(heights) < 2:
+        raise BlockError("the DEF has fewer than two rows, so no row pitch")
+    return round(heights[1] - heights[0], 6)
 
 
 def core(def_text):
     """Width and height of the core in um: the box of the DEF's rows, each one row pitch high."""
     found = rows(def_text)
+    pitch = row_pitch(found)
     heights = sorted({y for _, y, _, _, _ in found})
-    if len(heights) < 2:
-        raise BlockError("the DEF has fewer than two rows, so no row pitch")
-    pitch = round(heights[1] - heights[0], 6)
     left = min(x for x, _, _, _, _ in found)
     right = max(x + width for x, _, width, _, _ in found)
     return round(right - left, 6), round(heights[-1] + pitch - heights[0], 6)
@@ -306,19 +316,15 @@ def taps(def_text, tap, tap_width):
     """The farthest that a point of any row lies, along the row, from the centre of the nearest tap that shares its
     well, in um. Two rows that meet at a rail share the well of that rail, so the taps of both serve both halves at
     that rail; the outer half of the first and last row has only its own row's taps."""
-    units = re.findall(r"^\s*UNITS DISTANCE MICRONS (\d+)\s*;", def_text, re.M)
-    if len(units) != 1:
+    scale = scale_of(def_text)
+    if not scale:
         raise BlockError("the DEF has no units")
-    scale = int(units[0])
     placed = re.findall(rf"^\s*- \S+ {re.escape(tap)} (?:\+ SOURCE \w+ )?\+ (?:PLACED|FIXED) \( (\d+) (\d+) \) \w+ ;",
                         def_text, re.M)
     if not placed:
         raise BlockError(f"the DEF places no {tap}")
     found = rows(def_text)
-    heights = sorted({y for _, y, _, _, _ in found})
-    if len(heights) < 2:
-        raise BlockError("the DEF has fewer than two rows, so no row pitch")
-    pitch = round(heights[1] - heights[0], 6)
+    pitch = row_pitch(found)
     centres = {}
     for x, y in placed:
         centres.setdefault(round(int(y) / scale, 6), []).append(int(x) / scale + tap_width / 2)
