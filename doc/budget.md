@@ -35,6 +35,8 @@ The `.ci/run` at 78fb970, on a fresh clone held to two cores with an empty HOME,
 
 The `.ci/run` at b60f461 was made the same way, after the fmx12t platform and the routed timed `mult8` were added. It was green, and `make check` took 2,716 s: 109 s of unit tests, 1,403 s for the core group, 458 s for `make block`, 501 s for the sign-off run and 246 s for `make compare`. The sign-off run and the comparison were shorter than at 78fb970 with the same work, which points to a less loaded host. `make block` now routes four blocks side by side with two threads each, and the flows took 325 s (fmx12t), 370 s (`hd_fa`), 382 s (`hd_mux`) and 415 s (`hd_fah`) of wall time. Alone on two threads of an eight-core host, in its first route (with a tap distance of 14.72 um), the fmx12t flow took 102 s of wall time and 122 s of user CPU. `make block` on that host, on the working tree before b60f461, took 229 s of wall time and 13.6 CPU minutes (user and system) for all of its work, the four flows, the nine exhaustive runs and OpenSTA. So the four proof blocks use about 14 of the 16 CPU minutes of the five routed blocks' row, and `mult8_cells` will pass the row unless it routes in about 2 CPU minutes; the row must grow, or the budget of a step that comes in under its row must move to it, when that block is added.
 
+The `.ci/run` at 780ef75, made the same way with the same work after a second read of the block's code, was green, but `make check` took 3,467 s of its 3,600: 140 s of unit tests, 1,803 s for the core group, 493 s for `make block`, 691 s for the sign-off run and 339 s for `make compare`. The core group took 400 s more than at b60f461 with no change to it, so the host's speed varies by about a quarter from run to run, and at its slow end `.ci/run` has about two minutes of margin. Characterisation is the step to shrink first (pending row `fulcrum:budget:characterisation`).
+
 ## The compressor
 
 The compressor was also characterised alone, one corner at a time, with `python3 -m fulcrum.characterise` held to two cores.
