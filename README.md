@@ -29,6 +29,8 @@ Built files go to `build/` only. `make views` copies the built LEF, Liberty and 
 | Verilog with specify delays from the tt Liberty | `verilog/` | `make verilog` |
 | Datasheet of each cell, with its pins, size, timing, energy, leakage, layout and a delay plot | `doc/cells/` | `make datasheets`, from the built Liberty, LEF and GDS |
 
+The ss_100C_1v60 Liberty is the slow case at 100 C only. At 1.6 V these cells are slower at lower temperatures, so it does not bound the delay of a chip that runs cooler. No cooler slow corner is characterised.
+
 The GDS is built under `build/gds/` and never committed.
 
 ## Kit comparison

@@ -18,7 +18,7 @@ The Liberty files keep the kit's conventions, so that the comparison with `sky13
 | input waveform | straight ramp (its full swing takes slew / 0.6) |
 | input slews (ns) | 0.01, 0.04, 0.15, 0.5, 1.5 |
 | loads (pF) at drive 1 | 0.0005, 0.002, 0.008, 0.03, 0.1, multiplied by the drive |
-| corners | tt_025C_1v80 and ss_100C_1v60, read from the specification |
+| corners | tt_025C_1v80 and ss_100C_1v60, read from the specification. ss_100C_1v60 bounds delay at 100 C only, because at 1.6 V the cells are slower when cooler |
 
 ## Transients
 
